@@ -1,0 +1,28 @@
+CONFIG := signoff/nipcast.toml
+CORNER ?= tt
+BENCHES := readout startup dark noise settling stability
+SEQUENCER := build/sequencer.vvp
+
+.PHONY: all test signoff $(BENCHES) clean
+
+all: $(SEQUENCER)
+
+$(SEQUENCER): rtl/sequencer.sv rtl/sequencer_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $^
+
+test:
+	python3 -m pytest -q tests
+
+$(BENCHES): $(SEQUENCER)
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# block benches at typical, for example make block-ota_ac
+block-%: $(SEQUENCER)
+	cd benches/blocks && ngspice -b $*.sp
+
+signoff: $(SEQUENCER)
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

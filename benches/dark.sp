@@ -1,0 +1,20 @@
+Nipcast dark line of row 0
+
+* include
+.include "$ROOT/circuits/pixel_array.spice"
+.include "$ROOT/circuits/nipcast.spice"
+.include "$ROOT/benches/slice_harness.inc"
+
+* parameters
+.param t_hold=1
+
+.control
+set num_threads=1
+tran 10n 116u uic
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata dark.txt all
+rusage time
+.endc
+.end

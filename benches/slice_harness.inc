@@ -1,0 +1,113 @@
+* light for a 290 to 300 mV column drop, set by corner (supply) because the
+* follower gain and the photodiode capacitance move with it
+.param full_scale_light={vdd < 1.75 ? 1.33n : (vdd > 1.85 ? 1.12n : 1.235n)}
+
+* supply ramp and source impedance
+vsupply supply 0 pwl(0 0 2u {vdd})
+rsupply supply vdd 0.5
+
+* reference current, 100 MEG output resistance and 1 pF of pad
+iref vdd iref pwl(0 0 2u 1u)
+riref vdd iref 100meg
+cpad iref 0 1p
+
+* reset release and hold
+vreset reset_source 0 pwl(0 0 3u 0 3.002u {vdd})
+rreset reset_source rst_n 1k
+vhold hold_source 0 pwl(0 0 {t_hold} 0 {t_hold + 2n} {vdd})
+rhold hold_source hold 1k
+
+* clock in the digital domain, rising edges at 125 ns + k 250 ns
+aclock 0 clk clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-10 fall_delay=1e-10
+
+* slice
+xnipcast clk rst_n hold iref outp outn
++ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 pd16 pd17 pd18 pd19 pd20
++ pd21 pd22 pd23 pd24 pd25 pd26 pd27 pd28 pd29 pd30 pd31 pd32 pd33 pd34 pd35 pd36 pd37 pd38 pd39 pd40
++ pd41 pd42 pd43 pd44 pd45 pd46 pd47 pd48 pd49 pd50 pd51 pd52 pd53 pd54 pd55 pd56 pd57 pd58 pd59 pd60
++ pd61 pd62 pd63
++ vdd 0 nipcast
+
+* next-stage sampling load, 0.5 pF each
+xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+
+* photodiodes, 3 um by 3 um
+xd0 0 pd0 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd1 0 pd1 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd2 0 pd2 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd3 0 pd3 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd4 0 pd4 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd5 0 pd5 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd6 0 pd6 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd7 0 pd7 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd8 0 pd8 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd9 0 pd9 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd10 0 pd10 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd11 0 pd11 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd12 0 pd12 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd13 0 pd13 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd14 0 pd14 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd15 0 pd15 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd16 0 pd16 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd17 0 pd17 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd18 0 pd18 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd19 0 pd19 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd20 0 pd20 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd21 0 pd21 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd22 0 pd22 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd23 0 pd23 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd24 0 pd24 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd25 0 pd25 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd26 0 pd26 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd27 0 pd27 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd28 0 pd28 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd29 0 pd29 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd30 0 pd30 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd31 0 pd31 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd32 0 pd32 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd33 0 pd33 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd34 0 pd34 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd35 0 pd35 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd36 0 pd36 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd37 0 pd37 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd38 0 pd38 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd39 0 pd39 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd40 0 pd40 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd41 0 pd41 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd42 0 pd42 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd43 0 pd43 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd44 0 pd44 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd45 0 pd45 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd46 0 pd46 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd47 0 pd47 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd48 0 pd48 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd49 0 pd49 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd50 0 pd50 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd51 0 pd51 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd52 0 pd52 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd53 0 pd53 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd54 0 pd54 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd55 0 pd55 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd56 0 pd56 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd57 0 pd57 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd58 0 pd58 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd59 0 pd59 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd60 0 pd60 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd61 0 pd61 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd62 0 pd62 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+xd63 0 pd63 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+
+* saves
+.save v(vdd) i(vsupply) v(outp) v(outn)
++ v(xnipcast.row_sel0) v(xnipcast.shs_top) v(xnipcast.shr_top) v(xnipcast.vcms) v(xnipcast.vcm)
++ v(xnipcast.col0) v(xnipcast.col1) v(xnipcast.col2) v(xnipcast.col3) v(xnipcast.col4)
++ v(xnipcast.col5) v(xnipcast.col6) v(xnipcast.col7) v(xnipcast.col8) v(xnipcast.col9)
++ v(xnipcast.col10) v(xnipcast.col11) v(xnipcast.col12) v(xnipcast.col13) v(xnipcast.col14)
++ v(xnipcast.col15)
++ v(xnipcast.xfer0) v(xnipcast.xfer1) v(xnipcast.xfer2) v(xnipcast.xfer3) v(xnipcast.xfer4)
++ v(xnipcast.xfer5) v(xnipcast.xfer6) v(xnipcast.xfer7) v(xnipcast.xfer8) v(xnipcast.xfer9)
++ v(xnipcast.xfer10) v(xnipcast.xfer11) v(xnipcast.xfer12) v(xnipcast.xfer13) v(xnipcast.xfer14)
++ v(xnipcast.xfer15)

@@ -1,0 +1,78 @@
+"""Start-up bench: power-up with the CMFB charge at each rail, first columns of row 0.
+
+The sequencer runs in Icarus through d_cosim, which cannot be restarted inside
+one ngspice process, so each start is a deck and a process of its own.
+"""
+
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import bench_figures  # noqa: E402
+
+STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+STARTS = {"low": "0", "high": "{vdd}"}
+
+BODY = """
+* parameters
+.param t_hold=1
+
+* light on the first four columns of row 0
+ilight0 pd0 0 pulse(0 {{0.05 * full_scale_light}} 16.0u 10n 10n 3.5u 1)
+ilight1 pd1 0 pulse(0 {{0.35 * full_scale_light}} 16.0u 10n 10n 3.5u 1)
+ilight2 pd2 0 pulse(0 {{0.65 * full_scale_light}} 16.0u 10n 10n 3.5u 1)
+ilight3 pd3 0 pulse(0 {{0.95 * full_scale_light}} 16.0u 10n 10n 3.5u 1)
+
+* stored charge of the common-mode feedback at one rail
+.ic v(xnipcast.cmfb)={level} v(xnipcast.xcmfb.rbp)={level} v(xnipcast.xcmfb.rbn)={level}
+
+.control
+set num_threads=1
+tran 10n 56u uic
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata startup_{start}.txt all
+rusage time
+.endc
+.end
+"""
+
+
+def circuit_text(name):
+    with open(os.path.join(ROOT, name)) as handle:
+        return handle.read().replace("$ROOT", ROOT)
+
+
+def write_deck(folder, start, level):
+    lines = [f"Nipcast start-up with the CMFB charge at the {start} rail",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {os.path.join(os.environ['PDK_ROOT'], STD_CELLS)}",
+             circuit_text("circuits/pixel_array.spice"),
+             circuit_text("circuits/nipcast.spice"),
+             circuit_text("benches/slice_harness.inc"),
+             BODY.format(level=level, start=start)]
+    path = os.path.join(folder, f"startup_{start}.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+    return path
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    for start, level in STARTS.items():
+        deck = write_deck(folder, start, level)
+        with open(os.path.join(folder, f"startup_{start}.log"), "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            raise SystemExit(f"ngspice failed on {deck} (exit {result.returncode})")
+    bench_figures.startup(folder)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,32 @@
+.subckt cmfb OUTP OUTN CMFB VCM VBCM PHA PHB VDD VSS
+
+* sense caps, about 34 fF
+XC1 CMFB OUTP sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XC2 CMFB OUTN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+
+* refresh caps, three times the sense caps for fast convergence
+XC3 RBP RTP sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XC4 RBN RTN sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+
+* phase a, charge to vcm and vbcm
+XM1 RTP PHA VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2 RBP PHA VBCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3 RTN PHA VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4 RBN PHA VBCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* phase b, parallel with sense caps
+* XM6 and XM8 leave their channel charge on CMFB when phase b falls, so the output
+* common mode sits about 8 mV high until the next phase b restores it.
+XM5 RTP PHB OUTP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6 RBP PHB CMFB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7 RTN PHB OUTN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM8 RBN PHB CMFB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wiring estimates
+Cw1 CMFB VSS 3f
+Cw2 RTP VSS 1f
+Cw3 RTN VSS 1f
+Cw4 RBP VSS 1f
+Cw5 RBN VSS 1f
+
+.ends

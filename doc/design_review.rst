@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification and working concrete cases by hand and from device look-ups. A
+second reading of the plan added cases 11 and 12. The table keeps the result:
+each case, how badly it would hurt, the fix taken into the plan or the design,
+and the bench or figure that shows it. A row whose bench is not built yet says
+so and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A uniform 300 mV row pushes 2.4 pC through the top-plate reference
+       between the two top-plate edges. A class-A reference recovers in 6 to
+       11 us and leaves 5 to 35 mV at the reset edge, which reaches every
+       output of the row twice.
+     - Blocks readout at every corner, shows as row banding
+     - Separate top-plate reference VCMS from a follower of VCM
+       (vcms_buffer), on only while LOAD_EN is asserted and held at VCM
+       otherwise. The plan named a class-AB stage. The first cut is a
+       single-stage follower that sources and sinks up to 3 uA with 22 to
+       25 uS, above the 1.5 uA and 20 uS asked. SHR closes after ROW_RST falls.
+     - readout bench, row 1 at uniform full scale (rows readout_tt, readout)
+   * - 2
+     - The first line after the flush never reaches full scale at ss_cold when
+       light falls during the whole line, and reading the column at SHS
+       instead of SHS_TOP shifts the reference.
+     - Breaks the readout bench
+     - Bench light pulses end before SHS_TOP opens. Column levels are read at
+       the opening edges of SHS_TOP and SHR_TOP. Columns above 300 mV are not
+       judged and the column after the over-range one is.
+     - readout bench (rows readout, gain, nonlinearity)
+   * - 3
+     - HOLD asserted after the sampling edge leaves part of the charge on Cs,
+       so only about half of the settling error shows.
+     - Breaks the settling bench
+     - HOLD is a clock enable of the sequencer, asserted in clock 18, and the
+       figure is the output move over the next 10 us with XFER held closed.
+     - settling bench at ss_cold (row settling)
+   * - 4
+     - With the switches held in the transfer phase, the bus, the crowbar node
+       and the CMFB node are defined only by stored charge, so the operating
+       point can put the OTA at a rail.
+     - Breaks the stability and noise benches
+     - Bench-only 1 GH inductors tie each such node to its held-phase value.
+       The decks print the common modes and print no figure when one lies more
+       than 20 mV from VCM.
+     - stability and noise benches (rows pm_diff, pm_cmfb, noise)
+   * - 5
+     - The switched-capacitor CMFB starts from power-up with empty capacitors,
+       so the output common mode is about 0.25 V off at column 0.
+     - Breaks the first line after power-up
+     - PHA and PHB alternate with AMP_RST closed through wake-up, flush and
+       row sampling, ten refreshes or more before column 0.
+     - startup bench, CMFB charge started at either rail (row startup)
+   * - 6
+     - A regular pfet_01v8 input pair needs about 1.05 V of source-gate voltage
+       at 0 C, which leaves the tail no headroom at 1.7 V.
+     - Blocks settling and readout at ss_cold
+     - Input pair pfet_01v8_lvt. The stability bench prints the tail
+       source-drain voltage.
+     - stability bench figure tail_vsd_v; rows settling and readout at ss_cold
+   * - 7
+     - The power table divided only the load energy by 80 us. Counted by the
+       rule for every static current, the total is 23 uW, not 19.
+     - Stretch row only
+     - Budget recomputed with the VCMS buffer. The 20 uW stretch row is
+       stated as missed by the budget.
+     - readout bench figure power_uw (rows power, power_stretch)
+   * - 8
+     - The amplifier reset shorts Cf, so the OTA offset reaches the output as
+       (1 + Cs/Cf) Vos and its 1/f noise is not double sampled.
+     - Accuracy of real parts, noise margin
+     - The offset is common to every column and is stated as a black-level
+       offset. The dark bench prints the dark mean of each sample. Input pair
+       and folding sinks have 20 um2 or more.
+     - dark bench figure dark_mean_mv; noise bench
+   * - 9
+     - DC gain was set at ss_cold only. At ff_hot it falls to about 66 dB and
+       the finite-gain error grows to 1.3 mV.
+     - Readout margin
+     - 70 dB or more of DC gain at every corner.
+     - readout row at ff_hot
+   * - 10
+     - The CI time estimate left out the planted faults, which rerun their rows
+       at every corner.
+     - CI time on small machines
+     - Faults are aimed at the shortest bench that catches them. The
+       sequencer clock stays inside the XSPICE domain. Each bench's CPU time
+       is printed by every CI run.
+     - CI log
+   * - 11
+     - Row 1 exists to expose the VCMS residue at uniform full scale. A light
+       set for 300 mV at typical can give 306 mV at another corner, so every
+       column of row 1 falls out of the judged range and the row passes on
+       row 0 alone.
+     - Hides case 1 at the corners
+     - The row 1 light is set for each corner (by supply) to give a 290 to
+       300 mV column drop, and the readout figures are not printed unless
+       every column of row 1 lies in that range.
+     - readout bench at every corner
+   * - 12
+     - If HOLD were captured by a flip-flop that then gated the sequencer, the
+       edge that samples HOLD would still end the transfer, and the settling
+       figure would read about half of the real error.
+     - Breaks the settling bench
+     - HOLD is a clock enable: a clock edge that samples HOLD high changes no
+       register and no output. The settling figure is not printed unless
+       XFER of the column is still asserted 10 us after the sampling edge.
+     - settling bench at ss_cold; the sequencer's own self-checking bench is
+       not built yet (signoff/pending)

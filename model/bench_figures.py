@@ -1,0 +1,112 @@
+"""Print the figures of a Nipcast bench from the tables that its deck wrote.
+
+Run by the sign-off tool after each run of a deck: python3 model/bench_figures.py BENCH
+reads the tables in $SIGNOFF_DIR (or the folder given as a second argument).
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from nipcast import figures  # noqa: E402
+
+ROW1_LIGHT_V = (0.290, 0.300)
+STARTUP_COLUMNS = 4
+SETTLING_COLUMN = 15
+TRANSFER_TIME = 14 * 250e-9
+SETTLING_WAIT = 10e-6
+
+
+def show_line(name, signal, reset, outputs):
+    print(f"{name}: column  signal_v  reset_v  difference_mv  output_mv  error_pct")
+    differences = figures.column_differences(signal, reset)
+    for column, (sig, rst, diff, out, err) in enumerate(zip(
+            signal, reset, differences, outputs, figures.errors_pct(differences, outputs))):
+        print(f"{name}: {column:6d}  {sig:8.4f}  {rst:7.4f}  {1e3 * diff:13.2f}"
+              f"  {1e3 * out:9.2f}  {err:9.3f}")
+
+
+def readout(folder):
+    table = figures.read_table(os.path.join(folder, "readout.txt"))
+    judged, gain_x, gain_y = [], [], []
+    for line in (0, 1):
+        signal, reset, outputs = figures.line_samples(table, line)
+        show_line(f"row{line}", signal, reset, outputs)
+        differences = figures.column_differences(signal, reset)
+        errors = figures.errors_pct(differences, outputs)
+        kept = figures.in_scale(differences)
+        if line == 1:
+            low, high = ROW1_LIGHT_V
+            off = [k for k, diff in enumerate(differences) if not low <= diff <= high]
+            if off:
+                raise ValueError(f"row 1 columns {off} lie outside the 290 to 300 mV light,"
+                                 " so the uniform full-scale row is not wholly judged")
+        else:
+            gain_x = [differences[k] for k in kept]
+            gain_y = [outputs[k] for k in kept]
+        judged += [(line, k, errors[k]) for k in kept]
+    index, error = figures.worst([entry[2] for entry in judged])
+    line, column = judged[index][:2]
+    print(f"worst column: row {line} column {column}, {error:.3f} % of full scale")
+    slope, _ = figures.fit_line(gain_x, gain_y)
+    start = figures.crossings(table["time"], figures.vector(table, "row_sel0"),
+                              figures.half_supply(table), falling=False)
+    if not start:
+        raise ValueError("row 0 is never selected")
+    print(f"max_error_pct = {abs(error):.4f}")
+    print(f"gain = {slope:.5f}")
+    print(f"nl_pct = {figures.nonlinearity_pct(gain_x, gain_y):.4f}")
+    print(f"power_uw = {1e6 * figures.average_power(table, start[0]):.3f}")
+
+
+def dark(folder):
+    table = figures.read_table(os.path.join(folder, "dark.txt"))
+    signal, reset, outputs = figures.line_samples(table, 0)
+    show_line("dark", signal, reset, outputs)
+    referred = [out / figures.NOMINAL_GAIN for out in outputs]
+    print(f"fpn_mv = {1e3 * figures.rms_about_mean(referred):.4f}")
+    print(f"dark_mean_mv = {1e3 * sum(referred) / len(referred):.4f}")
+
+
+def startup(folder):
+    errors = []
+    for start in ("low", "high"):
+        table = figures.read_table(os.path.join(folder, f"startup_{start}.txt"))
+        signal, reset, outputs = figures.line_samples(table, 0, STARTUP_COLUMNS)
+        show_line(f"cmfb_{start}", signal, reset, outputs)
+        errors += figures.errors_pct(figures.column_differences(signal, reset), outputs)
+    print(f"max_error_pct = {abs(figures.worst(errors)[1]):.4f}")
+
+
+def settling(folder):
+    table = figures.read_table(os.path.join(folder, "settling.txt"))
+    time = table["time"]
+    level = figures.half_supply(table)
+    transfer = figures.vector(table, f"xfer{SETTLING_COLUMN}")
+    starts = figures.crossings(time, transfer, level, falling=False)
+    if not starts:
+        raise ValueError(f"column {SETTLING_COLUMN} is never transferred")
+    edge = starts[0] + TRANSFER_TIME
+    later = edge + SETTLING_WAIT
+    if figures.value_at(time, transfer, later) < level:
+        raise ValueError("the transfer switch opened under HOLD")
+    output = [p - n for p, n in zip(figures.vector(table, "outp"), figures.vector(table, "outn"))]
+    at_edge = figures.value_at(time, output, edge)
+    final = figures.value_at(time, output, later)
+    print(f"output at the sampling edge {1e3 * at_edge:.3f} mV, 10 us later {1e3 * final:.3f} mV")
+    print(f"error_mv = {1e3 * abs(at_edge - final):.4f}")
+
+
+BENCHES = {"readout": readout, "dark": dark, "startup": startup, "settling": settling}
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
+        raise SystemExit(f"usage: bench_figures.py {{{','.join(BENCHES)}}} [FOLDER]")
+    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", ".")
+    BENCHES[arguments[0]](folder)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,185 @@
+"""Figures of the Nipcast benches, computed from ngspice wrdata tables.
+
+Every function raises ValueError on input it cannot judge, so a bench with a
+missing or garbled table fails instead of printing a figure.
+"""
+
+import math
+
+FULL_SCALE_V = 0.6
+COLUMN_SWING_V = 0.3
+NOMINAL_GAIN = 2.0
+COLUMNS = 16
+
+
+def read_table(path):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise ValueError(f"{path}: fewer than two data rows")
+    names = [_vector_name(word) for word in lines[0]]
+    # 'wrdata all' lists the scale once more among the vectors
+    kept = [index for index, name in enumerate(names) if index == 0 or name != names[0]]
+    if len({names[index] for index in kept}) != len(kept):
+        raise ValueError(f"{path}: repeated vector names")
+    columns = {names[index]: [] for index in kept}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise ValueError(f"{path}:{number}: {len(words)} values for {len(names)} vectors")
+        try:
+            values = [float(words[index]) for index in kept]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{path}:{number}: value not finite")
+        scale = columns[names[0]]
+        if scale and values[0] < scale[-1]:
+            raise ValueError(f"{path}:{number}: time goes back")
+        # an event at a breakpoint gives two rows at one time; the later one stands
+        repeat = bool(scale) and values[0] == scale[-1]
+        for index, value in zip(kept, values):
+            if repeat:
+                columns[names[index]][-1] = value
+            else:
+                columns[names[index]].append(value)
+    if len(columns[names[0]]) < 2:
+        raise ValueError(f"{path}: fewer than two time points")
+    return columns
+
+
+def _vector_name(word):
+    name = word.lower()
+    if name.endswith("#branch"):
+        return f"i({name[:-len('#branch')]})"
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name.rsplit(".", 1)[-1]
+
+
+def vector(table, name):
+    try:
+        return table[name]
+    except KeyError:
+        raise ValueError(f"vector {name} is missing") from None
+
+
+def crossings(time, values, level, falling):
+    """Times at which values cross level, falling or rising, by linear interpolation."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if falling and before >= level > after or not falling and before <= level < after:
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise ValueError(f"time {when:.4e} s lies outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    share = (when - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def half_supply(table):
+    return max(vector(table, "vdd")) / 2
+
+
+def line_samples(table, line, columns=COLUMNS):
+    """Column levels and outputs of the first columns of one line: signal, reset and output lists."""
+    time = vector(table, "time")
+    level = half_supply(table)
+    signal_edges = crossings(time, vector(table, "shs_top"), level, falling=True)
+    reset_edges = crossings(time, vector(table, "shr_top"), level, falling=True)
+    if len(signal_edges) <= line or len(reset_edges) <= line:
+        raise ValueError(f"line {line}: its sampling edges are not in the run")
+    output = [p - n for p, n in zip(vector(table, "outp"), vector(table, "outn"))]
+    signal, reset, result = [], [], []
+    for column in range(columns):
+        column_line = vector(table, f"col{column}")
+        signal.append(value_at(time, column_line, signal_edges[line]))
+        reset.append(value_at(time, column_line, reset_edges[line]))
+        # the bus taps start to open well above half supply, so the output is
+        # read where the falling transfer gate passes 90 % of the supply
+        transfer_ends = [edge for edge in
+                         crossings(time, vector(table, f"xfer{column}"), 1.8 * level,
+                                   falling=True)
+                         if edge > reset_edges[line]]
+        if not transfer_ends:
+            raise ValueError(f"line {line}: transfer of column {column} does not end in the run")
+        result.append(value_at(time, output, transfer_ends[0]))
+    return signal, reset, result
+
+
+def column_differences(signal, reset):
+    return [r - s for s, r in zip(signal, reset)]
+
+
+def errors_pct(differences, outputs, gain=NOMINAL_GAIN):
+    return [100 * (out - gain * diff) / FULL_SCALE_V for diff, out in zip(differences, outputs)]
+
+
+def in_scale(differences):
+    """Indices of the columns judged: a column difference of at most 300 mV."""
+    return [index for index, diff in enumerate(differences) if diff <= COLUMN_SWING_V]
+
+
+def worst(values):
+    """Index and value of the entry of largest magnitude; the first wins a tie."""
+    if not values:
+        raise ValueError("no values to judge")
+    index = max(range(len(values)), key=lambda k: (abs(values[k]), -k))
+    return index, values[index]
+
+
+def fit_line(x, y):
+    """Least-squares straight line: slope and intercept."""
+    count = len(x)
+    if count < 2 or count != len(y):
+        raise ValueError("a line fit needs two or more pairs")
+    mean_x, mean_y = sum(x) / count, sum(y) / count
+    spread = sum((value - mean_x) ** 2 for value in x)
+    if spread == 0:
+        raise ValueError("a line fit needs two distinct x values")
+    slope = sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def nonlinearity_pct(x, y):
+    slope, intercept = fit_line(x, y)
+    residues = [b - (slope * a + intercept) for a, b in zip(x, y)]
+    return 100 * abs(worst(residues)[1]) / FULL_SCALE_V
+
+
+def rms_about_mean(values):
+    if len(values) < 2:
+        raise ValueError("an rms over columns needs two or more columns")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / len(values))
+
+
+def average_power(table, start, line_time=100e-6, pixel_time=80e-6):
+    """Energy from the supply over one line, divided by the time of its 16 pixels."""
+    time = vector(table, "time")
+    if not (time[0] <= start and start + line_time <= time[-1]):
+        raise ValueError("the line for the power figure is not wholly in the run")
+    supply = vector(table, "vdd")
+    current = vector(table, "i(vsupply)")
+    energy = 0.0
+    for index in range(1, len(time)):
+        left, right = time[index - 1], time[index]
+        low, high = max(left, start), min(right, start + line_time)
+        if high <= low:
+            continue
+        power_left = -supply[index - 1] * current[index - 1]
+        power_right = -supply[index] * current[index]
+        energy += (power_left + power_right) / 2 * (high - low)
+    return energy / pixel_time

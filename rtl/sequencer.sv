@@ -1,0 +1,164 @@
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        hold,
+    output logic [3:0]  row_sel,
+    output logic [3:0]  row_rst,
+    output logic        load_en,
+    output logic        shs_top,
+    output logic        shs,
+    output logic        shr_top,
+    output logic        shr,
+    output logic [15:0] xfer,
+    output logic        amp_rst,
+    output logic        pha,
+    output logic        phb
+);
+
+    localparam logic [1:0] WAKE  = 2'd0;
+    localparam logic [1:0] FLUSH = 2'd1;
+    localparam logic [1:0] RUN   = 2'd2;
+
+    localparam int WAKE_CLOCKS  = 32;
+    localparam int FLUSH_CLOCKS = 20;
+    localparam int SLOT_CLOCKS  = 20;
+    localparam int LINE_SLOTS   = 20;
+    localparam int SAMPLE_SLOTS = 4;
+
+    // state
+    logic [1:0] mode, mode_next;
+    logic [4:0] slot, slot_next;
+    logic [4:0] tick, tick_next;
+    logic [1:0] row, row_next;
+
+    // line clock = 20 * slot + tick
+    logic [8:0] line_clock;
+    logic [8:0] line_clock_next;
+    logic [2:0] phase_next;
+    logic [3:0] column_next;
+
+    logic [3:0]  row_sel_next, row_rst_next;
+    logic        load_en_next, shs_top_next, shs_next, shr_top_next, shr_next;
+    logic [15:0] xfer_next;
+    logic        amp_rst_next, pha_next, phb_next;
+
+    assign line_clock = {slot, 4'b0} + {2'b0, slot, 2'b0} + {4'b0, tick};
+
+    // next state
+    always_comb begin
+        mode_next = mode;
+        row_next  = row;
+        slot_next = slot;
+        tick_next = tick;
+
+        if (tick == 5'(SLOT_CLOCKS - 1)) begin
+            tick_next = '0;
+            slot_next = (slot == 5'(LINE_SLOTS - 1)) ? '0 : slot + 5'd1;
+        end else begin
+            tick_next = tick + 5'd1;
+        end
+
+        case (mode)
+            WAKE:
+                if (line_clock == 9'(WAKE_CLOCKS - 1)) begin
+                    mode_next = FLUSH;
+                    slot_next = '0;
+                    tick_next = '0;
+                end
+            FLUSH:
+                if (line_clock == 9'(FLUSH_CLOCKS - 1)) begin
+                    mode_next = RUN;
+                    row_next  = '0;
+                    slot_next = '0;
+                    tick_next = '0;
+                end
+            default:
+                if (slot == 5'(LINE_SLOTS - 1) && tick == 5'(SLOT_CLOCKS - 1))
+                    row_next = row + 2'd1;
+        endcase
+    end
+
+    assign line_clock_next = {slot_next, 4'b0} + {2'b0, slot_next, 2'b0} + {4'b0, tick_next};
+    assign phase_next = line_clock_next[2:0];
+    assign column_next = 4'(slot_next - 5'(SAMPLE_SLOTS));
+
+    // outputs for the next state
+    always_comb begin
+        row_sel_next = '0;
+        row_rst_next = '0;
+        load_en_next = 1'b0;
+        shs_top_next = 1'b0;
+        shs_next     = 1'b0;
+        shr_top_next = 1'b0;
+        shr_next     = 1'b0;
+        xfer_next    = '0;
+
+        // cmfb refresh with the amplifier in reset
+        amp_rst_next = 1'b1;
+        pha_next     = phase_next <= 3'd2;
+        phb_next     = phase_next >= 3'd4 && phase_next <= 3'd6;
+
+        if (mode_next == FLUSH && line_clock_next >= 9'd4 && line_clock_next <= 9'd7)
+            row_rst_next = '1;
+
+        if (mode_next == RUN) begin
+            if (slot_next < 5'(SAMPLE_SLOTS)) begin
+                // row sampling
+                row_sel_next[row_next] = line_clock_next <= 9'd57;
+                load_en_next           = line_clock_next <= 9'd57;
+                shs_top_next           = line_clock_next <= 9'd23;
+                shs_next               = line_clock_next <= 9'd24;
+                row_rst_next[row_next] = line_clock_next >= 9'd26 && line_clock_next <= 9'd29;
+                shr_top_next           = line_clock_next >= 9'd31 && line_clock_next <= 9'd55;
+                shr_next               = line_clock_next >= 9'd31 && line_clock_next <= 9'd56;
+            end else begin
+                // column transfer
+                amp_rst_next            = tick_next <= 5'd3;
+                pha_next                = tick_next <= 5'd3;
+                phb_next                = tick_next >= 5'd5 && tick_next <= 5'd18;
+                xfer_next[column_next]  = tick_next >= 5'd5 && tick_next <= 5'd18;
+            end
+        end
+    end
+
+    // hold enables every register directly, so the edge that samples it high
+    // changes nothing (a registered hold would act one clock late)
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mode    <= WAKE;
+            slot    <= '0;
+            tick    <= '0;
+            row     <= '0;
+            row_sel <= '0;
+            row_rst <= '0;
+            load_en <= 1'b0;
+            shs_top <= 1'b0;
+            shs     <= 1'b0;
+            shr_top <= 1'b0;
+            shr     <= 1'b0;
+            xfer    <= '0;
+            amp_rst <= 1'b1;
+            pha     <= 1'b1;
+            phb     <= 1'b0;
+        end else if (!hold) begin
+            mode    <= mode_next;
+            slot    <= slot_next;
+            tick    <= tick_next;
+            row     <= row_next;
+            row_sel <= row_sel_next;
+            row_rst <= row_rst_next;
+            load_en <= load_en_next;
+            shs_top <= shs_top_next;
+            shs     <= shs_next;
+            shr_top <= shr_top_next;
+            shr     <= shr_next;
+            xfer    <= xfer_next;
+            amp_rst <= amp_rst_next;
+            pha     <= pha_next;
+            phb     <= phb_next;
+        end
+    end
+
+endmodule

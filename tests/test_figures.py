@@ -1,0 +1,167 @@
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+
+import bench_figures  # noqa: E402
+from nipcast import figures  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def test_table_reads_names_and_values():
+    table = figures.read_table(os.path.join(CASES, "small_table.txt"))
+    assert table["shs_top"] == [0.0, 1.8, 0.0]
+    assert table["vdd"][1] == 1.8
+
+
+@pytest.mark.parametrize("name", ["garbled_table.txt", "short_row_table.txt"])
+def test_garbled_table_fails(name):
+    with pytest.raises(ValueError):
+        figures.read_table(os.path.join(CASES, name))
+
+
+def test_missing_table_fails():
+    with pytest.raises(OSError):
+        figures.read_table(os.path.join(CASES, "no_such_table.txt"))
+
+
+def test_crossings_tell_rising_from_falling():
+    time = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 2.0, 2.0, 0.0]
+    assert figures.crossings(time, values, 1.0, falling=False) == [0.5]
+    assert figures.crossings(time, values, 1.0, falling=True) == [2.5]
+
+
+def test_error_is_against_twice_the_difference():
+    differences = figures.column_differences([0.60, 0.50], [0.70, 0.80])
+    assert differences == pytest.approx([0.10, 0.30])
+    errors = figures.errors_pct(differences, [0.20, 0.606])
+    assert errors == pytest.approx([0.0, 1.0])
+
+
+def test_swapped_samples_flip_the_sign():
+    forward = figures.column_differences([0.5], [0.8])
+    swapped = figures.column_differences([0.8], [0.5])
+    assert forward[0] == pytest.approx(-swapped[0])
+    assert figures.errors_pct(swapped, [0.6])[0] == pytest.approx(200.0)
+
+
+def test_in_scale_drops_only_over_range_columns():
+    assert figures.in_scale([0.0, 0.15, 0.30, 0.32, 0.29]) == [0, 1, 2, 4]
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.1, -0.5, 0.3], (1, -0.5)),
+    ([0.3, -0.5, 0.1], (1, -0.5)),
+    ([0.2, 0.4], (1, 0.4)),
+    ([0.4, 0.2], (0, 0.4)),
+])
+def test_worst_column_in_either_order(values, expected):
+    assert figures.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        figures.worst([])
+
+
+def test_line_fit_gives_the_gain():
+    x = [0.0, 0.1, 0.2, 0.3]
+    slope, intercept = figures.fit_line(x, [2 * value + 0.01 for value in x])
+    assert slope == pytest.approx(2.0)
+    assert intercept == pytest.approx(0.01)
+
+
+def test_nonlinearity_of_one_bent_point():
+    x = [0.0, 0.1, 0.2, 0.3, 0.4]
+    y = [2 * value for value in x]
+    y[2] += 0.0075
+    # the fit takes a fifth of the bend, so 6 mV of residue remains: 1 % of 600 mV
+    assert figures.nonlinearity_pct(x, y) == pytest.approx(1.0)
+
+
+def test_rms_ignores_the_common_level():
+    assert figures.rms_about_mean([1.0, -1.0, 1.0, -1.0]) == pytest.approx(1.0)
+    assert figures.rms_about_mean([3.0, 1.0, 3.0, 1.0]) == pytest.approx(1.0)
+
+
+def test_power_counts_a_line_over_its_pixel_time():
+    time = [index * 10e-6 for index in range(21)]
+    table = {"time": time, "vdd": [1.8] * 21, "i(vsupply)": [-10e-6] * 21}
+    # 18 uW for 100 us, spread over the 80 us of 16 pixels
+    assert figures.average_power(table, 50e-6) == pytest.approx(22.5e-6)
+    with pytest.raises(ValueError):
+        figures.average_power(table, 150e-6)
+
+
+def synthetic_line(outputs, signal=0.70, drops=None, vdd=1.8):
+    """Table of one line: SHS_TOP falls at 6 us, SHR_TOP at 14 us, XFER k at 24 + 5 k us."""
+    drops = drops or [0.0] * 16
+    steps = [index * 0.25e-6 for index in range(401)]
+    table = {"time": steps, "vdd": [vdd] * len(steps), "row_sel0": [vdd] * len(steps)}
+
+    def gate(opens, closes):
+        return [vdd if opens <= t < closes else 0.0 for t in steps]
+
+    table["shs_top"] = gate(0.0, 6.1e-6)
+    table["shr_top"] = gate(7.9e-6, 14.1e-6)
+    out_p, out_n = [], []
+    for t in steps:
+        column = min(15, max(0, int((t - 20e-6) // 5e-6)))
+        value = outputs[column] if t >= 20e-6 else 0.0
+        out_p.append(0.75 + value / 2)
+        out_n.append(0.75 - value / 2)
+    table["outp"], table["outn"] = out_p, out_n
+    for column in range(16):
+        table[f"col{column}"] = [signal - drops[column] if t < 7e-6 else signal for t in steps]
+        table[f"xfer{column}"] = gate(21.3e-6 + 5e-6 * column, 24.1e-6 + 5e-6 * column)
+    return table
+
+
+def test_line_samples_read_at_the_edges():
+    drops = [0.02 * column for column in range(16)]
+    outputs = [2 * drop + 0.001 for drop in drops]
+    signal, reset, result = figures.line_samples(synthetic_line(outputs, drops=drops), 0)
+    assert figures.column_differences(signal, reset) == pytest.approx(drops)
+    assert result == pytest.approx(outputs)
+
+
+def test_line_samples_need_every_vector():
+    table = synthetic_line([0.0] * 16)
+    del table["xfer7"]
+    with pytest.raises(ValueError):
+        figures.line_samples(table, 0)
+
+
+def test_a_line_not_in_the_run_fails():
+    with pytest.raises(ValueError):
+        figures.line_samples(synthetic_line([0.0] * 16), 1)
+
+
+def test_bench_without_its_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        bench_figures.main(["dark", str(tmp_path)])
+
+
+def test_unknown_bench_fails():
+    with pytest.raises(SystemExit):
+        bench_figures.main(["nokit"])
+
+
+def test_table_of_wrdata_all_drops_the_repeated_scale():
+    table = figures.read_table(os.path.join(CASES, "wrdata_all_table.txt"))
+    assert sorted(table) == ["i(vsupply)", "outp", "time", "vdd"]
+    assert table["i(vsupply)"] == [0.0, -2e-06]
+
+
+def test_table_keeps_the_later_of_two_rows_at_one_time(tmp_path):
+    path = tmp_path / "repeat.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-6 2\n 1e-6 3\n 2e-6 4\n")
+    assert figures.read_table(str(path)) == {"time": [0.0, 1e-6, 2e-6], "a": [1.0, 3.0, 4.0]}
+    path.write_text(" time v(a)\n 0 1\n 2e-6 2\n 1e-6 3\n")
+    with pytest.raises(ValueError):
+        figures.read_table(str(path))
