@@ -106,7 +106,7 @@ so and stands in signoff/pending.
      - The row 1 light is set for each corner (by supply) to give a 290 to
        300 mV column drop, and the readout figures are not printed unless
        every column of row 1 lies in that range.
-     - readout bench at every corner
+     - readout bench at every corner, project row row1_judged
    * - 12
      - If HOLD were captured by a flip-flop that then gated the sequencer, the
        edge that samples HOLD would still end the transfer, and the settling
@@ -115,5 +115,5 @@ so and stands in signoff/pending.
      - HOLD is a clock enable: a clock edge that samples HOLD high changes no
        register and no output. The settling figure is not printed unless
        XFER of the column is still asserted 10 us after the sampling edge.
-     - settling bench at ss_cold; the sequencer's own self-checking bench is
-       not built yet (signoff/pending)
+     - settling bench at ss_cold, project row hold_keeps_transfer; the
+       sequencer's own self-checking bench is not built yet (signoff/pending)

@@ -39,6 +39,7 @@ def readout(folder):
         if line == 1:
             low, high = ROW1_LIGHT_V
             off = [k for k, diff in enumerate(differences) if not low <= diff <= high]
+            print(f"row1_columns_judged = {len(differences) - len(off)}")
             if off:
                 raise ValueError(f"row 1 columns {off} lie outside the 290 to 300 mV light,"
                                  " so the uniform full-scale row is not wholly judged")
@@ -89,7 +90,9 @@ def settling(folder):
         raise ValueError(f"column {SETTLING_COLUMN} is never transferred")
     edge = starts[0] + TRANSFER_TIME
     later = edge + SETTLING_WAIT
-    if figures.value_at(time, transfer, later) < level:
+    held = figures.value_at(time, transfer, later)
+    print(f"xfer_held_pct = {100 * held / (2 * level):.2f}")
+    if held < level:
         raise ValueError("the transfer switch opened under HOLD")
     output = [p - n for p, n in zip(figures.vector(table, "outp"), figures.vector(table, "outn"))]
     at_edge = figures.value_at(time, output, edge)

@@ -54,6 +54,8 @@ low). The noise row is run at 70 C at every corner.
 | Settling, distance from final value at the sampling edge (mV) | 1.0 max | | 0.322 | | settling |
 | Phase margin, differential loop (deg) | 55 min | 89.7 | 90.7 | 89.5 | stability |
 | Phase margin, CMFB loop (deg) | 55 min | 84.3 | 81.3 | 83.7 | stability |
+| Row 1 columns judged at uniform full scale (of 16) | 16 min | 16 | 16 | 16 | readout |
+| Far transfer gate under HOLD, 10 us after the edge (% of supply) | 90 min | | 100 | | settling |
 | Loop unity-gain frequency, differential (MHz) | | 0.67 | 0.64 | 0.68 | stability |
 | OTA tail source-drain voltage (V) | 0.25 min (plan) | 0.60 | 0.40 | 0.82 | stability |
 
@@ -62,6 +64,15 @@ the frozen reset charge, because ngspice has no periodic noise analysis. Power i
 supply energy of one 100 us line divided by the 80 us of its 16 pixels and does not
 include the sequencer logic, which runs in Icarus. Rows that are not built or not met
 stand in `signoff/pending`; the stretch rows (noise 400 uV, power 20 uW) gate nothing.
+
+The plots come from the readout tables of the same run (`make plots` after
+`make signoff`; the script needs matplotlib): the transfer of rows 0 and 1 at the three
+corners, the error of every judged column, and the outputs and the column 15 line over
+row 0 at tt. Column 8 of row 0 is the over-range column and is not judged.
+
+![readout transfer](doc/readout_transfer.png)
+![readout error](doc/readout_error.png)
+![row 0 at tt](doc/readout_waveform.png)
 
 ## Tools
 
