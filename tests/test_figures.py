@@ -98,28 +98,44 @@ def test_power_counts_a_line_over_its_pixel_time():
         figures.average_power(table, 150e-6)
 
 
-def synthetic_line(outputs, signal=0.70, drops=None, vdd=1.8):
-    """Table of one line: SHS_TOP falls at 6 us, SHR_TOP at 14 us, XFER k at 24 + 5 k us."""
-    drops = drops or [0.0] * 16
-    steps = [index * 0.25e-6 for index in range(401)]
-    table = {"time": steps, "vdd": [vdd] * len(steps), "row_sel0": [vdd] * len(steps)}
+def synthetic_lines(outputs, drops, signal=0.70, vdd=1.8):
+    """Table of whole lines of 100 us: in each, SHS_TOP falls at 6 us, SHR_TOP at
+    14 us and XFER k at 24.1 + 5 k us. outputs and drops hold 16 values a line."""
+    steps = [index * 0.25e-6 for index in range(400 * len(outputs) + 1)]
+    table = {"time": steps, "vdd": [vdd] * len(steps), "i(vsupply)": [-10e-6] * len(steps)}
 
     def gate(opens, closes):
-        return [vdd if opens <= t < closes else 0.0 for t in steps]
+        return [vdd if any(opens + 100e-6 * line <= t < closes + 100e-6 * line
+                           for line in range(len(outputs))) else 0.0 for t in steps]
 
+    table["row_sel0"] = gate(-1e-6, 14.6e-6)
     table["shs_top"] = gate(0.0, 6.1e-6)
     table["shr_top"] = gate(7.9e-6, 14.1e-6)
     out_p, out_n = [], []
     for t in steps:
-        column = min(15, max(0, int((t - 20e-6) // 5e-6)))
-        value = outputs[column] if t >= 20e-6 else 0.0
+        line, within = min(int(t // 100e-6), len(outputs) - 1), t % 100e-6
+        column = min(15, max(0, int((within - 20e-6) // 5e-6)))
+        value = outputs[line][column] if within >= 20e-6 else 0.0
         out_p.append(0.75 + value / 2)
         out_n.append(0.75 - value / 2)
     table["outp"], table["outn"] = out_p, out_n
     for column in range(16):
-        table[f"col{column}"] = [signal - drops[column] if t < 7e-6 else signal for t in steps]
+        table[f"col{column}"] = [signal - drops[min(int(t // 100e-6), len(drops) - 1)][column]
+                                 if t % 100e-6 < 7e-6 else signal for t in steps]
         table[f"xfer{column}"] = gate(21.3e-6 + 5e-6 * column, 24.1e-6 + 5e-6 * column)
     return table
+
+
+def synthetic_line(outputs, drops=None):
+    return synthetic_lines([outputs], [drops or [0.0] * 16])
+
+
+def write_table(table, path):
+    names = list(table)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(table[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
 def test_line_samples_read_at_the_edges():
@@ -165,3 +181,55 @@ def test_table_keeps_the_later_of_two_rows_at_one_time(tmp_path):
     path.write_text(" time v(a)\n 0 1\n 2e-6 2\n 1e-6 3\n")
     with pytest.raises(ValueError):
         figures.read_table(str(path))
+
+
+def readout_folder(tmp_path, row1_drop):
+    row0 = [0.02 * column for column in range(16)]
+    row0[8] = 0.33
+    row1 = [row1_drop] * 16
+    outputs = [[2 * drop + 0.003 for drop in row0], [2 * drop for drop in row1]]
+    write_table(synthetic_lines(outputs, [row0, row1]), tmp_path / "readout.txt")
+    return str(tmp_path)
+
+
+def test_readout_judges_row_1_and_skips_the_over_range_column(tmp_path, capsys):
+    bench_figures.main(["readout", readout_folder(tmp_path, 0.295)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
+    # the 3 mV offset of row 0 is the worst error: 0.5 % of 600 mV
+    assert float(printed["max_error_pct"]) == pytest.approx(0.5, abs=1e-3)
+    assert float(printed["gain"]) == pytest.approx(2.0, abs=1e-4)
+    assert float(printed["row1_columns_judged"]) == 16
+    assert float(printed["power_uw"]) == pytest.approx(22.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("drop", [0.305, 0.280])
+def test_readout_fails_when_row_1_leaves_its_light(tmp_path, drop):
+    with pytest.raises(ValueError):
+        bench_figures.main(["readout", readout_folder(tmp_path, drop)])
+
+
+def settling_folder(tmp_path, held):
+    steps = [index * 0.25e-6 for index in range(81)]
+    table = {"time": steps, "vdd": [1.7] * len(steps)}
+    # XFER passes half supply at 1 us, so the edge is at 4.5 us: the output is 2 mV
+    # short there and final 10 us later
+    table["xfer15"] = [0.85 if t == 1e-6 else 1.7 if 1e-6 < t and (held or t < 4.6e-6) else 0.0
+                       for t in steps]
+    output = [0.598 + 0.002 * min(1.0, max(0.0, (t - 4.5e-6) / 10e-6)) for t in steps]
+    table["outp"] = [0.75 + value / 2 for value in output]
+    table["outn"] = [0.75 - value / 2 for value in output]
+    write_table(table, tmp_path / "settling.txt")
+    return str(tmp_path)
+
+
+def test_settling_is_the_move_after_the_edge(tmp_path, capsys):
+    bench_figures.main(["settling", settling_folder(tmp_path, held=True)])
+    out = capsys.readouterr().out
+    assert "error_mv = 2.0000" in out
+    assert "xfer_held_pct = 100.00" in out
+
+
+def test_settling_fails_when_hold_lets_the_transfer_end(tmp_path):
+    with pytest.raises(ValueError):
+        bench_figures.main(["settling", settling_folder(tmp_path, held=False)])

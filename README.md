@@ -63,7 +63,10 @@ The noise figure is an estimate from .noise with the switches held in each phase
 the frozen reset charge, because ngspice has no periodic noise analysis. Power is the
 supply energy of one 100 us line divided by the 80 us of its 16 pixels and does not
 include the sequencer logic, which runs in Icarus. Rows that are not built or not met
-stand in `signoff/pending`; the stretch rows (noise 400 uV, power 20 uW) gate nothing.
+stand in `signoff/pending`. The stretch rows gate nothing: the noise stretch row (400 uV)
+is missed at every corner, 483 uV at its worst, and the power stretch row (20 uW) is met
+by 19.85 uW only because the sequencer logic is not in that figure (about 3 uW more by
+the plan's estimate).
 
 The plots come from the readout tables of the same run (`make plots` after
 `make signoff`; the script needs matplotlib): the transfer of rows 0 and 1 at the three
@@ -79,7 +82,9 @@ row 0 at tt. Column 8 of row 0 is the over-range column and is not judged.
 The project needs ngspice 45 with XSPICE d_cosim and its Icarus Verilog bridge (ivlng),
 Icarus Verilog, Python 3 with pytest, GNU make, the sky130A PDK under `$PDK_ROOT`, and the
 sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff run` means the
-design is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+design is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`,
+and it is the verdict today: the Python model, the sequencer's own bench and flow, and the
+drawn sc_array are not built yet.
 
 ## Use
 
