@@ -29,6 +29,15 @@ def load(folder):
     return lines
 
 
+def finish(fig, ax, xlabel, ylabel, path, legend_size=8, columns=1):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.legend(fontsize=legend_size, ncol=columns)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 def transfer(lines, path):
     fig, ax = plt.subplots(figsize=(5, 3.6), dpi=90)
     for corner, (_, samples) in lines.items():
@@ -38,12 +47,7 @@ def transfer(lines, path):
             y += [1e3 * out for out in outputs]
         ax.plot(x, y, "o", markersize=3, label=corner)
     ax.plot([0, 360], [0, 720], "k:", linewidth=0.8, label="2 x difference")
-    ax.set_xlabel("column difference Vrst - Vsig (mV)")
-    ax.set_ylabel("OUTP - OUTN (mV)")
-    ax.legend(fontsize=8)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(path)
+    finish(fig, ax, "column difference Vrst - Vsig (mV)", "OUTP - OUTN (mV)", path)
 
 
 def error(lines, path):
@@ -58,13 +62,8 @@ def error(lines, path):
                     label=f"{corner} row {line}")
     ax.axhline(1.0, color="k", linewidth=0.8)
     ax.axhline(-1.0, color="k", linewidth=0.8)
-    ax.set_xlabel("column")
-    ax.set_ylabel("error (% of 600 mV)")
     ax.set_ylim(-1.2, 1.2)
-    ax.legend(fontsize=6, ncol=3)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(path)
+    finish(fig, ax, "column", "error (% of 600 mV)", path, legend_size=6, columns=3)
 
 
 def waveform(lines, path):
@@ -77,12 +76,7 @@ def waveform(lines, path):
     ax.plot(t_us, [table["outp"][k] for k in keep], linewidth=0.8, label="OUTP")
     ax.plot(t_us, [table["outn"][k] for k in keep], linewidth=0.8, label="OUTN")
     ax.plot(t_us, [table["col15"][k] for k in keep], linewidth=0.8, label="COL15")
-    ax.set_xlabel("time from the start of row 0 (us)")
-    ax.set_ylabel("V")
-    ax.legend(fontsize=8)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(path)
+    finish(fig, ax, "time from the start of row 0 (us)", "V", path)
 
 
 def main(arguments):
