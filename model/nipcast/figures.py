@@ -97,6 +97,7 @@ def line_samples(table, line, columns=COLUMNS):
     """Column levels and outputs of the first columns of one line: signal, reset and output lists."""
     time = vector(table, "time")
     level = half_supply(table)
+    transfer_level = 0.9 * max(vector(table, "vdd"))
     signal_edges = crossings(time, vector(table, "shs_top"), level, falling=True)
     reset_edges = crossings(time, vector(table, "shr_top"), level, falling=True)
     if len(signal_edges) <= line or len(reset_edges) <= line:
@@ -110,7 +111,7 @@ def line_samples(table, line, columns=COLUMNS):
         # the bus taps start to open well above half supply, so the output is
         # read where the falling transfer gate passes 90 % of the supply
         transfer_ends = [edge for edge in
-                         crossings(time, vector(table, f"xfer{column}"), 1.8 * level,
+                         crossings(time, vector(table, f"xfer{column}"), transfer_level,
                                    falling=True)
                          if edge > reset_edges[line]]
         if not transfer_ends:
