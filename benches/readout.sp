@@ -8,41 +8,40 @@ Nipcast readout of row 0 at 16 levels and row 1 at uniform full scale
 * parameters
 .param t_hold=1
 
-* light on row 0, 16 levels with column 8 over range, ends before SHS_TOP opens
-ilight0 pd0 0 pulse(0 {0 * full_scale_light} 16.0u 10n 10n 3.5u 1)
-ilight1 pd1 0 pulse(0 {0.02 * full_scale_light} 16.0u 10n 10n 3.5u 1)
-ilight2 pd2 0 pulse(0 {0.05 * full_scale_light} 16.0u 10n 10n 3.5u 1)
-ilight3 pd3 0 pulse(0 {0.1 * full_scale_light} 16.0u 10n 10n 3.5u 1)
-ilight4 pd4 0 pulse(0 {0.2 * full_scale_light} 16.0u 10n 10n 3.5u 1)
-ilight5 pd5 0 pulse(0 {0.3 * full_scale_light} 16.0u 10n 10n 3.5u 1)
-ilight6 pd6 0 pulse(0 {0.4 * full_scale_light} 16.0u 10n 10n 3.5u 1)
-ilight7 pd7 0 pulse(0 {0.5 * full_scale_light} 16.0u 10n 10n 3.5u 1)
-ilight8 pd8 0 pulse(0 {1.25 * full_scale_light} 16.0u 10n 10n 3.5u 1)
-ilight9 pd9 0 pulse(0 {0.6 * full_scale_light} 16.0u 10n 10n 3.5u 1)
-ilight10 pd10 0 pulse(0 {0.7 * full_scale_light} 16.0u 10n 10n 3.5u 1)
-ilight11 pd11 0 pulse(0 {0.8 * full_scale_light} 16.0u 10n 10n 3.5u 1)
-ilight12 pd12 0 pulse(0 {0.85 * full_scale_light} 16.0u 10n 10n 3.5u 1)
-ilight13 pd13 0 pulse(0 {0.9 * full_scale_light} 16.0u 10n 10n 3.5u 1)
-ilight14 pd14 0 pulse(0 {0.95 * full_scale_light} 16.0u 10n 10n 3.5u 1)
-ilight15 pd15 0 pulse(0 {0.98 * full_scale_light} 16.0u 10n 10n 3.5u 1)
+* light on row 0, 16 levels with column 8 over range
+xlight1 pd1 xnipcast.col1 light start=16.6u drop={0.02 * full_scale_drop}
+xlight2 pd2 xnipcast.col2 light start=16.6u drop={0.05 * full_scale_drop}
+xlight3 pd3 xnipcast.col3 light start=16.6u drop={0.1 * full_scale_drop}
+xlight4 pd4 xnipcast.col4 light start=16.6u drop={0.2 * full_scale_drop}
+xlight5 pd5 xnipcast.col5 light start=16.6u drop={0.3 * full_scale_drop}
+xlight6 pd6 xnipcast.col6 light start=16.6u drop={0.4 * full_scale_drop}
+xlight7 pd7 xnipcast.col7 light start=16.6u drop={0.5 * full_scale_drop}
+xlight8 pd8 xnipcast.col8 light start=16.6u drop={1.25 * full_scale_drop}
+xlight9 pd9 xnipcast.col9 light start=16.6u drop={0.6 * full_scale_drop}
+xlight10 pd10 xnipcast.col10 light start=16.6u drop={0.7 * full_scale_drop}
+xlight11 pd11 xnipcast.col11 light start=16.6u drop={0.8 * full_scale_drop}
+xlight12 pd12 xnipcast.col12 light start=16.6u drop={0.85 * full_scale_drop}
+xlight13 pd13 xnipcast.col13 light start=16.6u drop={0.9 * full_scale_drop}
+xlight14 pd14 xnipcast.col14 light start=16.6u drop={0.95 * full_scale_drop}
+xlight15 pd15 xnipcast.col15 light start=16.6u drop={0.98 * full_scale_drop}
 
 * light on row 1, uniform full scale
-ilight16 pd16 0 pulse(0 {full_scale_light} 116.0u 10n 10n 3.5u 1)
-ilight17 pd17 0 pulse(0 {full_scale_light} 116.0u 10n 10n 3.5u 1)
-ilight18 pd18 0 pulse(0 {full_scale_light} 116.0u 10n 10n 3.5u 1)
-ilight19 pd19 0 pulse(0 {full_scale_light} 116.0u 10n 10n 3.5u 1)
-ilight20 pd20 0 pulse(0 {full_scale_light} 116.0u 10n 10n 3.5u 1)
-ilight21 pd21 0 pulse(0 {full_scale_light} 116.0u 10n 10n 3.5u 1)
-ilight22 pd22 0 pulse(0 {full_scale_light} 116.0u 10n 10n 3.5u 1)
-ilight23 pd23 0 pulse(0 {full_scale_light} 116.0u 10n 10n 3.5u 1)
-ilight24 pd24 0 pulse(0 {full_scale_light} 116.0u 10n 10n 3.5u 1)
-ilight25 pd25 0 pulse(0 {full_scale_light} 116.0u 10n 10n 3.5u 1)
-ilight26 pd26 0 pulse(0 {full_scale_light} 116.0u 10n 10n 3.5u 1)
-ilight27 pd27 0 pulse(0 {full_scale_light} 116.0u 10n 10n 3.5u 1)
-ilight28 pd28 0 pulse(0 {full_scale_light} 116.0u 10n 10n 3.5u 1)
-ilight29 pd29 0 pulse(0 {full_scale_light} 116.0u 10n 10n 3.5u 1)
-ilight30 pd30 0 pulse(0 {full_scale_light} 116.0u 10n 10n 3.5u 1)
-ilight31 pd31 0 pulse(0 {full_scale_light} 116.0u 10n 10n 3.5u 1)
+xlight16 pd16 xnipcast.col0 light start=116.6u drop={full_scale_drop}
+xlight17 pd17 xnipcast.col1 light start=116.6u drop={full_scale_drop}
+xlight18 pd18 xnipcast.col2 light start=116.6u drop={full_scale_drop}
+xlight19 pd19 xnipcast.col3 light start=116.6u drop={full_scale_drop}
+xlight20 pd20 xnipcast.col4 light start=116.6u drop={full_scale_drop}
+xlight21 pd21 xnipcast.col5 light start=116.6u drop={full_scale_drop}
+xlight22 pd22 xnipcast.col6 light start=116.6u drop={full_scale_drop}
+xlight23 pd23 xnipcast.col7 light start=116.6u drop={full_scale_drop}
+xlight24 pd24 xnipcast.col8 light start=116.6u drop={full_scale_drop}
+xlight25 pd25 xnipcast.col9 light start=116.6u drop={full_scale_drop}
+xlight26 pd26 xnipcast.col10 light start=116.6u drop={full_scale_drop}
+xlight27 pd27 xnipcast.col11 light start=116.6u drop={full_scale_drop}
+xlight28 pd28 xnipcast.col12 light start=116.6u drop={full_scale_drop}
+xlight29 pd29 xnipcast.col13 light start=116.6u drop={full_scale_drop}
+xlight30 pd30 xnipcast.col14 light start=116.6u drop={full_scale_drop}
+xlight31 pd31 xnipcast.col15 light start=116.6u drop={full_scale_drop}
 
 .control
 set num_threads=1

@@ -1,6 +1,16 @@
-* light for a 290 to 300 mV column drop, set by corner (supply) because the
-* follower gain and the photodiode capacitance move with it
-.param full_scale_light={vdd < 1.75 ? 1.33n : (vdd > 1.85 ? 1.12n : 1.235n)}
+* full-scale column drop of the bench light
+.param full_scale_drop=0.29
+
+* bench light of one pixel, line 0 starting near 16.1 us and line 1 near 116.1 us
+* The photocurrent stops once the pixel's own column has fallen by the drop from its level at
+* the start, so the column swing is set at any corner and under mismatch. It ends before the
+* top plates leave VCMS at line + 3.5 us.
+.subckt light PD COL params: start=16.6u drop=0 current=5n
+bhold held 0 i=1m * (v(held) - v(COL)) * 0.5 * (1 - tanh((time - {start}) / 2n))
+chold held 0 1p
+bphoto PD 0 i={current} * 0.25 * (1 + tanh((time - {start}) / 5n)) * (1 - tanh((time - {start} - 2.6u) / 5n))
++ * 0.5 * (1 + tanh((v(COL) - v(held) + {drop}) / 3m))
+.ends light
 
 * supply ramp and source impedance
 vsupply supply 0 pwl(0 0 2u {vdd})
@@ -102,7 +112,8 @@ xd63 0 pd63 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
 
 * saves
 .save v(vdd) i(vsupply) v(outp) v(outn)
-+ v(xnipcast.row_sel0) v(xnipcast.shs_top) v(xnipcast.shr_top) v(xnipcast.vcms) v(xnipcast.vcm)
++ v(xnipcast.row_sel0) v(xnipcast.shs_bus) v(xnipcast.shr_bus) v(xnipcast.vcms) v(xnipcast.vcm)
++ v(xnipcast.busp) v(xnipcast.busn)
 + v(xnipcast.col0) v(xnipcast.col1) v(xnipcast.col2) v(xnipcast.col3) v(xnipcast.col4)
 + v(xnipcast.col5) v(xnipcast.col6) v(xnipcast.col7) v(xnipcast.col8) v(xnipcast.col9)
 + v(xnipcast.col10) v(xnipcast.col11) v(xnipcast.col12) v(xnipcast.col13) v(xnipcast.col14)

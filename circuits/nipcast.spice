@@ -17,20 +17,20 @@ Ainputs [RST_N HOLD] [rst_n_d hold_d] seq_in
 
 Asequencer [CLK rst_n_d hold_d]
 + [row_sel0_d row_sel1_d row_sel2_d row_sel3_d row_rst0_d row_rst1_d row_rst2_d row_rst3_d
-+ load_en_d shs_top_d shs_d shr_top_d shr_d xfer0_d xfer1_d xfer2_d
++ load_en_d shs_top_d shs_bus_d shs_d shr_top_d shr_bus_d shr_d xfer0_d xfer1_d xfer2_d
 + xfer3_d xfer4_d xfer5_d xfer6_d xfer7_d xfer8_d xfer9_d xfer10_d
-+ xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d pha_d phb_d] sequencer
++ xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d fb_d fb_n_d cfr_d pha_d phb_d] sequencer
 
 * logic levels to the buffer inputs
 Adrivers
 + [row_sel0_d row_sel1_d row_sel2_d row_sel3_d row_rst0_d row_rst1_d row_rst2_d row_rst3_d
-+ load_en_d shs_top_d shs_d shr_top_d shr_d xfer0_d xfer1_d xfer2_d
++ load_en_d shs_top_d shs_bus_d shs_d shr_top_d shr_bus_d shr_d xfer0_d xfer1_d xfer2_d
 + xfer3_d xfer4_d xfer5_d xfer6_d xfer7_d xfer8_d xfer9_d xfer10_d
-+ xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d pha_d phb_d]
++ xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d fb_d fb_n_d cfr_d pha_d phb_d]
 + [row_sel0_a row_sel1_a row_sel2_a row_sel3_a row_rst0_a row_rst1_a row_rst2_a row_rst3_a
-+ load_en_a shs_top_a shs_a shr_top_a shr_a xfer0_a xfer1_a xfer2_a
++ load_en_a shs_top_a shs_bus_a shs_a shr_top_a shr_bus_a shr_a xfer0_a xfer1_a xfer2_a
 + xfer3_a xfer4_a xfer5_a xfer6_a xfer7_a xfer8_a xfer9_a xfer10_a
-+ xfer11_a xfer12_a xfer13_a xfer14_a xfer15_a amp_rst_a pha_a phb_a] seq_out
++ xfer11_a xfer12_a xfer13_a xfer14_a xfer15_a amp_rst_a fb_a fb_n_a cfr_a pha_a phb_a] seq_out
 
 * row and sample lines, 16 gates and 50 fF each
 Xbuf_row_sel0 row_sel0_a vss vss vdd vdd row_sel0 sky130_fd_sc_hd__buf_2
@@ -43,8 +43,10 @@ Xbuf_row_rst2 row_rst2_a vss vss vdd vdd row_rst2 sky130_fd_sc_hd__buf_2
 Xbuf_row_rst3 row_rst3_a vss vss vdd vdd row_rst3 sky130_fd_sc_hd__buf_2
 Xbuf_load_en load_en_a vss vss vdd vdd load_en sky130_fd_sc_hd__buf_2
 Xbuf_shs_top shs_top_a vss vss vdd vdd shs_top sky130_fd_sc_hd__buf_2
+Xbuf_shs_bus shs_bus_a vss vss vdd vdd shs_bus sky130_fd_sc_hd__buf_2
 Xbuf_shs shs_a vss vss vdd vdd shs sky130_fd_sc_hd__buf_2
 Xbuf_shr_top shr_top_a vss vss vdd vdd shr_top sky130_fd_sc_hd__buf_2
+Xbuf_shr_bus shr_bus_a vss vss vdd vdd shr_bus sky130_fd_sc_hd__buf_2
 Xbuf_shr shr_a vss vss vdd vdd shr sky130_fd_sc_hd__buf_2
 
 * column and amplifier lines, a few gates each
@@ -65,6 +67,9 @@ Xbuf_xfer13 xfer13_a vss vss vdd vdd xfer13 sky130_fd_sc_hd__buf_1
 Xbuf_xfer14 xfer14_a vss vss vdd vdd xfer14 sky130_fd_sc_hd__buf_1
 Xbuf_xfer15 xfer15_a vss vss vdd vdd xfer15 sky130_fd_sc_hd__buf_1
 Xbuf_amp_rst amp_rst_a vss vss vdd vdd amp_rst sky130_fd_sc_hd__buf_1
+Xbuf_fb fb_a vss vss vdd vdd fb sky130_fd_sc_hd__buf_1
+Xbuf_fb_n fb_n_a vss vss vdd vdd fb_n sky130_fd_sc_hd__buf_1
+Xbuf_cfr cfr_a vss vss vdd vdd cfr sky130_fd_sc_hd__buf_1
 Xbuf_pha pha_a vss vss vdd vdd pha sky130_fd_sc_hd__buf_1
 Xbuf_phb phb_a vss vss vdd vdd phb sky130_fd_sc_hd__buf_1
 
@@ -79,8 +84,10 @@ Cw_row_rst2 row_rst2 vss 50f
 Cw_row_rst3 row_rst3 vss 50f
 Cw_load_en load_en vss 50f
 Cw_shs_top shs_top vss 50f
+Cw_shs_bus shs_bus vss 50f
 Cw_shs shs vss 50f
 Cw_shr_top shr_top vss 50f
+Cw_shr_bus shr_bus vss 50f
 Cw_shr shr vss 50f
 Cw_xfer0 xfer0 vss 10f
 Cw_xfer1 xfer1 vss 10f
@@ -99,6 +106,9 @@ Cw_xfer13 xfer13 vss 10f
 Cw_xfer14 xfer14 vss 10f
 Cw_xfer15 xfer15 vss 10f
 Cw_amp_rst amp_rst vss 10f
+Cw_fb fb vss 10f
+Cw_fb_n fb_n vss 10f
+Cw_cfr cfr vss 10f
 Cw_pha pha vss 10f
 Cw_phb phb vss 10f
 
@@ -131,8 +141,8 @@ xload15 col15 vbn load_en VSS column_load
 
 * sampling capacitors, bus and feedback capacitors
 xarray col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
-+ shs_top shs shr_top shr xfer0 xfer1 xfer2 xfer3 xfer4 xfer5 xfer6 xfer7 xfer8 xfer9 xfer10 xfer11 xfer12 xfer13 xfer14 xfer15
-+ amp_rst busp busn OUTP OUTN vcms VSS sc_array
++ shs_top shs_bus shs shr_top shr_bus shr xfer0 xfer1 xfer2 xfer3 xfer4 xfer5 xfer6 xfer7 xfer8 xfer9 xfer10 xfer11 xfer12 xfer13 xfer14 xfer15
++ amp_rst fb fb_n cfr busp busn OUTP OUTN vcms VDD VSS sc_array
 
 * amplifier
 xota busp busn OUTP OUTN cmfb vbp vbpc vbnc VDD VSS ota

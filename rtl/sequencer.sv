@@ -8,11 +8,16 @@ module sequencer (
     output logic [3:0]  row_rst,
     output logic        load_en,
     output logic        shs_top,
+    output logic        shs_bus,
     output logic        shs,
     output logic        shr_top,
+    output logic        shr_bus,
     output logic        shr,
     output logic [15:0] xfer,
     output logic        amp_rst,
+    output logic        fb,
+    output logic        fb_n,
+    output logic        cfr,
     output logic        pha,
     output logic        phb
 );
@@ -40,9 +45,10 @@ module sequencer (
     logic [3:0] column_next;
 
     logic [3:0]  row_sel_next, row_rst_next;
-    logic        load_en_next, shs_top_next, shs_next, shr_top_next, shr_next;
+    logic        load_en_next, shs_top_next, shs_bus_next, shs_next;
+    logic        shr_top_next, shr_bus_next, shr_next;
     logic [15:0] xfer_next;
-    logic        amp_rst_next, pha_next, phb_next;
+    logic        amp_rst_next, fb_next, cfr_next, pha_next, phb_next;
 
     assign line_clock = {slot, 4'b0} + {2'b0, slot, 2'b0} + {4'b0, tick};
 
@@ -90,35 +96,56 @@ module sequencer (
         row_rst_next = '0;
         load_en_next = 1'b0;
         shs_top_next = 1'b0;
+        shs_bus_next = 1'b0;
         shs_next     = 1'b0;
         shr_top_next = 1'b0;
+        shr_bus_next = 1'b0;
         shr_next     = 1'b0;
         xfer_next    = '0;
 
-        // cmfb refresh with the amplifier in reset
+        // amplifier in unity-gain reset with Cf shorted, cmfb refreshed
         amp_rst_next = 1'b1;
+        fb_next      = 1'b1;
+        cfr_next     = 1'b0;
         pha_next     = phase_next <= 3'd2;
         phb_next     = phase_next >= 3'd4 && phase_next <= 3'd6;
 
-        if (mode_next == FLUSH && line_clock_next >= 9'd4 && line_clock_next <= 9'd7)
-            row_rst_next = '1;
+        // flush: every row reset, then the plates of row 0 charged as in a line
+        if (mode_next == FLUSH) begin
+            row_rst_next    = {4{line_clock_next >= 9'd4 && line_clock_next <= 9'd7}};
+            row_sel_next[0] = line_clock_next <= 9'd18;
+            load_en_next    = line_clock_next <= 9'd18;
+            shs_top_next    = line_clock_next <= 9'd15;
+            shr_top_next    = line_clock_next <= 9'd15;
+            shs_next        = line_clock_next <= 9'd16;
+            shr_next        = line_clock_next <= 9'd16;
+        end
 
         if (mode_next == RUN) begin
             if (slot_next < 5'(SAMPLE_SLOTS)) begin
-                // row sampling
+                // row sampling: top plates on vcms for the bulk of the charge, then on
+                // the buses up to the sampling edges at line clocks 23 and 55, which sit
+                // at the same point of the 8-clock cmfb cycle
                 row_sel_next[row_next] = line_clock_next <= 9'd57;
                 load_en_next           = line_clock_next <= 9'd57;
-                shs_top_next           = line_clock_next <= 9'd23;
+                shs_top_next           = line_clock_next <= 9'd13;
+                shs_bus_next           = line_clock_next >= 9'd15 && line_clock_next <= 9'd23;
                 shs_next               = line_clock_next <= 9'd24;
                 row_rst_next[row_next] = line_clock_next >= 9'd26 && line_clock_next <= 9'd29;
-                shr_top_next           = line_clock_next >= 9'd31 && line_clock_next <= 9'd55;
+                shr_top_next           = line_clock_next >= 9'd31 && line_clock_next <= 9'd45;
+                shr_bus_next           = line_clock_next >= 9'd47 && line_clock_next <= 9'd55;
                 shr_next               = line_clock_next >= 9'd31 && line_clock_next <= 9'd56;
             end else begin
-                // column transfer
-                amp_rst_next            = tick_next <= 5'd3;
-                pha_next                = tick_next <= 5'd3;
-                phb_next                = tick_next >= 5'd5 && tick_next <= 5'd18;
-                xfer_next[column_next]  = tick_next >= 5'd5 && tick_next <= 5'd18;
+                // column slot: Cf far plates joined in clocks 1 to 3, transfer in
+                // 5 to 18, far plates on the outputs until the end of clock 19 so the
+                // output is held through the sampling edge; clocks 0 and 4 keep FB
+                // and CFR apart
+                amp_rst_next           = tick_next >= 5'd1 && tick_next <= 5'd3;
+                cfr_next               = tick_next >= 5'd1 && tick_next <= 5'd3;
+                fb_next                = tick_next >= 5'd5;
+                pha_next               = tick_next <= 5'd3;
+                phb_next               = tick_next >= 5'd5 && tick_next <= 5'd18;
+                xfer_next[column_next] = tick_next >= 5'd5 && tick_next <= 5'd18;
             end
         end
     end
@@ -135,11 +162,16 @@ module sequencer (
             row_rst <= '0;
             load_en <= 1'b0;
             shs_top <= 1'b0;
+            shs_bus <= 1'b0;
             shs     <= 1'b0;
             shr_top <= 1'b0;
+            shr_bus <= 1'b0;
             shr     <= 1'b0;
             xfer    <= '0;
             amp_rst <= 1'b1;
+            fb      <= 1'b1;
+            fb_n    <= 1'b0;
+            cfr     <= 1'b0;
             pha     <= 1'b1;
             phb     <= 1'b0;
         end else if (!hold) begin
@@ -151,11 +183,16 @@ module sequencer (
             row_rst <= row_rst_next;
             load_en <= load_en_next;
             shs_top <= shs_top_next;
+            shs_bus <= shs_bus_next;
             shs     <= shs_next;
             shr_top <= shr_top_next;
+            shr_bus <= shr_bus_next;
             shr     <= shr_next;
             xfer    <= xfer_next;
             amp_rst <= amp_rst_next;
+            fb      <= fb_next;
+            fb_n    <= !fb_next;
+            cfr     <= cfr_next;
             pha     <= pha_next;
             phb     <= phb_next;
         end

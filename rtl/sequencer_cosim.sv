@@ -16,8 +16,10 @@ module sequencer_cosim (
     output logic row_rst3,
     output logic load_en,
     output logic shs_top,
+    output logic shs_bus,
     output logic shs,
     output logic shr_top,
+    output logic shr_bus,
     output logic shr,
     output logic xfer0,
     output logic xfer1,
@@ -36,6 +38,9 @@ module sequencer_cosim (
     output logic xfer14,
     output logic xfer15,
     output logic amp_rst,
+    output logic fb,
+    output logic fb_n,
+    output logic cfr,
     output logic pha,
     output logic phb
 );
@@ -48,12 +53,17 @@ module sequencer_cosim (
         .row_rst ({row_rst3, row_rst2, row_rst1, row_rst0}),
         .load_en (load_en),
         .shs_top (shs_top),
+        .shs_bus (shs_bus),
         .shs     (shs),
         .shr_top (shr_top),
+        .shr_bus (shr_bus),
         .shr     (shr),
         .xfer    ({xfer15, xfer14, xfer13, xfer12, xfer11, xfer10, xfer9, xfer8,
                    xfer7, xfer6, xfer5, xfer4, xfer3, xfer2, xfer1, xfer0}),
         .amp_rst (amp_rst),
+        .fb      (fb),
+        .fb_n    (fb_n),
+        .cfr     (cfr),
         .pha     (pha),
         .phb     (phb)
     );

@@ -99,7 +99,7 @@ def test_power_counts_a_line_over_its_pixel_time():
 
 
 def synthetic_lines(outputs, drops, signal=0.70, vdd=1.8):
-    """Table of whole lines of 100 us: in each, SHS_TOP falls at 6 us, SHR_TOP at
+    """Table of whole lines of 100 us: in each, SHS_BUS falls at 6 us, SHR_BUS at
     14 us and XFER k at 24.1 + 5 k us. outputs and drops hold 16 values a line."""
     steps = [index * 0.25e-6 for index in range(400 * len(outputs) + 1)]
     table = {"time": steps, "vdd": [vdd] * len(steps), "i(vsupply)": [-10e-6] * len(steps)}
@@ -109,8 +109,8 @@ def synthetic_lines(outputs, drops, signal=0.70, vdd=1.8):
                            for line in range(len(outputs))) else 0.0 for t in steps]
 
     table["row_sel0"] = gate(-1e-6, 14.6e-6)
-    table["shs_top"] = gate(0.0, 6.1e-6)
-    table["shr_top"] = gate(7.9e-6, 14.1e-6)
+    table["shs_bus"] = gate(0.0, 6.1e-6)
+    table["shr_bus"] = gate(7.9e-6, 14.1e-6)
     out_p, out_n = [], []
     for t in steps:
         line, within = min(int(t // 100e-6), len(outputs) - 1), t % 100e-6

@@ -98,8 +98,8 @@ def line_samples(table, line, columns=COLUMNS):
     time = vector(table, "time")
     level = half_supply(table)
     transfer_level = 0.9 * max(vector(table, "vdd"))
-    signal_edges = crossings(time, vector(table, "shs_top"), level, falling=True)
-    reset_edges = crossings(time, vector(table, "shr_top"), level, falling=True)
+    signal_edges = crossings(time, vector(table, "shs_bus"), level, falling=True)
+    reset_edges = crossings(time, vector(table, "shr_bus"), level, falling=True)
     if len(signal_edges) <= line or len(reset_edges) <= line:
         raise ValueError(f"line {line}: its sampling edges are not in the run")
     output = [p - n for p, n in zip(vector(table, "outp"), vector(table, "outn"))]
