@@ -1,15 +1,16 @@
 * full-scale column drop of the bench light
-.param full_scale_drop=0.29
+.param full_scale_drop=0.265
 
-* bench light of one pixel, line 0 starting near 16.1 us and line 1 near 116.1 us
+* bench light of one pixel, line 0 starting near 15.9 us and line 1 near 115.9 us
 * The photocurrent stops once the pixel's own column has fallen by the drop from its level at
 * the start, so the column swing is set at any corner and under mismatch. It ends before the
-* top plates leave VCMS at line + 3.5 us.
+* top plates leave VCMS at line + 3.5 us, and it fades out as the photodiode nears 0 V, as a
+* saturated photodiode does, so a drop the column cannot reach saturates the pixel.
 .subckt light PD COL params: start=16.6u drop=0 current=5n
 bhold held 0 i=1m * (v(held) - v(COL)) * 0.5 * (1 - tanh((time - {start}) / 2n))
 chold held 0 1p
 bphoto PD 0 i={current} * 0.25 * (1 + tanh((time - {start}) / 5n)) * (1 - tanh((time - {start} - 2.6u) / 5n))
-+ * 0.5 * (1 + tanh((v(COL) - v(held) + {drop}) / 3m))
++ * 0.5 * (1 + tanh((v(COL) - v(held) + {drop}) / 3m)) * 0.5 * (1 + tanh((v(PD) - 0.1) / 20m))
 .ends light
 
 * supply ramp and source impedance
@@ -113,7 +114,7 @@ xd63 0 pd63 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
 * saves
 .save v(vdd) i(vsupply) v(outp) v(outn)
 + v(xnipcast.row_sel0) v(xnipcast.shs_bus) v(xnipcast.shr_bus) v(xnipcast.vcms) v(xnipcast.vcm)
-+ v(xnipcast.busp) v(xnipcast.busn)
++ v(xnipcast.busp) v(xnipcast.busn) v(xnipcast.cmfb) v(xnipcast.xarray.far_p) v(xnipcast.xarray.far_n)
 + v(xnipcast.col0) v(xnipcast.col1) v(xnipcast.col2) v(xnipcast.col3) v(xnipcast.col4)
 + v(xnipcast.col5) v(xnipcast.col6) v(xnipcast.col7) v(xnipcast.col8) v(xnipcast.col9)
 + v(xnipcast.col10) v(xnipcast.col11) v(xnipcast.col12) v(xnipcast.col13) v(xnipcast.col14)

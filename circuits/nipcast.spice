@@ -17,18 +17,18 @@ Ainputs [RST_N HOLD] [rst_n_d hold_d] seq_in
 
 Asequencer [CLK rst_n_d hold_d]
 + [row_sel0_d row_sel1_d row_sel2_d row_sel3_d row_rst0_d row_rst1_d row_rst2_d row_rst3_d
-+ load_en_d shs_top_d shs_bus_d shs_d shr_top_d shr_bus_d shr_d xfer0_d xfer1_d xfer2_d
++ load_en_d vcms_en_d shs_top_d shs_bus_d shs_d shr_top_d shr_bus_d shr_d xfer0_d xfer1_d xfer2_d
 + xfer3_d xfer4_d xfer5_d xfer6_d xfer7_d xfer8_d xfer9_d xfer10_d
 + xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d fb_d fb_n_d cfr_d pha_d phb_d] sequencer
 
 * logic levels to the buffer inputs
 Adrivers
 + [row_sel0_d row_sel1_d row_sel2_d row_sel3_d row_rst0_d row_rst1_d row_rst2_d row_rst3_d
-+ load_en_d shs_top_d shs_bus_d shs_d shr_top_d shr_bus_d shr_d xfer0_d xfer1_d xfer2_d
++ load_en_d vcms_en_d shs_top_d shs_bus_d shs_d shr_top_d shr_bus_d shr_d xfer0_d xfer1_d xfer2_d
 + xfer3_d xfer4_d xfer5_d xfer6_d xfer7_d xfer8_d xfer9_d xfer10_d
 + xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d fb_d fb_n_d cfr_d pha_d phb_d]
 + [row_sel0_a row_sel1_a row_sel2_a row_sel3_a row_rst0_a row_rst1_a row_rst2_a row_rst3_a
-+ load_en_a shs_top_a shs_bus_a shs_a shr_top_a shr_bus_a shr_a xfer0_a xfer1_a xfer2_a
++ load_en_a vcms_en_a shs_top_a shs_bus_a shs_a shr_top_a shr_bus_a shr_a xfer0_a xfer1_a xfer2_a
 + xfer3_a xfer4_a xfer5_a xfer6_a xfer7_a xfer8_a xfer9_a xfer10_a
 + xfer11_a xfer12_a xfer13_a xfer14_a xfer15_a amp_rst_a fb_a fb_n_a cfr_a pha_a phb_a] seq_out
 
@@ -42,6 +42,7 @@ Xbuf_row_rst1 row_rst1_a vss vss vdd vdd row_rst1 sky130_fd_sc_hd__buf_2
 Xbuf_row_rst2 row_rst2_a vss vss vdd vdd row_rst2 sky130_fd_sc_hd__buf_2
 Xbuf_row_rst3 row_rst3_a vss vss vdd vdd row_rst3 sky130_fd_sc_hd__buf_2
 Xbuf_load_en load_en_a vss vss vdd vdd load_en sky130_fd_sc_hd__buf_2
+Xbuf_vcms_en vcms_en_a vss vss vdd vdd vcms_en sky130_fd_sc_hd__buf_1
 Xbuf_shs_top shs_top_a vss vss vdd vdd shs_top sky130_fd_sc_hd__buf_2
 Xbuf_shs_bus shs_bus_a vss vss vdd vdd shs_bus sky130_fd_sc_hd__buf_2
 Xbuf_shs shs_a vss vss vdd vdd shs sky130_fd_sc_hd__buf_2
@@ -83,6 +84,7 @@ Cw_row_rst1 row_rst1 vss 50f
 Cw_row_rst2 row_rst2 vss 50f
 Cw_row_rst3 row_rst3 vss 50f
 Cw_load_en load_en vss 50f
+Cw_vcms_en vcms_en vss 10f
 Cw_shs_top shs_top vss 50f
 Cw_shs_bus shs_bus vss 50f
 Cw_shs shs vss 50f
@@ -150,6 +152,6 @@ xcmfb OUTP OUTN cmfb vcm vbcm pha phb VDD VSS cmfb
 
 * references
 xbias IREF vbn vbp vbpc vbnc vbcm vcm VDD VSS bias
-xvcms vcm vcms load_en vbn vbp VDD VSS vcms_buffer
+xvcms vcm vcms vcms_en vbn vbp VDD VSS vcms_buffer
 
 .ends nipcast

@@ -11,7 +11,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from nipcast import figures  # noqa: E402
 
-ROW1_LIGHT_V = (0.290, 0.300)
+ROW1_LIGHT_V = (0.280, 0.300)
+SATURATION_COLUMNS = (0, 5, 10, 15)
 STARTUP_COLUMNS = 4
 SETTLING_COLUMN = 15
 TRANSFER_TIME = 14 * 250e-9
@@ -25,6 +26,13 @@ def show_line(name, signal, reset, outputs):
             signal, reset, differences, outputs, figures.errors_pct(differences, outputs))):
         print(f"{name}: {column:6d}  {sig:8.4f}  {rst:7.4f}  {1e3 * diff:13.2f}"
               f"  {1e3 * out:9.2f}  {err:9.3f}")
+
+
+def common_offset_mv(differences, outputs, kept):
+    """Mean output error of the judged columns of a row, at the output."""
+    if not kept:
+        raise ValueError("no column of the row is judged")
+    return 1e3 * sum(outputs[k] - figures.NOMINAL_GAIN * differences[k] for k in kept) / len(kept)
 
 
 def readout(folder):
@@ -41,12 +49,13 @@ def readout(folder):
             off = [k for k, diff in enumerate(differences) if not low <= diff <= high]
             print(f"row1_columns_judged = {len(differences) - len(off)}")
             if off:
-                raise ValueError(f"row 1 columns {off} lie outside the 290 to 300 mV light,"
+                raise ValueError(f"row 1 columns {off} lie outside the 280 to 300 mV light,"
                                  " so the uniform full-scale row is not wholly judged")
         else:
             gain_x = [differences[k] for k in kept]
             gain_y = [outputs[k] for k in kept]
         judged += [(line, k, errors[k]) for k in kept]
+        print(f"row{line}_offset_mv = {common_offset_mv(differences, outputs, kept):.4f}")
     index, error = figures.worst([entry[2] for entry in judged])
     line, column = judged[index][:2]
     print(f"worst column: row {line} column {column}, {error:.3f} % of full scale")
@@ -66,8 +75,27 @@ def dark(folder):
     signal, reset, outputs = figures.line_samples(table, 0)
     show_line("dark", signal, reset, outputs)
     referred = [out / figures.NOMINAL_GAIN for out in outputs]
+    differences = figures.column_differences(signal, reset)
     print(f"fpn_mv = {1e3 * figures.rms_about_mean(referred):.4f}")
     print(f"dark_mean_mv = {1e3 * sum(referred) / len(referred):.4f}")
+    print(f"offset_mv = {common_offset_mv(differences, outputs, range(len(outputs))):.4f}")
+    errors = figures.errors_pct(differences, outputs)
+    print(f"max_error_pct = {abs(figures.worst(errors)[1]):.4f}")
+
+
+def saturation(folder):
+    table = figures.read_table(os.path.join(folder, "saturation.txt"))
+    signal, reset, outputs = figures.line_samples(table, 0)
+    show_line("row0", signal, reset, outputs)
+    differences = figures.column_differences(signal, reset)
+    kept = figures.in_scale(differences)
+    print(f"columns_judged = {len(kept)}")
+    if tuple(kept) != SATURATION_COLUMNS:
+        raise ValueError(f"in-scale columns {kept}, not {list(SATURATION_COLUMNS)}:"
+                         " the saturated columns are not saturated or a lit column is over range")
+    errors = figures.errors_pct(differences, outputs)
+    print(f"offset_mv = {common_offset_mv(differences, outputs, kept):.4f}")
+    print(f"max_error_pct = {abs(figures.worst([errors[k] for k in kept])[1]):.4f}")
 
 
 def startup(folder):
@@ -101,7 +129,8 @@ def settling(folder):
     print(f"error_mv = {1e3 * abs(at_edge - final):.4f}")
 
 
-BENCHES = {"readout": readout, "dark": dark, "startup": startup, "settling": settling}
+BENCHES = {"readout": readout, "dark": dark, "startup": startup, "settling": settling,
+           "saturation": saturation}
 
 
 def main(arguments):

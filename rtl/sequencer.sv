@@ -7,6 +7,7 @@ module sequencer (
     output logic [3:0]  row_sel,
     output logic [3:0]  row_rst,
     output logic        load_en,
+    output logic        vcms_en,
     output logic        shs_top,
     output logic        shs_bus,
     output logic        shs,
@@ -45,7 +46,7 @@ module sequencer (
     logic [3:0] column_next;
 
     logic [3:0]  row_sel_next, row_rst_next;
-    logic        load_en_next, shs_top_next, shs_bus_next, shs_next;
+    logic        load_en_next, vcms_en_next, shs_top_next, shs_bus_next, shs_next;
     logic        shr_top_next, shr_bus_next, shr_next;
     logic [15:0] xfer_next;
     logic        amp_rst_next, fb_next, cfr_next, pha_next, phb_next;
@@ -95,6 +96,7 @@ module sequencer (
         row_sel_next = '0;
         row_rst_next = '0;
         load_en_next = 1'b0;
+        vcms_en_next = 1'b1;
         shs_top_next = 1'b0;
         shs_bus_next = 1'b0;
         shs_next     = 1'b0;
@@ -121,6 +123,12 @@ module sequencer (
             shr_next        = line_clock_next <= 9'd16;
         end
 
+        // The vcms follower is switched on three slots ahead of the line, because
+        // its input pair kicks VCM by about 11 mV when it starts, and VCM, the cmfb
+        // reference, must have recovered before the first refresh of the line.
+        if (mode_next == RUN)
+            vcms_en_next = line_clock_next <= 9'd57 || slot_next >= 5'(LINE_SLOTS - 3);
+
         if (mode_next == RUN) begin
             if (slot_next < 5'(SAMPLE_SLOTS)) begin
                 // row sampling: top plates on vcms for the bulk of the charge, then on
@@ -135,6 +143,18 @@ module sequencer (
                 shr_top_next           = line_clock_next >= 9'd31 && line_clock_next <= 9'd45;
                 shr_bus_next           = line_clock_next >= 9'd47 && line_clock_next <= 9'd55;
                 shr_next               = line_clock_next >= 9'd31 && line_clock_next <= 9'd56;
+
+                // The cmfb stays in phase b from before each bus window to one clock past
+                // its sampling edge. Its switching kicks the output common mode, which
+                // the unequal bus loads turn into a differential error at the edge.
+                if (line_clock_next >= 9'd12 && line_clock_next <= 9'd24 ||
+                    line_clock_next >= 9'd44 && line_clock_next <= 9'd56) begin
+                    pha_next = 1'b0;
+                    phb_next = 1'b1;
+                end else if (line_clock_next >= 9'd12 && line_clock_next <= 9'd26 ||
+                             line_clock_next >= 9'd44 && line_clock_next <= 9'd58) begin
+                    pha_next = 1'b0;
+                end
             end else begin
                 // column slot: Cf far plates joined in clocks 1 to 3, transfer in
                 // 5 to 18, far plates on the outputs until the end of clock 19 so the
@@ -161,6 +181,7 @@ module sequencer (
             row_sel <= '0;
             row_rst <= '0;
             load_en <= 1'b0;
+            vcms_en <= 1'b1;
             shs_top <= 1'b0;
             shs_bus <= 1'b0;
             shs     <= 1'b0;
@@ -182,6 +203,7 @@ module sequencer (
             row_sel <= row_sel_next;
             row_rst <= row_rst_next;
             load_en <= load_en_next;
+            vcms_en <= vcms_en_next;
             shs_top <= shs_top_next;
             shs_bus <= shs_bus_next;
             shs     <= shs_next;

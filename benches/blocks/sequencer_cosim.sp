@@ -39,20 +39,20 @@ Ainputs [rst_n_a hold_a] [rst_n_d hold_d] seq_in
 
 Asequencer [clk_d rst_n_d hold_d]
 + [row_sel0_d row_sel1_d row_sel2_d row_sel3_d row_rst0_d row_rst1_d row_rst2_d row_rst3_d
-+ load_en_d shs_top_d shs_d shr_top_d shr_d xfer0_d xfer1_d xfer2_d
++ load_en_d vcms_en_d shs_top_d shs_bus_d shs_d shr_top_d shr_bus_d shr_d xfer0_d xfer1_d xfer2_d
 + xfer3_d xfer4_d xfer5_d xfer6_d xfer7_d xfer8_d xfer9_d xfer10_d
-+ xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d pha_d phb_d] sequencer
++ xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d fb_d fb_n_d cfr_d pha_d phb_d] sequencer
 
 * logic levels to the buffer inputs
 Adrivers
 + [row_sel0_d row_sel1_d row_sel2_d row_sel3_d row_rst0_d row_rst1_d row_rst2_d row_rst3_d
-+ load_en_d shs_top_d shs_d shr_top_d shr_d xfer0_d xfer1_d xfer2_d
++ load_en_d vcms_en_d shs_top_d shs_bus_d shs_d shr_top_d shr_bus_d shr_d xfer0_d xfer1_d xfer2_d
 + xfer3_d xfer4_d xfer5_d xfer6_d xfer7_d xfer8_d xfer9_d xfer10_d
-+ xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d pha_d phb_d]
++ xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d fb_d fb_n_d cfr_d pha_d phb_d]
 + [row_sel0_a row_sel1_a row_sel2_a row_sel3_a row_rst0_a row_rst1_a row_rst2_a row_rst3_a
-+ load_en_a shs_top_a shs_a shr_top_a shr_a xfer0_a xfer1_a xfer2_a
++ load_en_a vcms_en_a shs_top_a shs_bus_a shs_a shr_top_a shr_bus_a shr_a xfer0_a xfer1_a xfer2_a
 + xfer3_a xfer4_a xfer5_a xfer6_a xfer7_a xfer8_a xfer9_a xfer10_a
-+ xfer11_a xfer12_a xfer13_a xfer14_a xfer15_a amp_rst_a pha_a phb_a] seq_out
++ xfer11_a xfer12_a xfer13_a xfer14_a xfer15_a amp_rst_a fb_a fb_n_a cfr_a pha_a phb_a] seq_out
 
 * row and sample lines, 16 gates and 50 fF each
 Xbuf_row_sel0 row_sel0_a vss vss vdd vdd row_sel0 sky130_fd_sc_hd__buf_2
@@ -64,9 +64,12 @@ Xbuf_row_rst1 row_rst1_a vss vss vdd vdd row_rst1 sky130_fd_sc_hd__buf_2
 Xbuf_row_rst2 row_rst2_a vss vss vdd vdd row_rst2 sky130_fd_sc_hd__buf_2
 Xbuf_row_rst3 row_rst3_a vss vss vdd vdd row_rst3 sky130_fd_sc_hd__buf_2
 Xbuf_load_en load_en_a vss vss vdd vdd load_en sky130_fd_sc_hd__buf_2
+Xbuf_vcms_en vcms_en_a vss vss vdd vdd vcms_en sky130_fd_sc_hd__buf_1
 Xbuf_shs_top shs_top_a vss vss vdd vdd shs_top sky130_fd_sc_hd__buf_2
+Xbuf_shs_bus shs_bus_a vss vss vdd vdd shs_bus sky130_fd_sc_hd__buf_2
 Xbuf_shs shs_a vss vss vdd vdd shs sky130_fd_sc_hd__buf_2
 Xbuf_shr_top shr_top_a vss vss vdd vdd shr_top sky130_fd_sc_hd__buf_2
+Xbuf_shr_bus shr_bus_a vss vss vdd vdd shr_bus sky130_fd_sc_hd__buf_2
 Xbuf_shr shr_a vss vss vdd vdd shr sky130_fd_sc_hd__buf_2
 
 * column and amplifier lines, a few gates each
@@ -87,6 +90,9 @@ Xbuf_xfer13 xfer13_a vss vss vdd vdd xfer13 sky130_fd_sc_hd__buf_1
 Xbuf_xfer14 xfer14_a vss vss vdd vdd xfer14 sky130_fd_sc_hd__buf_1
 Xbuf_xfer15 xfer15_a vss vss vdd vdd xfer15 sky130_fd_sc_hd__buf_1
 Xbuf_amp_rst amp_rst_a vss vss vdd vdd amp_rst sky130_fd_sc_hd__buf_1
+Xbuf_fb fb_a vss vss vdd vdd fb sky130_fd_sc_hd__buf_1
+Xbuf_fb_n fb_n_a vss vss vdd vdd fb_n sky130_fd_sc_hd__buf_1
+Xbuf_cfr cfr_a vss vss vdd vdd cfr sky130_fd_sc_hd__buf_1
 Xbuf_pha pha_a vss vss vdd vdd pha sky130_fd_sc_hd__buf_1
 Xbuf_phb phb_a vss vss vdd vdd phb sky130_fd_sc_hd__buf_1
 
@@ -100,9 +106,12 @@ Cw_row_rst1 row_rst1 vss 50f
 Cw_row_rst2 row_rst2 vss 50f
 Cw_row_rst3 row_rst3 vss 50f
 Cw_load_en load_en vss 50f
+Cw_vcms_en vcms_en vss 10f
 Cw_shs_top shs_top vss 50f
+Cw_shs_bus shs_bus vss 50f
 Cw_shs shs vss 50f
 Cw_shr_top shr_top vss 50f
+Cw_shr_bus shr_bus vss 50f
 Cw_shr shr vss 50f
 Cw_xfer0 xfer0 vss 10f
 Cw_xfer1 xfer1 vss 10f
@@ -121,6 +130,9 @@ Cw_xfer13 xfer13 vss 10f
 Cw_xfer14 xfer14 vss 10f
 Cw_xfer15 xfer15 vss 10f
 Cw_amp_rst amp_rst vss 10f
+Cw_fb fb vss 10f
+Cw_fb_n fb_n vss 10f
+Cw_cfr cfr vss 10f
 Cw_pha pha vss 10f
 Cw_phb phb vss 10f
 
@@ -133,10 +145,13 @@ Cgate_row_rst0 row_rst0 vss 24f
 Cgate_row_rst1 row_rst1 vss 24f
 Cgate_row_rst2 row_rst2 vss 24f
 Cgate_row_rst3 row_rst3 vss 24f
-Cgate_load_en load_en vss 25.5f
+Cgate_load_en load_en vss 24f
+Cgate_vcms_en vcms_en vss 1.5f
 Cgate_shs_top shs_top vss 24f
+Cgate_shs_bus shs_bus vss 16f
 Cgate_shs shs vss 24f
 Cgate_shr_top shr_top vss 24f
+Cgate_shr_bus shr_bus vss 16f
 Cgate_shr shr vss 24f
 Cgate_xfer0 xfer0 vss 4.5f
 Cgate_xfer1 xfer1 vss 4.5f
@@ -154,51 +169,88 @@ Cgate_xfer12 xfer12 vss 4.5f
 Cgate_xfer13 xfer13 vss 4.5f
 Cgate_xfer14 xfer14 vss 4.5f
 Cgate_xfer15 xfer15 vss 4.5f
-Cgate_amp_rst amp_rst vss 3f
+Cgate_amp_rst amp_rst vss 6f
+Cgate_fb fb vss 3f
+Cgate_fb_n fb_n vss 12f
+Cgate_cfr cfr vss 1f
 Cgate_pha pha vss 6f
 Cgate_phb phb vss 6f
 
 * control
 .control
 set num_threads=1
-save v(row_sel0) v(row_rst0) v(load_en) v(shs_top) v(shs) v(shr_top) v(amp_rst) v(xfer0) v(xfer1)
+save v(row_sel0) v(row_rst0) v(load_en) v(shs_top) v(shs_bus) v(shs) v(shr_top) v(shr_bus)
++ v(shr) v(amp_rst) v(fb) v(fb_n) v(cfr) v(xfer0) v(xfer1)
 
 tran 10n 56u
 let mid = vdd/2
 let low = vdd/10
 let high = 0.9*vdd
-meas tran line_start when v(row_sel0)=$&mid rise=1
+* the flush selects row 0 first, so line 0 starts at the second rise
+meas tran line_start when v(row_sel0)=$&mid rise=2
 meas tran t_shs_top_fall when v(shs_top)=$&mid fall=1 td=$&line_start
+meas tran t_shs_bus_rise when v(shs_bus)=$&mid rise=1 td=$&line_start
+meas tran t_shs_bus_fall when v(shs_bus)=$&mid fall=1 td=$&line_start
 meas tran t_shs_fall when v(shs)=$&mid fall=1 td=$&line_start
 meas tran t_row_rst0_rise when v(row_rst0)=$&mid rise=1 td=$&line_start
 meas tran t_row_rst0_fall when v(row_rst0)=$&mid fall=1 td=$&line_start
 meas tran t_shr_top_fall when v(shr_top)=$&mid fall=1 td=$&line_start
+meas tran t_shr_bus_fall when v(shr_bus)=$&mid fall=1 td=$&line_start
 meas tran t_load_en_fall when v(load_en)=$&mid fall=1 td=$&line_start
-meas tran t_amp_rst_fall when v(amp_rst)=$&mid fall=1 td=$&line_start
 meas tran t_xfer0_rise when v(xfer0)=$&mid rise=1 td=$&line_start
 meas tran t_xfer0_fall when v(xfer0)=$&mid fall=1 td=$&line_start
 meas tran xfer0_rise trig v(xfer0) val=$&low rise=1 targ v(xfer0) val=$&high rise=1
 meas tran xfer0_fall trig v(xfer0) val=$&high fall=1 targ v(xfer0) val=$&low fall=1
-meas tran shs_top_rise trig v(shs_top) val=$&low rise=1 targ v(shs_top) val=$&high rise=1
-meas tran shs_top_fall trig v(shs_top) val=$&high fall=1 targ v(shs_top) val=$&low fall=1
+
+* flush: row 0 selected with every plate switch closed
+meas tran flush_row_sel0 find v(row_sel0) at=14.5u
+meas tran flush_shs_top find v(shs_top) at=14.5u
+meas tran flush_shr_top find v(shr_top) at=14.5u
+meas tran flush_shs find v(shs) at=14.5u
+meas tran flush_shr find v(shr) at=14.5u
+
+* top plates never on vcms and a bus at once
+meas tran t_shs_top_off when v(shs_top)=$&low fall=1 td=$&line_start
+meas tran t_shs_bus_on when v(shs_bus)=$&low rise=1 td=$&line_start
+
+* end of the column 0 slot: fb and cfr apart, output held past the sampling edge
+let slot0 = line_start + 24u
+meas tran t_fb_off when v(fb)=$&low fall=1 td=$&slot0
+meas tran t_cfr_on when v(cfr)=$&low rise=1 td=$&slot0
+meas tran t_cfr_off when v(cfr)=$&low fall=1 td=$&slot0
+meas tran t_fb_on when v(fb)=$&low rise=1 td=$&slot0
+meas tran t_amp_rst_on when v(amp_rst)=$&low rise=1 td=$&slot0
+meas tran t_amp_rst_off when v(amp_rst)=$&mid fall=1 td=$&slot0
+meas tran t_fb_fall_after when v(fb)=$&high fall=1 td=$&t_xfer0_fall
+meas tran t_fb_n_rise when v(fb_n)=$&mid rise=1 td=$&slot0
+meas tran t_fb_fall when v(fb)=$&mid fall=1 td=$&slot0
 
 let line_start_us = line_start*1e6
 let shs_top_fall_us = (t_shs_top_fall - line_start)*1e6
+let shs_bus_rise_us = (t_shs_bus_rise - line_start)*1e6
+let shs_bus_fall_us = (t_shs_bus_fall - line_start)*1e6
 let shs_fall_us = (t_shs_fall - line_start)*1e6
 let row_rst0_rise_us = (t_row_rst0_rise - line_start)*1e6
 let row_rst0_fall_us = (t_row_rst0_fall - line_start)*1e6
 let shr_top_fall_us = (t_shr_top_fall - line_start)*1e6
+let shr_bus_fall_us = (t_shr_bus_fall - line_start)*1e6
 let load_en_fall_us = (t_load_en_fall - line_start)*1e6
-let amp_rst_fall_us = (t_amp_rst_fall - line_start)*1e6
 let xfer0_rise_us = (t_xfer0_rise - line_start)*1e6
 let xfer0_fall_us = (t_xfer0_fall - line_start)*1e6
 let xfer0_rise_ns = xfer0_rise*1e9
 let xfer0_fall_ns = xfer0_fall*1e9
-let shs_top_rise_ns = shs_top_rise*1e9
-let shs_top_fall_ns = shs_top_fall*1e9
-print line_start_us shs_top_fall_us shs_fall_us row_rst0_rise_us row_rst0_fall_us
-print shr_top_fall_us load_en_fall_us amp_rst_fall_us xfer0_rise_us xfer0_fall_us
-print xfer0_rise_ns xfer0_fall_ns shs_top_rise_ns shs_top_fall_ns
+let vcms_to_bus_gap_ns = (t_shs_bus_on - t_shs_top_off)*1e9
+let fb_to_cfr_gap_ns = (t_cfr_on - t_fb_off)*1e9
+let cfr_to_fb_gap_ns = (t_fb_on - t_cfr_off)*1e9
+let fb_to_amp_rst_gap_ns = (t_amp_rst_on - t_fb_off)*1e9
+let fb_held_after_edge_ns = (t_fb_fall_after - t_xfer0_fall)*1e9
+let fb_n_skew_ns = (t_fb_n_rise - t_fb_fall)*1e9
+print line_start_us shs_top_fall_us shs_bus_rise_us shs_bus_fall_us shs_fall_us
+print row_rst0_rise_us row_rst0_fall_us shr_top_fall_us shr_bus_fall_us load_en_fall_us
+print xfer0_rise_us xfer0_fall_us xfer0_rise_ns xfer0_fall_ns
+print flush_row_sel0 flush_shs_top flush_shr_top flush_shs flush_shr
+print vcms_to_bus_gap_ns fb_to_cfr_gap_ns cfr_to_fb_gap_ns fb_to_amp_rst_gap_ns
+print fb_held_after_edge_ns fb_n_skew_ns
 meas tran hold_xfer1 find v(xfer1) at=55.625u
 print hold_xfer1
 .endc
