@@ -10,6 +10,7 @@ Nipcast readout noise from .noise in the sampling, column reset and transfer pha
 * parameters
 .param pd_level={vdd - 0.35}
 .csparam supply={vdd}
+.csparam sample_gap=8u
 
 * sources
 vdd vdd 0 {vdd}
@@ -24,7 +25,7 @@ vdrive_fb fb 0 {vdd}
 vdrive_fb_n fb_n 0 0
 vdrive_cfr cfr 0 0
 vdrive_pha pha 0 0
-vdrive_phb phb 0 0
+vdrive_phb phb 0 {vdd}
 vreset_gain reset_gain 0 dc 0
 vlow low 0 0
 vhigh high 0 {vdd}
@@ -108,18 +109,34 @@ let out_cm = (v(outp) + v(outn)) / 2
 set op_plot = $curplot
 noise v(xarray.xcolumn0.sig_top, xarray.xcolumn0.sig_bot) vpd dec 20 1k 10g
 set noise_plot = $curplot
+setplot previous
+
+* Csig at SHS_BUS and Crst at SHR_BUS see the same bus and column noise 8 us apart, so the
+* sampled difference weighs the density by 2 (1 - cos 2 pi f T). The cosine is averaged over
+* each point's share of the decade to keep it from aliasing above 1/T, where the weight
+* tends to 2, the value for two independent samples.
+let half_step = 10^(1/40)
+let low = frequency / half_step
+let high = frequency * half_step
+let mean_cos = (sin(2*pi*sample_gap*high) - sin(2*pi*sample_gap*low)) / (2*pi*sample_gap*(high - low))
+let density = onoise_spectrum^2 * 2 * (1 - mean_cos)
+let cumulative = integ(density)
+let sampled_power = cumulative[length(cumulative) - 1]
+set spectrum_plot = $curplot
 setplot const
 let bus_cm_sampling = {$op_plot}.bus_cm
 let out_cm_sampling = {$op_plot}.out_cm
 let vcm_sampling = {$op_plot}.v(vcm)
 let sampling_total = {$noise_plot}.onoise_total
+let sampling_pair = sqrt({$spectrum_plot}.sampled_power)
 
 * transfer of column 0
 alter vdrive_shs_bus dc = 0
 alter vdrive_shs dc = 0
 alter vdrive_reset dc = 0
 alter vdrive_xfer dc = $&supply
-alter vdrive_phb dc = $&supply
+alter vdrive_phb dc = 0
+alter vdrive_pha dc = $&supply
 op
 let bus_cm = (v(busp) + v(busn)) / 2
 let out_cm = (v(outp) + v(outn)) / 2
@@ -148,8 +165,8 @@ alter vdrive_xfer dc = 0
 alter vdrive_fb dc = 0
 alter vdrive_fb_n dc = $&supply
 alter vdrive_cfr dc = $&supply
-alter vdrive_pha dc = $&supply
-alter vdrive_phb dc = 0
+alter vdrive_pha dc = 0
+alter vdrive_phb dc = $&supply
 ac lin 1 100k 100k
 let cap = 2 / (2 * pi * frequency * mag(v(busp) - v(busn)))
 set freeze_plot = $curplot
@@ -175,10 +192,12 @@ let vcm_reset = {$op_plot}.v(vcm)
 let reset_total = {$noise_plot}.onoise_total
 
 * referred to the column line
-* Csig and Crst are sampled alike, one on each bus, so the sampled noise counts twice. The
-* transfer and reset figures are output noise and divide by Cs/Cf = 2.
+* The transfer and reset figures are output noise and divide by Cs/Cf = 2. They are summed
+* as independent terms, which leaves out the cancellation of their slow parts by the offset
+* storage and so errs high.
 let gain = 2
-let sample_uv = 1e6 * sqrt(2) * sampling_total
+let sample_single_uv = 1e6 * sampling_total
+let sample_uv = 1e6 * sampling_pair
 let transfer_uv = 1e6 * transfer_total / gain
 let reset_uv = 1e6 * reset_total / gain
 let total = sqrt(sample_uv^2 + transfer_uv^2 + reset_uv^2)
@@ -198,6 +217,7 @@ foreach phase sampling reset transfer
   end
 end
 echo "reset_gain = $&reset_gain"
+echo "noise_sample_single_uv = $&sample_single_uv"
 echo "noise_sampling_uv = $&sample_uv"
 echo "noise_transfer_uv = $&transfer_uv"
 echo "noise_reset_uv = $&reset_uv"

@@ -15,7 +15,7 @@ vdrive bus_drive 0 dc 0
 * device under test
 xbias iref vbn vbp vbpc vbnc vbcm vcm vdd 0 bias
 xota busp busn xoutp xoutn cmfb vbp vbpc vbnc vdd 0 ota
-xcmfb outp outn cmfb vcm vbcm low high vdd 0 cmfb
+xcmfb outp outn cmfb vcm vbcm high low vdd 0 cmfb
 xarray col col col col col col col col col col col col col col col col
 + low low low low low low
 + low low low low low low low low low low low low low low low high

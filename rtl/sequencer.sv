@@ -163,9 +163,14 @@ module sequencer (
                 amp_rst_next           = tick_next >= 5'd1 && tick_next <= 5'd3;
                 cfr_next               = tick_next >= 5'd1 && tick_next <= 5'd3;
                 fb_next                = tick_next >= 5'd5;
-                pha_next               = tick_next <= 5'd3;
-                phb_next               = tick_next >= 5'd5 && tick_next <= 5'd18;
                 xfer_next[column_next] = tick_next >= 5'd5 && tick_next <= 5'd18;
+
+                // The cmfb charge is refreshed in the column reset, with the outputs
+                // at the bus level, and not in the transfer. An over-range column
+                // clips one output, and a refresh then would store the clipped common
+                // mode and carry it into the next columns.
+                pha_next               = tick_next >= 5'd5 && tick_next <= 5'd18;
+                phb_next               = tick_next >= 5'd1 && tick_next <= 5'd3;
             end
         end
     end
