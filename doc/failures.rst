@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each failure met while the first cut of the slice was built, with its cause and
-its fix. Figures come from schematic simulations at the corner named; block
-bench runs are marked as such.
+Each failure met while the slice was built, with its cause and its fix. Figures
+come from schematic simulations at the corner named, and block bench runs are
+marked as such. The second table holds the failures of the offset-compensated
+reset (second cut).
 
 .. list-table::
    :header-rows: 1
@@ -94,3 +95,109 @@ bench runs are marked as such.
        crosses with a positive phase gets a negative margin (-90 degrees in
        that case). The planted fault tests/faults/ota_input_pair_swapped.patch
        keeps the case.
+
+Second cut
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Row or block
+     - Failure
+     - Cause
+     - Fix
+   * - readout at tt, mismatch
+     - Five mismatch samples of the first cut read every column of a row with
+       one common error of -1.15, -6.4, +0.16, -0.87 and +2.87 % of full
+       scale (readout bench, five samples at tt).
+     - The top plates sampled VCMS while the amplifier reset shorted Cf, so
+       the OTA offset reached the output as (1 + Cs/Cf) Vos.
+     - Offset-compensated reset: the top plates are sampled on the buses
+       with the amplifier in unity gain, and each Cf stores the offset in the
+       column reset (FB open, CFR closed).
+   * - sc_array (FB gate)
+     - A transmission gate of regular devices (nfet 1/0.15, pfet 2/0.15)
+       reached 100 kOhm near 0.9 V at ss, 0 C and 1.7 V (DC sweep of the gate
+       alone at seven process, temperature and supply points).
+     - The nfet and pfet thresholds add up to about the supply at ss and 0 C,
+       which leaves a dead zone in the middle of the output range.
+     - Low-threshold devices (nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 2/0.35):
+       at most 8 kOhm from 0.4 to 1.15 V at the same seven points.
+   * - readout at tt, row 1
+     - Row 1 read 3.7 mV high on every column, row 0 0.4 mV (first readout run
+       of the second cut). The buses moved by 2 to 7 mV in the bus windows,
+       in steps at every CMFB phase edge.
+     - The bus window carries 8 pF of top plates on one bus and almost nothing
+       on the other. Each CMFB edge kicks the output common mode, the
+       common-mode loop settles with a time constant of about 1 us on that load,
+       and the unequal loads turn the moving common mode into a differential
+       error at the sampling edge.
+     - The CMFB stays in phase b from two clocks before each bus window to one
+       clock past its sampling edge. Row 1 then read 6.1 mV high, which led to
+       the next row.
+   * - readout at tt, row 1
+     - With the CMFB quiet in the bus windows row 1 read 6.1 mV high
+       (1.02 % of full scale) and row 0 0.05 mV.
+     - VCM jumped by +11 mV when the VCMS follower was enabled at the start of
+       a line, because its input pair pulls charge through its gate, and fell
+       by 11 mV when it was disabled. VCM settles with about 1.9 us on its
+       divider, so the last CMFB refresh before the signal edge still saw
+       VCM 3 mV high, and the one before the reset edge did not. Row 0 escaped
+       because the follower was already on from the flush.
+     - The follower has an enable of its own (VCMS_EN) that rises three slots
+       ahead of each line. Row 1 then read -0.11 mV and row 0 +0.53 mV.
+   * - saturation at tt
+     - The four full-scale columns of a row with 12 saturated pixels read
+       -7 mV (columns after a saturated one) and +3.2 mV (column 0), 1.17 %
+       of full scale at worst (saturation bench).
+     - A saturated column asks for 1.36 V at the output and clips OUTP near
+       the supply. The CMFB refreshed in phase b during the transfer, so it
+       stored the clipped common mode (output common mode 1.02 V), and the
+       next column was read with the common mode 70 to 240 mV high.
+     - Phase b moved from the transfer to the column reset (clocks 1 to 3),
+       where the outputs sit at the bus level. The columns after saturated
+       ones then read as column 0 does (0.49 % and 0.52 %).
+   * - settling at ss_cold
+     - The differential output still moved 0.31 mV between 3.5 us and 12 us
+       after XFER15 rose, while the output common mode sat 35 to 50 mV above
+       VCM and drifted from 778 to 760 mV (settling bench of the first cut).
+     - The phase b switch from a refresh capacitor to the high output (XM5 of
+       the cmfb, an nfet) ran in weak inversion with the output near 1.05 V
+       at 1.7 V and 0 C, so its refresh plate trailed the output by 85 mV at
+       the sampling edge and 34 mV 10 us later (settling bench copy with the
+       cmfb nodes saved). The CMFB read the lagging plate as a low common mode.
+     - With phase b in the column reset the refresh capacitors never see a
+       full-scale output. Settling bench at ss_cold: 0.0003 mV, output common
+       mode 751.1 to 751.3 mV over the 10 us. Transmission gates for the phase
+       b switches (0.0005 mV in the first cut) were then not needed.
+   * - saturation bench
+     - The saturated pixels, lit by a 20 nA ideal current, stopped the run with
+       "timestep too small" at node pd1.
+     - The current drove the photodiode below ground into forward conduction.
+     - The bench light fades out as the photodiode nears 0 V, as a saturated
+       photodiode does.
+   * - noise at 70 C
+     - With the top plates sampled on the buses the noise estimate rose to
+       692, 630 and 751 uV at tt, ss_cold and ff_hot, over the 600 uV limit
+       (noise bench). The sampled noise per sample was 411 uV at tt, against
+       221 uV with the top plates on VCMS.
+     - The amplifier in unity gain carries the common-mode noise of its
+       current sources onto the buses. 55 % of the sampled noise power came
+       from the single reference diode of the bias block (W 1 L 2, mostly
+       1/f), and 17 % from the VBP stack at 0.25 uA (noise contributions of
+       the sampling .noise at tt).
+     - Reference diode of sixteen units (four stacks of four) and four
+       parallel VBP stacks (0.75 uA more), and the two samples taken as one
+       process seen 8 us apart, weighted by 2 (1 - cos 2 pi f T). The sampling
+       part fell to 277 uV and the total to 469 uV at tt.
+   * - readout bench light
+     - Under mismatch the row 1 light, set by supply for a 290 to 300 mV drop,
+       refused 3 of 5 samples, because column 8 fell outside the window. At a
+       crossing of another supply the light of another corner was taken.
+     - A fixed photocurrent gives a drop that follows the photodiode
+       capacitance and the follower gain of each pixel and corner.
+     - The bench light stops when the pixel's own column has fallen by a set
+       drop from its level at the start of the light (265 mV for full scale),
+       and row 1 is judged in a 280 to 300 mV window. The soft reset adds
+       about 21 to 26 mV to the sampled difference.
