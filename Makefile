@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCHES := readout startup dark noise settling stability
 SEQUENCER := build/sequencer.vvp
 
-.PHONY: all test signoff plots $(BENCHES) clean
+.PHONY: all test signoff plots crossings $(BENCHES) clean
 
 all: $(SEQUENCER)
 
@@ -20,6 +20,10 @@ $(BENCHES): $(SEQUENCER)
 # block benches at typical, for example make block-ota_ac
 block-%: $(SEQUENCER)
 	cd benches/blocks && ngspice -b $*.sp
+
+# block benches, stability and noise at the corner crossings, outside CI
+crossings:
+	python3 benches/crossings.py
 
 # datasheet plots from the last sign-off run, needs matplotlib
 plots:

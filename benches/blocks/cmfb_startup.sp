@@ -1,16 +1,14 @@
 cmfb start-up from a rail with the amplifier in reset
 
-* include
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* corner and circuits
+.include corner.spice
 .include ../../circuits/ota.spice
 .include ../../circuits/cmfb.spice
 .include ../../circuits/bias.spice
 
 * parameters
-.param vdd=1.8
 .param cmfb_start=0
 .param tclk=250n
-.temp 27
 
 * sources
 vdd vdd 0 {vdd}

@@ -1,15 +1,13 @@
 column path: pixel, column load and capacitor array into an ideal charge amplifier
 
-* include
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* corner and circuits
+.include corner.spice
 .include ../../circuits/pixel3t.spice
 .include ../../circuits/column_load.spice
 .include ../../circuits/sc_array.spice
 .include ../../circuits/vcms_buffer.spice
 
 * parameters
-.temp 27
-.param vdd=1.8
 .param line=2u
 .param iph=0
 .param edge=0.5n
@@ -33,17 +31,30 @@ Rload load_source load_en 300
 Vrst rst_source 0 pwl(0 0 0.5u 0 {0.5u+edge} {vdd} 1.5u {vdd} {1.5u+edge} 0 {line+6.5u} 0 {line+6.5u+edge} {vdd} {line+7.5u} {vdd} {line+7.5u+edge} 0)
 Rrst rst_source rst 300
 
-* sampling and transfer switches
-Vshs_top shs_top_source 0 pwl(0 0 {line} 0 {line+edge} {vdd} {line+6.0u} {vdd} {line+6.0u+edge} 0)
+* signal and reset windows, top plates on VCMS then on the buses
+Vshs_top shs_top_source 0 pwl(0 0 {line} 0 {line+edge} {vdd} {line+3.5u} {vdd} {line+3.5u+edge} 0)
 Rshs_top shs_top_source shs_top 300
+Vshs_bus shs_bus_source 0 pwl(0 0 {line+3.75u} 0 {line+3.75u+edge} {vdd} {line+6.0u} {vdd} {line+6.0u+edge} 0)
+Rshs_bus shs_bus_source shs_bus 300
 Vshs shs_source 0 pwl(0 0 {line} 0 {line+edge} {vdd} {line+6.25u} {vdd} {line+6.25u+edge} 0)
 Rshs shs_source shs 300
-Vshr_top shr_top_source 0 pwl(0 0 {line+7.75u} 0 {line+7.75u+edge} {vdd} {line+14.0u} {vdd} {line+14.0u+edge} 0)
+Vshr_top shr_top_source 0 pwl(0 0 {line+7.75u} 0 {line+7.75u+edge} {vdd} {line+11.5u} {vdd} {line+11.5u+edge} 0)
 Rshr_top shr_top_source shr_top 300
+Vshr_bus shr_bus_source 0 pwl(0 0 {line+11.75u} 0 {line+11.75u+edge} {vdd} {line+14.0u} {vdd} {line+14.0u+edge} 0)
+Rshr_bus shr_bus_source shr_bus 300
 Vshr shr_source 0 pwl(0 0 {line+7.75u} 0 {line+7.75u+edge} {vdd} {line+14.25u} {vdd} {line+14.25u+edge} 0)
 Rshr shr_source shr 300
-Vamp_rst amp_rst_source 0 pwl(0 {vdd} {line+21u} {vdd} {line+21u+edge} 0)
+
+* column 0 slot from line + 20 us: far plates joined in clocks 1 to 3, transfer in 5 to 18
+Vamp_rst amp_rst_source 0 pwl(0 {vdd} {line+20u} {vdd} {line+20u+edge} 0 {line+20.25u} 0 {line+20.25u+edge} {vdd}
++ {line+21u} {vdd} {line+21u+edge} 0)
 Ramp_rst amp_rst_source amp_rst 300
+Vcfr cfr_source 0 pwl(0 0 {line+20.25u} 0 {line+20.25u+edge} {vdd} {line+21u} {vdd} {line+21u+edge} 0)
+Rcfr cfr_source cfr 300
+Vfb fb_source 0 pwl(0 {vdd} {line+20u} {vdd} {line+20u+edge} 0 {line+21.25u} 0 {line+21.25u+edge} {vdd})
+Rfb fb_source fb 300
+Vfb_n fb_n_source 0 pwl(0 0 {line+20u} 0 {line+20u+edge} {vdd} {line+21.25u} {vdd} {line+21.25u+edge} 0)
+Rfb_n fb_n_source fb_n 300
 Vxfer xfer_source 0 pwl(0 0 {line+21.25u} 0 {line+21.25u+edge} {vdd} {line+24.75u} {vdd} {line+24.75u+edge} 0)
 Rxfer xfer_source xfer0 300
 
@@ -59,8 +70,8 @@ Xpixel col sel rst pd vdd 0 pixel3t
 Xload col vbn load_en 0 column_load
 Xbuffer vcm vcms load_en vbn vbp vdd 0 vcms_buffer
 Xarray col idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
-+ shs_top shs shr_top shr xfer0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ amp_rst busp busn outp outn vcms 0 sc_array
++ shs_top shs_bus shs shr_top shr_bus shr xfer0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ amp_rst fb fb_n cfr busp busn outp outn vcms vdd 0 sc_array
 
 * ideal amplifier, gain 1e4, output common mode held at 0.75 V
 Gp 0 outp busp busn 50u
@@ -78,7 +89,7 @@ Cln outn 0 0.5p
 .save v(col) v(pd) v(outp) v(outn)
 
 * control
-* The column is read at the opening edges of SHS_TOP (line + 6.0 us) and SHR_TOP (line + 14.0 us)
+* The column is read at the opening edges of SHS_BUS (line + 6.0 us) and SHR_BUS (line + 14.0 us)
 * and the output at the end of XFER0 (line + 24.75 us).
 .control
 set num_threads=1

@@ -1,13 +1,9 @@
-ota open-loop gain and unity-gain frequency
+ota open-loop gain, unity-gain frequency and phase margin
 
-* include
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* corner and circuits
+.include corner.spice
 .include ../../circuits/ota.spice
 .include ../../circuits/bias.spice
-
-* parameters
-.param vdd=1.8
-.temp 27
 
 * sources
 vdd vdd 0 {vdd}
@@ -61,8 +57,13 @@ let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
 meas ac dc_gain_db find vdb(gain) at=10
 meas ac ugf_hz when vdb(gain)=0
 let ugf_mhz = ugf_hz / 1e6
+let phase_deg = cph(gain) * 180 / pi
+meas ac phase_low find phase_deg at=10
+meas ac phase_ugf find phase_deg at=$&ugf_hz
+let phase_margin_deg = 180 + phase_ugf - phase_low
 echo "dc_gain_db = $&dc_gain_db"
 echo "ugf_mhz = $&ugf_mhz"
+echo "phase_margin_deg = $&phase_margin_deg"
 
 * swing at 0.6 V differential with both inputs at the common mode
 alter vswp dc = 0.3

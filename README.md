@@ -100,7 +100,9 @@ Run the tests of the measurement code:
 Each bench has a target of its own (`make startup`, `make dark`, `make noise`,
 `make settling`, `make stability`), at the corner given by `CORNER=tt|ss_cold|ff_hot`.
 `make signoff` runs every check. Block benches run with `make block-NAME`, for example
-`make block-ota_ac`.
+`make block-ota_ac`, at the typical corner of benches/blocks/corner.spice. `make crossings`
+runs the block benches and the stability and noise benches once at four corner crossings
+outside CI and writes doc/crossings.rst from the runs.
 
 ## Signals
 
