@@ -1,9 +1,9 @@
 CONFIG := signoff/nipcast.toml
 CORNER ?= tt
-BENCHES := readout startup dark noise settling stability
+BENCHES := readout startup dark saturation noise settling stability
 SEQUENCER := build/sequencer.vvp
 
-.PHONY: all test signoff plots crossings $(BENCHES) clean
+.PHONY: all test signoff plots crossings readout-samples fpn-samples $(BENCHES) clean
 
 all: $(SEQUENCER)
 
@@ -22,8 +22,17 @@ block-%: $(SEQUENCER)
 	cd benches/blocks && ngspice -b $*.sp
 
 # block benches, stability and noise at the corner crossings, outside CI
-crossings:
+crossings: $(SEQUENCER)
 	python3 benches/crossings.py
+
+# mismatch runs at typical outside CI, fixed seeds
+readout-samples: $(SEQUENCER)
+	signoff sim $(CONFIG) readout --corner tt --samples 5 --out build/readout-samples
+	python3 model/sample_summary.py build/readout-samples readout max_error_pct row0_offset_mv row1_offset_mv row1_columns_judged
+
+fpn-samples: $(SEQUENCER)
+	signoff sim $(CONFIG) dark --corner tt --samples 30 --out build/fpn-samples
+	python3 model/sample_summary.py build/fpn-samples dark fpn_mv offset_mv max_error_pct
 
 # datasheet plots from the last sign-off run, needs matplotlib
 plots:

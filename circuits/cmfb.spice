@@ -1,12 +1,15 @@
 .subckt cmfb OUTP OUTN CMFB VCM VBCM PHA PHB VDD VSS
 
-* sense caps, about 34 fF
-XC1 CMFB OUTP sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XC2 CMFB OUTN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+* sense caps, about 75 fF
+* The sink gates load the CMFB node with about 0.36 pF. Sense and refresh caps of this size
+* bring the common-mode loop gain in phase b to 0.6 of its ideal, which the 8 pF of top
+* plates in each bus window need to settle in 3 us.
+XC1 CMFB OUTP sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+XC2 CMFB OUTN sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 
-* refresh caps, three times the sense caps for fast convergence
-XC3 RBP RTP sky130_fd_pr__cap_mim_m3_1 W=7 L=7
-XC4 RBN RTN sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+* refresh caps, about 2.7 times the sense caps for fast convergence
+XC3 RBP RTP sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XC4 RBN RTN sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * phase a, charge to vcm and vbcm
 XM1 RTP PHA VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

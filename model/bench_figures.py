@@ -49,7 +49,8 @@ def readout(folder):
             off = [k for k, diff in enumerate(differences) if not low <= diff <= high]
             print(f"row1_columns_judged = {len(differences) - len(off)}")
             if off:
-                raise ValueError(f"row 1 columns {off} lie outside the 280 to 300 mV light,"
+                raise ValueError(f"row 1 columns {off} lie outside the {1e3 * low:.0f} to"
+                                 f" {1e3 * high:.0f} mV light,"
                                  " so the uniform full-scale row is not wholly judged")
         else:
             gain_x = [differences[k] for k in kept]

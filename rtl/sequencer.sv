@@ -136,23 +136,23 @@ module sequencer (
                 // at the same point of the 8-clock cmfb cycle
                 row_sel_next[row_next] = line_clock_next <= 9'd57;
                 load_en_next           = line_clock_next <= 9'd57;
-                shs_top_next           = line_clock_next <= 9'd13;
-                shs_bus_next           = line_clock_next >= 9'd15 && line_clock_next <= 9'd23;
+                shs_top_next           = line_clock_next <= 9'd10;
+                shs_bus_next           = line_clock_next >= 9'd12 && line_clock_next <= 9'd23;
                 shs_next               = line_clock_next <= 9'd24;
                 row_rst_next[row_next] = line_clock_next >= 9'd26 && line_clock_next <= 9'd29;
-                shr_top_next           = line_clock_next >= 9'd31 && line_clock_next <= 9'd45;
-                shr_bus_next           = line_clock_next >= 9'd47 && line_clock_next <= 9'd55;
+                shr_top_next           = line_clock_next >= 9'd31 && line_clock_next <= 9'd42;
+                shr_bus_next           = line_clock_next >= 9'd44 && line_clock_next <= 9'd55;
                 shr_next               = line_clock_next >= 9'd31 && line_clock_next <= 9'd56;
 
-                // The cmfb stays in phase b from before each bus window to one clock past
-                // its sampling edge. Its switching kicks the output common mode, which
+                // The cmfb stays in phase b from a cycle before each bus window to one
+                // clock past its sampling edge. Its switching kicks the output common mode, which
                 // the unequal bus loads turn into a differential error at the edge.
-                if (line_clock_next >= 9'd12 && line_clock_next <= 9'd24 ||
-                    line_clock_next >= 9'd44 && line_clock_next <= 9'd56) begin
+                if (line_clock_next >= 9'd8 && line_clock_next <= 9'd24 ||
+                    line_clock_next >= 9'd40 && line_clock_next <= 9'd56) begin
                     pha_next = 1'b0;
                     phb_next = 1'b1;
-                end else if (line_clock_next >= 9'd12 && line_clock_next <= 9'd26 ||
-                             line_clock_next >= 9'd44 && line_clock_next <= 9'd58) begin
+                end else if (line_clock_next >= 9'd8 && line_clock_next <= 9'd26 ||
+                             line_clock_next >= 9'd40 && line_clock_next <= 9'd58) begin
                     pha_next = 1'b0;
                 end
             end else begin

@@ -203,10 +203,43 @@ def test_readout_judges_row_1_and_skips_the_over_range_column(tmp_path, capsys):
     assert float(printed["power_uw"]) == pytest.approx(22.5, rel=1e-3)
 
 
-@pytest.mark.parametrize("drop", [0.305, 0.280])
+@pytest.mark.parametrize("drop", [0.305, 0.270])
 def test_readout_fails_when_row_1_leaves_its_light(tmp_path, drop):
     with pytest.raises(ValueError):
         bench_figures.main(["readout", readout_folder(tmp_path, drop)])
+
+
+def test_dark_prints_the_row_offset_and_worst_error(tmp_path, capsys):
+    outputs = [0.0012] * 16
+    outputs[5] = -0.0024
+    write_table(synthetic_line(outputs), tmp_path / "dark.txt")
+    bench_figures.main(["dark", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
+    assert float(printed["offset_mv"]) == pytest.approx(0.975, abs=1e-3)
+    # column 5, -2.4 mV of 600 mV
+    assert float(printed["max_error_pct"]) == pytest.approx(0.4, abs=1e-3)
+
+
+def saturation_folder(tmp_path, lit):
+    drops = [0.68] * 16
+    for column in lit:
+        drops[column] = 0.29
+    outputs = [2 * drop - 0.0006 if drop < 0.3 else 1.3 for drop in drops]
+    write_table(synthetic_line(outputs, drops=drops), tmp_path / "saturation.txt")
+    return str(tmp_path)
+
+
+def test_saturation_judges_the_four_lit_columns(tmp_path, capsys):
+    bench_figures.main(["saturation", saturation_folder(tmp_path, (0, 5, 10, 15))])
+    out = capsys.readouterr().out
+    assert "columns_judged = 4" in out
+    assert "max_error_pct = 0.1000" in out
+
+
+def test_saturation_fails_when_a_saturated_column_is_in_scale(tmp_path):
+    with pytest.raises(ValueError):
+        bench_figures.main(["saturation", saturation_folder(tmp_path, (0, 5, 9, 10, 15))])
 
 
 def settling_folder(tmp_path, held):
@@ -233,3 +266,33 @@ def test_settling_is_the_move_after_the_edge(tmp_path, capsys):
 def test_settling_fails_when_hold_lets_the_transfer_end(tmp_path):
     with pytest.raises(ValueError):
         bench_figures.main(["settling", settling_folder(tmp_path, held=False)])
+
+
+def test_sample_statistics_known_answer():
+    mean, sigma, worst = figures.sample_statistics([1.0, 3.0])
+    assert mean == pytest.approx(2.0)
+    assert sigma == pytest.approx(2 ** 0.5)
+    assert worst == 3.0
+
+
+@pytest.mark.parametrize("values", [[0.2, -0.9, 0.5], [0.5, -0.9, 0.2]])
+def test_sample_statistics_worst_in_either_order(values):
+    assert figures.sample_statistics(values)[2] == -0.9
+
+
+def test_sample_statistics_needs_two_samples():
+    with pytest.raises(ValueError):
+        figures.sample_statistics([1.0])
+
+
+def test_printed_figures_are_read(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("dark: column  signal_v\nfpn_mv = 0.0715\noffset_mv = -0.2076\n")
+    assert figures.read_printed(str(log)) == {"fpn_mv": 0.0715, "offset_mv": -0.2076}
+
+
+def test_garbled_printed_figure_fails(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("fpn_mv = 0.07.15\n")
+    with pytest.raises(ValueError):
+        figures.read_printed(str(log))

@@ -16,7 +16,7 @@ reset loop: buses settling after the Csig top plates move from VCMS onto them
 .param tclk=250n
 .param edge=0.5n
 .param line=28u
-.param bus_clocks=9
+.param bus_clocks=12
 .csparam line={line}
 .csparam tclk={tclk}
 
@@ -44,13 +44,13 @@ rcol13 column_source col13 10k
 rcol14 column_source col14 10k
 rcol15 column_source col15 10k
 
-* signal window, line clocks 0 to 13 on VCMS and 15 to 23 on the bus
-vshs_top shs_top_source 0 pwl(0 {vdd} {line+14*tclk} {vdd} {line+14*tclk+edge} 0)
+* signal window, line clocks 0 to 10 on VCMS and 12 to 23 on the bus
+vshs_top shs_top_source 0 pwl(0 {vdd} {line+11*tclk} {vdd} {line+11*tclk+edge} 0)
 rshs_top shs_top_source shs_top 300
-vshs_bus shs_bus_source 0 pwl(0 0 {line+15*tclk} 0 {line+15*tclk+edge} {vdd}
-+ {line+(15+bus_clocks)*tclk} {vdd} {line+(15+bus_clocks)*tclk+edge} 0)
+vshs_bus shs_bus_source 0 pwl(0 0 {line+12*tclk} 0 {line+12*tclk+edge} {vdd}
++ {line+(12+bus_clocks)*tclk} {vdd} {line+(12+bus_clocks)*tclk+edge} 0)
 rshs_bus shs_bus_source shs_bus 300
-vshs shs_source 0 pwl(0 {vdd} {line+(16+bus_clocks)*tclk} {vdd} {line+(16+bus_clocks)*tclk+edge} 0)
+vshs shs_source 0 pwl(0 {vdd} {line+(13+bus_clocks)*tclk} {vdd} {line+(13+bus_clocks)*tclk+edge} 0)
 rshs shs_source shs 300
 ven en_source 0 {vdd}
 ren en_source load_en 300
@@ -69,14 +69,18 @@ rcfr cfr_source cfr 300
 vlow low_source 0 0
 rlow low_source low 300
 
-* cmfb phases, a in clocks 0 to 2 and b in 4 to 6 of every 8
-* Phase b is also closed in the operating point, so the cmfb starts from charged capacitors
-* and not from a rail. The 14 cycles before the line bring the drift of the bus from one cycle
-* to the next under 1 uV.
-vpha pha_source 0 pulse({vdd} 0 {3*tclk} {edge} {edge} {5*tclk-edge} {8*tclk})
+* cmfb phases, a in clocks 0 to 2 and b in 4 to 6 of every 8 before the line
+* In the line phase a runs in clocks 0 to 2 and phase b in 4 to 6, then phase b is held from
+* clock 8 to one clock past the bus phase, as the sequencer does. Phase b is also closed in the
+* operating point, so the cmfb starts from charged capacitors and not from a rail.
+vpha pha_train 0 pulse(0 {vdd} 0 {edge} {edge} {3*tclk-edge} {8*tclk} 14)
+vpha_line pha_source pha_train pwl(0 0 {line} 0 {line+edge} {vdd} {line+3*tclk} {vdd} {line+3*tclk+edge} 0)
 rpha pha_source pha 300
-vphb phb_clock 0 pulse(0 {vdd} {4*tclk} {edge} {edge} {3*tclk-edge} {8*tclk})
-vphb_start phb_source phb_clock pwl(0 {vdd} 100n {vdd} {100n+edge} 0)
+vphb phb_train 0 pulse(0 {vdd} {4*tclk} {edge} {edge} {3*tclk-edge} {8*tclk} 14)
+vphb_start phb_start phb_train pwl(0 {vdd} 100n {vdd} {100n+edge} 0)
+vphb_line phb_source phb_start pwl(0 0 {line+4*tclk} 0 {line+4*tclk+edge} {vdd}
++ {line+7*tclk} {vdd} {line+7*tclk+edge} 0 {line+8*tclk} 0 {line+8*tclk+edge} {vdd}
++ {line+(13+bus_clocks)*tclk} {vdd} {line+(13+bus_clocks)*tclk+edge} 0)
 rphb phb_source phb 300
 
 * device under test
@@ -96,7 +100,7 @@ xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 
 .control
 set num_threads=1
-let t_close = line + 15*tclk
+let t_close = line + 12*tclk
 let t_edge = line + 24*tclk
 let t_cycle = line + 64*tclk
 let t_final = line + 72*tclk
@@ -104,11 +108,8 @@ let stop_final = t_final + 50n
 let stop_edge = line + 26*tclk
 
 * final value
-* The bus phase is held 48 clocks past the edge and read there, at the same point of the
-* 8-clock cmfb cycle, so the charge that phase b leaves on the outputs is the same in both.
-* The common mode takes five or six cmfb cycles to settle with the 8 pF of top plates on
-* one bus, and a read 16 clocks past the edge would show only three quarters of the error.
-alterparam bus_clocks=57
+* The bus phase, with phase b, is held 48 clocks past the edge and read there.
+alterparam bus_clocks=62
 reset
 tran 5n $&stop_final
 let bus_diff = v(busp) - v(busn)
@@ -119,8 +120,8 @@ set busp_final_text = "$&busp_final"
 set diff_final_text = "$&diff_final"
 set busp_cycle_text = "$&busp_cycle"
 
-* bus phase of 9 clocks
-alterparam bus_clocks=9
+* bus phase of 12 clocks
+alterparam bus_clocks=12
 reset
 tran 5n $&stop_edge
 let bus_diff = v(busp) - v(busn)

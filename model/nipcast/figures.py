@@ -184,3 +184,26 @@ def average_power(table, start, line_time=100e-6, pixel_time=80e-6):
         power_right = -supply[index] * current[index]
         energy += (power_left + power_right) / 2 * (high - low)
     return energy / pixel_time
+
+
+def read_printed(path):
+    """Figures printed as 'name = number' in a bench log, in order of appearance."""
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 3 and words[1] == "=":
+                try:
+                    found[words[0]] = float(words[2])
+                except ValueError:
+                    raise ValueError(f"{path}: {words[0]} is not a number") from None
+    return found
+
+
+def sample_statistics(values):
+    """Mean, standard deviation (n - 1) and the value of largest magnitude."""
+    if len(values) < 2:
+        raise ValueError("statistics over samples need two or more samples")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean, sigma, worst(values)[1]
