@@ -1,16 +1,23 @@
 * full-scale column drop of the bench light
-.param full_scale_drop=0.265
+.param full_scale_drop=0.272
 
 * bench light of one pixel, line 0 starting near 15.9 us and line 1 near 115.9 us
 * The photocurrent stops once the pixel's own column has fallen by the drop from its level at
-* the start, so the column swing is set at any corner and under mismatch. It ends before the
-* top plates leave VCMS at line + 2.75 us, and it fades out as the photodiode nears 0 V, as a
-* saturated photodiode does, so a drop the column cannot reach saturates the pixel.
-.subckt light PD COL params: start=16.6u drop=0 current=5n
+* the start, less what the photodiode leaked since the flush reset ended near 11.9 us (seen at
+* the column through a follower gain of about 0.85), so the sampled difference is set at any
+* corner and under mismatch. The light ends before the top plates leave VCMS at line + 2.75 us,
+* and it fades out as the photodiode nears 0 V, as a saturated photodiode does, so a drop the
+* column cannot reach saturates the pixel.
+.subckt light PD COL params: start=16.6u drop=0 current=5n flush=12.2u
+bflush flushed 0 i=1m * (v(flushed) - v(PD)) * 0.5 * (1 - tanh((time - {flush}) / 2n))
+cflush flushed 0 1p
+bstart lit 0 i=1m * (v(lit) - v(PD)) * 0.5 * (1 - tanh((time - {start}) / 2n))
+cstart lit 0 1p
 bhold held 0 i=1m * (v(held) - v(COL)) * 0.5 * (1 - tanh((time - {start}) / 2n))
 chold held 0 1p
 bphoto PD 0 i={current} * 0.25 * (1 + tanh((time - {start}) / 5n)) * (1 - tanh((time - {start} - 1.9u) / 5n))
-+ * 0.5 * (1 + tanh((v(COL) - v(held) + {drop}) / 3m)) * 0.5 * (1 + tanh((v(PD) - 0.1) / 20m))
++ * 0.5 * (1 + tanh((v(COL) - v(held) + {drop} - 0.85 * (v(flushed) - v(lit))) / 3m))
++ * 0.5 * (1 + tanh((v(PD) - 0.1) / 20m))
 .ends light
 
 * supply ramp and source impedance

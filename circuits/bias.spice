@@ -90,23 +90,25 @@ XR9 PR3 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=400
 
 * vcm, 7/16 of the supply from a divider of equal units
 * A ratio of like resistors holds VCM through the res and cap corners, where an
-* IREF copy into one resistor moved it by 13 %.
-XR10 VDD RV1 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XR11 RV1 RV2 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XR12 RV2 RV3 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XR13 RV3 RV4 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XR14 RV4 RV5 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XR15 RV5 RV6 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XR16 RV6 RV7 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XR17 RV7 RV8 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XR18 RV8 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XR19 VCM RV9 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XR20 RV9 RV10 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XR21 RV10 RV11 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XR22 RV11 RV12 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XR23 RV12 RV13 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XR24 RV13 RV14 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XR25 RV14 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=350
+* IREF copy into one resistor moved it by 13 %. About 330 kOhm seen from VCM (1.4 uA),
+* because every cmfb refresh and the VCMS follower's start pull charge from it, and VCM
+* must be back within microvolts by the next refresh.
+XR10 VDD RV1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XR11 RV1 RV2 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XR12 RV2 RV3 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XR13 RV3 RV4 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XR14 RV4 RV5 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XR15 RV5 RV6 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XR16 RV6 RV7 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XR17 RV7 RV8 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XR18 RV8 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XR19 VCM RV9 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XR20 RV9 RV10 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XR21 RV10 RV11 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XR22 RV11 RV12 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XR23 RV12 RV13 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XR24 RV13 RV14 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XR25 RV14 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=90
 
 * vcm decoupling
 * One unit only: a larger capacitor slows the recovery from the refresh kicks

@@ -117,3 +117,93 @@ so and stands in signoff/pending.
        XFER of the column is still asserted 10 us after the sampling edge.
      - settling bench at ss_cold, project row hold_keeps_transfer; the
        sequencer's own self-checking bench is not built yet (signoff/pending)
+
+Second cut: offset-compensated reset
+------------------------------------
+
+The offset-compensated reset was reviewed against the specification and the
+first-cut netlists in the same way. Its cases are numbered from 13. Two repairs
+found in the review of the first cut's runs follow them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - With each Cf's far plate on VCM during row sampling, VCM follows part of
+       every bus movement and is also the CMFB reference, so a bright row
+       leaves the bus common mode higher at the signal edge than at the reset
+       edge, and the offset-free transfer puts 4 to 8 mV on every output.
+     - Breaks readout at full scale
+     - Cf stays shorted through FB with the amplifier in reset during row
+       sampling. The far plates leave the outputs only in the column reset,
+       where CFR joins them to each other. The VCMS follower, whose input pair
+       kicks VCM when it starts, is enabled three slots ahead of each line, and
+       the CMFB is held in phase b across each bus window.
+     - readout bench row 1 at every corner (rows readout, readout_tt,
+       row1_judged)
+   * - 14
+     - Taken from the amplifier alone, the top-plate charge of 12 saturated and
+       4 full-scale pixels after a dark row slews BUSP for about 4 us and
+       leaves 1.4 to 3.4 mV at the four in-scale outputs.
+     - Loses the readout margin
+     - The VCMS follower takes the bulk of the charge (top plates on VCMS for
+       line clocks 0 to 10 and 31 to 42), and the buses get the top plates
+       for 12 clocks (3 us) before each sampling edge. The CMFB is refreshed
+       in the column reset and not in the transfer, so a clipped saturated
+       transfer does not carry its common mode into the next column.
+     - saturation bench at every corner (project row saturation)
+   * - 15
+     - No phase charges the top plates before line 0, so they start at 0 V
+       and the first row drags VCM by about 45 mV at ss_cold.
+     - Breaks readout and start-up at ss_cold
+     - The flush closes SHS_TOP, SHR_TOP, SHS and SHR with ROW_SEL[0] and
+       LOAD_EN, after the reset of every row.
+     - startup and readout benches at ss_cold; the flush levels are printed by
+       benches/blocks/sequencer_cosim.sp (flush_shs_top and its kin)
+   * - 16
+     - A single nfet as FB is in weak inversion at the top of the output range
+       at ss and 0 C, and its resistance with Cf puts a pole near the loop
+       crossover. A stability run held at VCM would not see it.
+     - Breaks settling and stability at ss_cold
+     - FB is an lvt transmission gate with FB_N from the sequencer: at most
+       8 kOhm from 0.4 to 1.15 V at ss, 0 C and 1.7 V (DC sweep of the gate).
+       The stability bench also runs at a 600 mV differential output and
+       reports the worse margin.
+     - stability bench at every corner, figures pm_diff_fs_deg and
+       pm_cmfb_fs_deg (rows pm_diff and pm_cmfb); settling bench at ss_cold
+   * - 17
+     - FB closing in clocks 5 to 19 and AMP_RST in clocks 0 to 3 switch on the
+       same edge, so during the buffer skew the outputs and both buses are tied
+       together.
+     - Breaks the non-overlap of the phases
+     - FB opens at the start of each column slot, and AMP_RST and CFR close
+       one clock later (clocks 1 to 3). Clock 4 separates CFR from FB again.
+       FB stays closed through clock 19, one clock past the sampling edge.
+     - benches/blocks/sequencer_cosim.sp at tt: 250 ns between FB and CFR each
+       way and between FB and AMP_RST, FB held 250 ns past the sampling edge;
+       the sequencer's own self-checking bench is not built yet
+       (signoff/pending)
+   * - R1
+     - In the settling bench at ss_cold the output still moved 0.31 mV between
+       3.5 us and 12 us after XFER15 rose, with the output common mode drifting
+       from 778 to 760 mV.
+     - Readout and settling margin
+     - The phase b switch between a refresh capacitor and the high output ran
+       in weak inversion near 1.05 V, so the refresh plate trailed the output.
+       Phase b now falls in the column reset, where the outputs are at the bus
+       level.
+     - settling bench at ss_cold (row settling, 0.0003 mV)
+   * - R2
+     - The noise deck read its totals from the plot names noise2 and noise4,
+       which an added analysis would shift.
+     - Wrong noise figure after an edit
+     - Each total is taken from the current plot right after its own analysis,
+       and the spectrum from the plot before it.
+     - noise bench at every corner (row noise); a scratch copy with an added
+       op, ac and two noise analyses ahead of them gave the same totals

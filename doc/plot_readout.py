@@ -69,7 +69,7 @@ def error(lines, path):
 def waveform(lines, path):
     table = lines["tt"][0]
     time = table["time"]
-    start = figures.crossings(time, table["row_sel0"], figures.half_supply(table), falling=False)[0]
+    start = figures.line_start(table)
     keep = [k for k, t in enumerate(time) if start <= t <= start + 100e-6]
     fig, ax = plt.subplots(figsize=(6, 3.4), dpi=90)
     t_us = [1e6 * (time[k] - start) for k in keep]

@@ -61,14 +61,11 @@ def readout(folder):
     line, column = judged[index][:2]
     print(f"worst column: row {line} column {column}, {error:.3f} % of full scale")
     slope, _ = figures.fit_line(gain_x, gain_y)
-    start = figures.crossings(table["time"], figures.vector(table, "row_sel0"),
-                              figures.half_supply(table), falling=False)
-    if not start:
-        raise ValueError("row 0 is never selected")
+    start = figures.line_start(table)
     print(f"max_error_pct = {abs(error):.4f}")
     print(f"gain = {slope:.5f}")
     print(f"nl_pct = {figures.nonlinearity_pct(gain_x, gain_y):.4f}")
-    print(f"power_uw = {1e6 * figures.average_power(table, start[0]):.3f}")
+    print(f"power_uw = {1e6 * figures.average_power(table, start):.3f}")
 
 
 def dark(folder):

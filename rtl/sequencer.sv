@@ -113,14 +113,16 @@ module sequencer (
         phb_next     = phase_next >= 3'd4 && phase_next <= 3'd6;
 
         // flush: every row reset, then the plates of row 0 charged as in a line
+        // The plate switches close only after the reset, with the column at its reset
+        // level, so both plates rise together and VCMS supplies just their difference.
         if (mode_next == FLUSH) begin
-            row_rst_next    = {4{line_clock_next >= 9'd4 && line_clock_next <= 9'd7}};
+            row_rst_next    = {4{line_clock_next <= 9'd3}};
             row_sel_next[0] = line_clock_next <= 9'd18;
             load_en_next    = line_clock_next <= 9'd18;
-            shs_top_next    = line_clock_next <= 9'd15;
-            shr_top_next    = line_clock_next <= 9'd15;
-            shs_next        = line_clock_next <= 9'd16;
-            shr_next        = line_clock_next <= 9'd16;
+            shs_top_next    = line_clock_next >= 9'd5 && line_clock_next <= 9'd15;
+            shr_top_next    = line_clock_next >= 9'd5 && line_clock_next <= 9'd15;
+            shs_next        = line_clock_next >= 9'd5 && line_clock_next <= 9'd16;
+            shr_next        = line_clock_next >= 9'd5 && line_clock_next <= 9'd16;
         end
 
         // The vcms follower is switched on three slots ahead of the line, because
@@ -144,15 +146,15 @@ module sequencer (
                 shr_bus_next           = line_clock_next >= 9'd44 && line_clock_next <= 9'd55;
                 shr_next               = line_clock_next >= 9'd31 && line_clock_next <= 9'd56;
 
-                // The cmfb stays in phase b from a cycle before each bus window to one
-                // clock past its sampling edge. Its switching kicks the output common mode, which
-                // the unequal bus loads turn into a differential error at the edge.
-                if (line_clock_next >= 9'd8 && line_clock_next <= 9'd24 ||
-                    line_clock_next >= 9'd40 && line_clock_next <= 9'd56) begin
+                // The cmfb stays in phase b from a cycle before the signal bus window to
+                // one clock past the reset sampling edge, so both edges see one stored
+                // common mode. A refresh between them would move the bus common mode
+                // from one edge to the other, and its kicks, on the unequal bus loads,
+                // would become a differential error at the edges.
+                if (line_clock_next >= 9'd8 && line_clock_next <= 9'd56) begin
                     pha_next = 1'b0;
                     phb_next = 1'b1;
-                end else if (line_clock_next >= 9'd8 && line_clock_next <= 9'd26 ||
-                             line_clock_next >= 9'd40 && line_clock_next <= 9'd58) begin
+                end else if (line_clock_next >= 9'd8 && line_clock_next <= 9'd58) begin
                     pha_next = 1'b0;
                 end
             end else begin

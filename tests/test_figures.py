@@ -108,7 +108,7 @@ def synthetic_lines(outputs, drops, signal=0.70, vdd=1.8):
         return [vdd if any(opens + 100e-6 * line <= t < closes + 100e-6 * line
                            for line in range(len(outputs))) else 0.0 for t in steps]
 
-    table["row_sel0"] = gate(-1e-6, 14.6e-6)
+    table["row_sel0"] = gate(0.1e-6, 14.6e-6)
     table["shs_bus"] = gate(0.0, 6.1e-6)
     table["shr_bus"] = gate(7.9e-6, 14.1e-6)
     out_p, out_n = [], []
@@ -144,6 +144,21 @@ def test_line_samples_read_at_the_edges():
     signal, reset, result = figures.line_samples(synthetic_line(outputs, drops=drops), 0)
     assert figures.column_differences(signal, reset) == pytest.approx(drops)
     assert result == pytest.approx(outputs)
+
+
+def test_line_start_skips_the_flush():
+    table = synthetic_line([0.0] * 16)
+    # a flush selects row 0 from 0.5 to 2 us, the line from 2.5 us on (0.25 us steps)
+    table["row_sel0"] = [1.8 if 0.4e-6 <= t < 1.9e-6 or 2.4e-6 <= t < 14.6e-6 else 0.0
+                         for t in table["time"]]
+    assert figures.line_start(table) == pytest.approx(2.375e-6, abs=1e-9)
+
+
+def test_line_start_needs_a_selected_row():
+    table = synthetic_line([0.0] * 16)
+    table["row_sel0"] = [0.0] * len(table["time"])
+    with pytest.raises(ValueError):
+        figures.line_start(table)
 
 
 def test_line_samples_need_every_vector():

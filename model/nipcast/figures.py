@@ -120,6 +120,23 @@ def line_samples(table, line, columns=COLUMNS):
     return signal, reset, result
 
 
+def line_start(table):
+    """Start of line 0: the rise of ROW_SEL0 last before the first signal sampling edge.
+
+    The flush selects row 0 too, so the first rise of ROW_SEL0 is not a line.
+    """
+    time = vector(table, "time")
+    level = half_supply(table)
+    edges = crossings(time, vector(table, "shs_bus"), level, falling=True)
+    rises = crossings(time, vector(table, "row_sel0"), level, falling=False)
+    if not edges:
+        raise ValueError("no signal sampling edge in the run")
+    before = [rise for rise in rises if rise < edges[0]]
+    if not before:
+        raise ValueError("row 0 is not selected before its signal sampling edge")
+    return before[-1]
+
+
 def column_differences(signal, reset):
     return [r - s for s, r in zip(signal, reset)]
 
