@@ -1,5 +1,5 @@
 * full-scale column drop of the bench light
-.param full_scale_drop=0.272
+.param full_scale_drop=0.278
 
 * bench light of one pixel, line 0 starting near 15.9 us and line 1 near 115.9 us
 * The photocurrent stops once the pixel's own column has fallen by the drop from its level at
