@@ -144,7 +144,8 @@ found in the review of the first cut's runs follow them.
        sampling. The far plates leave the outputs only in the column reset,
        where CFR joins them to each other. The VCMS follower, whose input pair
        kicks VCM when it starts, is enabled three slots ahead of each line, and
-       the CMFB is held in phase b across each bus window.
+       the CMFB is held in phase b from before the signal bus window to past
+       the reset sampling edge, so both edges see one stored common mode.
      - readout bench row 1 at every corner (rows readout, readout_tt,
        row1_judged)
    * - 14

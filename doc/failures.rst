@@ -133,9 +133,9 @@ Second cut
        common-mode loop settles with a time constant of about 1 us on that load,
        and the unequal loads turn the moving common mode into a differential
        error at the sampling edge.
-     - The CMFB stays in phase b from two clocks before each bus window to one
-       clock past its sampling edge. Row 1 then read 6.1 mV high, which led to
-       the next row.
+     - The CMFB stays in phase b across the bus windows (later from line clock
+       8 to 56, across both windows). Row 1 then read 6.1 mV high, which led
+       to the next row.
    * - readout at tt, row 1
      - With the CMFB quiet in the bus windows row 1 read 6.1 mV high
        (1.02 % of full scale) and row 0 0.05 mV.
@@ -201,3 +201,46 @@ Second cut
        drop from its level at the start of the light (265 mV for full scale),
        and row 1 is judged in a 280 to 300 mV window. The soft reset adds
        about 21 to 26 mV to the sampled difference.
+   * - startup at tt
+     - With the CMFB charge started at the high rail, the first columns read
+       4.5 % low (startup bench, first run with the 10 by 10 um refresh
+       capacitors).
+     - Each refresh pulls VCM, the CMFB reference, toward the output common
+       mode through the refresh capacitors, and the 1.3 MOhm divider let VCM
+       lag by up to 150 mV during the first microseconds. The common mode was
+       still rising between the two sampling edges of line 0, and a refresh
+       between them moved it by 1.6 mV.
+     - VCM divider of 330 kOhm seen from VCM (16 units of 90 um), the flush
+       plates closed only after the row reset, and the CMFB held in phase b
+       from line clock 8 to 56, so no refresh falls between the two edges.
+       Startup bench at tt: 4.48, then 0.74, 0.68 and 0.15 % after each of
+       the three changes.
+   * - bias (power)
+     - Average power rose from 22.3 to 27.1 uW at tt (readout bench).
+     - The sixteen-unit reference diode sets VBN 10 mV higher than one unit
+       does, so every mirrored unit carries 1.14 uA for 1 uA of IREF (operating
+       point of the bias block at tt), and the four VBP stacks and the stiffer
+       VCM divider add 0.75 uA and about 1 uA.
+     - None. The power row (35 uW) keeps 8 uW of margin. The stretch row
+       (20 uW) is missed by more than before.
+   * - startup at ff_hot (CI run)
+     - In one of the two start-up processes at ff_hot, SHS_BUS and SHR_BUS
+       never rose, although the sequencer ran (XFER0 and ROW_SEL0 switched),
+       and the bench stopped with "its sampling edges are not in the run". The
+       same deck run again gave both edges and a figure.
+     - Not reproduced. The co-simulation of d_cosim cannot take back a time
+       step, so a sequencer output that it hands over in an analog step that
+       ngspice then rejects is lost, and the sequencer sends no second copy.
+       Runs of the same deck also differed in their number of time points
+       (7597 in the CI run, 7681 and 7702 in three reruns), so the time steps
+       are not the same from run to run.
+     - None in the design. Every bench that reads sampling or transfer edges
+       refuses a run in which one is missing, so a lost edge voids the run and
+       never becomes a figure.
+   * - saturation at tt (CI run)
+     - With the full-scale drop of 278 mV the four lit columns read 301 mV,
+       out of scale, and the bench refused the run.
+     - The VCMS movement of the saturated row couples through Csig onto the
+       lit columns while the bench light is judging their drop.
+     - The lit columns of the saturation bench take 0.9 of the full-scale
+       drop.
