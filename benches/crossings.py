@@ -408,8 +408,8 @@ and from the offset-compensated reset, whose buses must settle to well under
 0.1 mV by the sampling edges, judged here as at most 0.1 mV. The ota_ac phase
 margin is that of the open-loop gain at its own unity-gain frequency. The
 reset_loop bench reads the buses at the opening edge of SHS_BUS and compares them
-with a run whose bus phase is held 48 clocks longer, read at the same point of the
-CMFB cycle, and busp_final_drift_mv is the change over the last 8 of those clocks.
+with a run whose bus phase, and the phase b of the CMFB with it, is held 50 clocks
+longer, and busp_final_drift_mv is the change over the last 8 of those clocks.
 Limits of the stability and noise rows are the specification's and are judged by
 ``signoff sim``. A figure that a bench prints with no stated limit is listed with
 none. The column_path and vcms_step benches keep their ideal bench amplifier

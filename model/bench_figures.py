@@ -50,7 +50,7 @@ def readout(folder):
             print(f"row1_columns_judged = {len(differences) - len(off)}")
             if off:
                 raise ValueError(f"row 1 columns {off} lie outside the {1e3 * low:.0f} to"
-                                 f" {1e3 * high:.0f} mV light,"
+                                 f" {1e3 * high:.0f} mV window,"
                                  " so the uniform full-scale row is not wholly judged")
         else:
             gain_x = [differences[k] for k in kept]

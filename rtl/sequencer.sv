@@ -134,8 +134,7 @@ module sequencer (
         if (mode_next == RUN) begin
             if (slot_next < 5'(SAMPLE_SLOTS)) begin
                 // row sampling: top plates on vcms for the bulk of the charge, then on
-                // the buses up to the sampling edges at line clocks 23 and 55, which sit
-                // at the same point of the 8-clock cmfb cycle
+                // the buses up to the sampling edges at line clocks 23 and 55
                 row_sel_next[row_next] = line_clock_next <= 9'd57;
                 load_en_next           = line_clock_next <= 9'd57;
                 shs_top_next           = line_clock_next <= 9'd10;
@@ -155,6 +154,7 @@ module sequencer (
                     pha_next = 1'b0;
                     phb_next = 1'b1;
                 end else if (line_clock_next >= 9'd8 && line_clock_next <= 9'd58) begin
+                    // no short phase a right after the held phase b
                     pha_next = 1'b0;
                 end
             end else begin

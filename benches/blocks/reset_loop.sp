@@ -108,7 +108,7 @@ let stop_final = t_final + 50n
 let stop_edge = line + 26*tclk
 
 * final value
-* The bus phase, with phase b, is held 48 clocks past the edge and read there.
+* The bus phase, with phase b, is held 50 clocks longer and read 48 clocks past the edge.
 alterparam bus_clocks=62
 reset
 tran 5n $&stop_final
