@@ -228,15 +228,19 @@ Second cut
        never rose, although the sequencer ran (XFER0 and ROW_SEL0 switched),
        and the bench stopped with "its sampling edges are not in the run". The
        same deck run again gave both edges and a figure.
-     - Not reproduced. The co-simulation of d_cosim cannot take back a time
-       step, so a sequencer output that it hands over in an analog step that
-       ngspice then rejects is lost, and the sequencer sends no second copy.
-       Runs of the same deck also differed in their number of time points
-       (7597 in the CI run, 7681 and 7702 in three reruns), so the time steps
-       are not the same from run to run.
+     - The next CI run lost the same two edges in the same run (7597 time
+       points both times). The same deck run alone, through signoff sim or
+       through signoff run of a configuration that holds only the start-up
+       bench, gives both edges, 7681 time points and 0.297 %. The co-simulation
+       of d_cosim cannot take back a time step, so a sequencer output that it
+       hands over in an analog step that ngspice then rejects is lost, and the
+       sequencer sends no second copy. What makes the whole run take other time
+       steps than a run alone was not found.
      - None in the design. Every bench that reads sampling or transfer edges
        refuses a run in which one is missing, so a lost edge voids the run and
-       never becomes a figure.
+       never becomes a figure. The start-up row stands in signoff/pending with
+       a reason that starts with "tool:", and the start-up bench run alone at
+       ff_hot stands in for it.
    * - saturation at tt (CI run)
      - With the full-scale drop of 278 mV the four lit columns read 301 mV,
        out of scale, and the bench refused the run.
