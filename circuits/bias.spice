@@ -92,7 +92,7 @@ XR9 PR3 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=400
 * A ratio of like resistors holds VCM through the res and cap corners, where an
 * IREF copy into one resistor moved it by 13 %. About 330 kOhm seen from VCM (1.4 uA),
 * because every cmfb refresh and the VCMS follower's start pull charge from it, and VCM
-* must be back within microvolts by the next refresh.
+* must settle between two refreshes (time constant about 0.45 us).
 XR10 VDD RV1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
 XR11 RV1 RV2 VSS sky130_fd_pr__res_high_po w=0.35 l=90
 XR12 RV2 RV3 VSS sky130_fd_pr__res_high_po w=0.35 l=90

@@ -199,7 +199,7 @@ found in the review of the first cut's runs follow them.
        in weak inversion near 1.05 V, so the refresh plate trailed the output.
        Phase b now falls in the column reset, where the outputs are at the bus
        level.
-     - settling bench at ss_cold (row settling, 0.0003 mV)
+     - settling bench at ss_cold (row settling, 0.0009 mV in the CI run)
    * - R2
      - The noise deck read its totals from the plot names noise2 and noise4,
        which an added analysis would shift.

@@ -228,8 +228,8 @@ Second cut
        never rose, although the sequencer ran (XFER0 and ROW_SEL0 switched),
        and the bench stopped with "its sampling edges are not in the run". The
        same deck run again gave both edges and a figure.
-     - The next CI run lost the same two edges in the same run (7597 time
-       points both times). The same deck run alone, through signoff sim or
+     - The next two CI runs lost the same two edges in the same run (7597
+       time points each time). The same deck run alone, through signoff sim or
        through signoff run of a configuration that holds only the start-up
        bench, gives both edges, 7681 time points and 0.297 %. The co-simulation
        of d_cosim cannot take back a time step, so a sequencer output that it

@@ -6,17 +6,28 @@ time. Every column samples its pixel twice onto its own pair of MIM capacitors, 
 fully differential folded-cascode charge amplifier, shared by all columns, turns each
 column's charge into a differential voltage at 200 kpixel/s. Column gain and offset rest
 on capacitor ratios and switch charge, not on matched column amplifiers, which keeps the
-dark column fixed-pattern noise far below 1.5 mV at about 20 uW.
+dark column fixed-pattern noise far below 1.5 mV at under 35 uW.
 
 The readout is delta double sampling: the signal level is sampled onto Csig, the pixel is
-reset, and the reset level is sampled onto Crst, each with the top plate on a reference
-(VCMS) and the bottom plate on the column. Column k is then tapped onto the bus, a
-crowbar switch shorts its two bottom plates, and the difference charge moves onto the
-feedback capacitors, so that OUTP - OUTN = (Cs/Cf)(Vrst - Vsig) with Cs/Cf = 2. The scheme
-is the differential global charge amplifier of Y. Degerli, "Study and modelling of noise
-and design of readout circuits in CMOS active pixel image sensors" (doctoral thesis,
-2000), chapter IV, sections 4.2 and 4.5.1.4, with bottom-plate sampling and a crowbar
-transfer added.
+reset, and the reset level is sampled onto Crst, each with the bottom plate on the column.
+Column k is then tapped onto the bus, a crowbar switch shorts its two bottom plates, and the
+difference charge moves onto the feedback capacitors, so that OUTP - OUTN =
+(Cs/Cf)(Vrst - Vsig) with Cs/Cf = 2. The scheme is the differential global charge amplifier
+of Y. Degerli, "Study and modelling of noise and design of readout circuits in CMOS active
+pixel image sensors" (doctoral thesis, 2000), chapter IV, sections 4.2 and 4.5.1.4, with
+bottom-plate sampling and a crowbar transfer added.
+
+The amplifier reset is offset-compensated, as in the correlated double sampling stages of
+C. C. Enz and G. C. Temes, "Circuit techniques for reducing the effects of op-amp
+imperfections: autozeroing, correlated double sampling, and chopper stabilization"
+(Proc. IEEE, 1996). During row sampling the amplifier sits in unity gain with Cf shorted.
+The top plates first take the bulk of their charge from the VCMS follower and then move
+onto their buses (Csig to BUSP, Crst to BUSN) for the last 3 us of each window, so each
+plate stores the amplifier offset with its sample. Before each transfer the far plates of
+the two Cf are joined (CFR) while the amplifier is in reset, so each Cf stores the offset
+too, and at the transfer the stored terms cancel. The common-mode feedback is held in
+phase b from before the signal window to past the reset sampling edge, so both edges see
+one stored common mode.
 
 ## Block diagram
 
@@ -25,8 +36,8 @@ transfer added.
                    |                                          |
   pixel_array 16x4 (pixel3t) --COL[15:0]--+-- column_load x16 <-- bias --> VBN, VBP, cascode biases, VBCM, VCM
   PD[63:0]: photodiodes (testbench)       |                                |
-                                          |                         vcms_buffer --> VCMS
-                                          +-- sc_array: 16 x (Csig, Crst, switches), bus, Cf pair
+                                          |                         vcms_buffer (VCMS_EN) --> VCMS
+                                          +-- sc_array: 16 x (Csig, Crst, switches to VCMS and bus), bus, Cf pair, FB, CFR
                                                    | BUSP, BUSN
                                                   ota --------- OUTP, OUTN --> next-stage load
                                                    | CMFB
@@ -34,48 +45,93 @@ transfer added.
   CLK, RST_N, HOLD --> sequencer (SystemVerilog, Icarus through d_cosim) --> sky130_fd_sc_hd buffers --> every switch gate
 ```
 
+
 ## Results
 
 Every figure below comes from the schematic (transistor level, estimated wire loads,
-no extracted layout yet), from `signoff run signoff/nipcast.toml`. Corners: tt (1.8 V,
-27 C), ss_cold (ss, 1.7 V, 0 C, res and cap high), ff_hot (ff, 1.9 V, 70 C, res and cap
-low). The noise row is run at 70 C at every corner.
+no extracted layout yet), from `signoff run signoff/nipcast.toml` in the CI run of this
+revision. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, res and cap high), ff_hot
+(ff, 1.9 V, 70 C, res and cap low). The noise row is run at 70 C at every corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Readout error, worst column (% of 600 mV) | 1.0 max | 0.146 | 0.293 | 0.223 | readout |
-| Gain (V/V) | 1.92 to 2.08 | 1.998 | 1.997 | 1.993 | readout |
-| Nonlinearity, 0 to 300 mV (% of 600 mV) | 0.5 max | 0.007 | 0.055 | 0.028 | readout |
-| Average power at 200 kpixel/s (uW) | 35 max | 19.85 | | | readout |
-| Start-up error, CMFB charge at either rail (%) | 1.0 max | 0.158 | 0.291 | 0.278 | startup |
-| Dark FPN referred to the column, worst of 5 mismatch samples (mV rms) | 1.5 max | 0.182 | | | dark |
-| Dark mean referred to the column, 5 samples (mV) | | -19.5 to 7.1 | | | dark |
-| Readout noise at 70 C, referred to the column (uV rms) | 600 max | 454 | 426 | 483 | noise |
-| Settling, distance from final value at the sampling edge (mV) | 1.0 max | | 0.322 | | settling |
-| Phase margin, differential loop (deg) | 55 min | 89.7 | 90.7 | 89.5 | stability |
-| Phase margin, CMFB loop (deg) | 55 min | 84.3 | 81.3 | 83.7 | stability |
+| Readout error, worst column (% of 600 mV) | 1.0 max | 0.153 | 0.166 | 0.301 | readout |
+| Gain (V/V) | 1.92 to 2.08 | 1.9975 | 1.9976 | 1.9951 | readout |
+| Nonlinearity, 0 to 300 mV (% of 600 mV) | 0.5 max | 0.0048 | 0.0198 | 0.0135 | readout |
+| Average power at 200 kpixel/s (uW) | 35 max | 27.09 | | | readout |
 | Row 1 columns judged at uniform full scale (of 16) | 16 min | 16 | 16 | 16 | readout |
+| Start-up error, CMFB charge at either rail (%) | 1.0 max | 0.158 | 0.135 | lost (0.297 alone) | startup |
+| Four full-scale columns among 12 saturated ones (%) | 1.0 max | 0.162 | 0.149 | 0.287 | saturation |
+| Dark FPN referred to the column, worst of 5 mismatch samples (mV rms) | 1.5 max | 0.071 | | | dark |
+| Dark line error, worst column of 5 mismatch samples (%) | 1.0 max | 0.163 | | | dark |
+| Readout noise at 70 C, referred to the column (uV rms) | 600 max | 456 | 410 | 501 | noise |
+| Settling, distance from final value at the sampling edge (mV) | 1.0 max | | 0.0009 | | settling |
+| Phase margin, differential loop, worse of VCM and full-scale output (deg) | 55 min | 89.6 | 90.2 | 89.4 | stability |
+| Phase margin, CMFB loop, worse of VCM and full-scale output (deg) | 55 min | 86.3 | 86.7 | 85.6 | stability |
 | Far transfer gate under HOLD, 10 us after the edge (% of supply) | 90 min | | 100 | | settling |
-| Loop unity-gain frequency, differential (MHz) | | 0.67 | 0.64 | 0.68 | stability |
-| OTA tail source-drain voltage (V) | 0.25 min (plan) | 0.60 | 0.40 | 0.82 | stability |
 
-The noise figure is an estimate from .noise with the switches held in each phase plus
-the frozen reset charge, because ngspice has no periodic noise analysis. Power is the
-supply energy of one 100 us line divided by the 80 us of its 16 pixels and does not
+
+The noise figure is an estimate from .noise with the switches held in each phase, plus
+the charge that the opening switches freeze, because ngspice has no periodic noise
+analysis. The two top-plate samples are taken as one process seen 8 us apart, and the
+transfer and column-reset terms are added as independent ones, which errs high. Power is
+the supply energy of line 0 (100 us) divided by the 80 us of its 16 pixels and does not
 include the sequencer logic, which runs in Icarus. Rows that are not built or not met
 stand in `signoff/pending`. The stretch rows gate nothing: the noise stretch row (400 uV)
-is missed at every corner, 483 uV at its worst, and the power stretch row (20 uW) is met
-by 19.85 uW only because the sequencer logic is not in that figure (about 3 uW more by
-the plan's estimate).
+is missed at every corner, 501 uV at its worst, and the power stretch row
+(20 uW) is missed, 27.09 uW at tt.
 
-The plots come from the readout tables of the same run (`make plots` after
-`make signoff`; the script needs matplotlib): the transfer of rows 0 and 1 at the three
-corners, the error of every judged column, and the outputs and the column 15 line over
-row 0 at tt. Column 8 of row 0 is the over-range column and is not judged.
+The corner crossings (doc/crossings.rst, from `make crossings`) meet every limit and
+target but one: the reset loop leaves BUSP 0.09 to 0.11 mV from its final value at the
+signal sampling edge, against a target of well under 0.1 mV. That rest is common mode
+(BUSP - BUSN at most 0.026 mV), and it stands in `signoff/pending`.
+
+The co-simulation of the sequencer (d_cosim with Icarus) cannot take back an analog time
+step. In the whole sign-off run it loses the SHS_BUS and SHR_BUS edges of the start-up run
+at ff_hot with the CMFB charge at the low rail, the same way in three CI runs, and that run
+refuses to give a figure. The same run alone gives both edges and 0.297 %, so the
+start-up row stands in `signoff/pending` with a tool reason (doc/failures.rst).
+
+The plots come from the readout tables of the CI run of this revision (`make plots`
+after `make signoff`; the script needs matplotlib): the transfer of rows 0 and 1 at the
+three corners, the error of every judged column, and the outputs and the column 15 line
+over row 0 at tt. Column 8 of row 0 is the over-range column and is not judged.
 
 ![readout transfer](doc/readout_transfer.png)
 ![readout error](doc/readout_error.png)
 ![row 0 at tt](doc/readout_waveform.png)
+
+### Mismatch
+
+The readout and dark benches also run on mismatch samples at tt, with the fixed seeds
+of `signoff sim`. The rows fpn and dark_error judge five dark samples in every CI run.
+Two longer runs are kept outside CI. `make readout-samples` reads rows 0 and 1 on five
+samples (schematic, run of this revision):
+
+| sample | max_error_pct | row0_offset_mv | row1_offset_mv | row1_columns_judged |
+|---|---|---|---|---|
+| 1 | 0.2461 | -0.615 | -0.9195 | 16 |
+| 2 | 0.209 | -0.5058 | -0.7697 | 16 |
+| 3 | 0.2939 | -0.7224 | -1.109 | 16 |
+| 4 | 0.1876 | -0.412 | -0.676 | 16 |
+| 5 | 0.2539 | -0.5554 | -0.8147 | 16 |
+| mean | 0.2381 | -0.5621 | -0.8578 | 16 |
+| sigma | 0.0413 | 0.1164 | 0.1656 | 0 |
+| worst | 0.2939 | -0.7224 | -1.109 | 16 |
+
+Every sample meets the readout limit, where the first cut, with its amplifier offset
+amplified by 1 + Cs/Cf, read -6.4 % of full scale on its worst sample. The row offsets
+are the mean output error of the judged columns of a row, at the output.
+
+`make fpn-samples` runs the dark line on 30 samples (schematic, run of this revision).
+The FPN and the worst column error are referred as the rows do, the offset is the mean
+output error of the row at the output:
+
+| 30 samples | fpn_mv | offset_mv | max_error_pct |
+|---|---|---|---|
+| mean | 0.06406 | -0.2311 | 0.1419 |
+| sigma | 0.01188 | 0.1078 | 0.03501 |
+| worst | 0.0834 | -0.4279 | 0.2189 |
 
 ## Tools
 
@@ -84,7 +140,8 @@ Icarus Verilog, Python 3 with pytest, GNU make, the sky130A PDK under `$PDK_ROOT
 sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff run` means the
 design is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`,
 and it is the verdict today: the Python model, the sequencer's own bench and flow, and the
-drawn sc_array are not built yet.
+drawn sc_array are not built yet, and the start-up row at ff_hot is lost to the
+co-simulation in the whole run (see Results).
 
 ## Use
 
@@ -97,12 +154,14 @@ Run the tests of the measurement code:
 
     make test
 
-Each bench has a target of its own (`make startup`, `make dark`, `make noise`,
-`make settling`, `make stability`), at the corner given by `CORNER=tt|ss_cold|ff_hot`.
-`make signoff` runs every check. Block benches run with `make block-NAME`, for example
-`make block-ota_ac`, at the typical corner of benches/blocks/corner.spice. `make crossings`
-runs the block benches and the stability and noise benches once at four corner crossings
-outside CI and writes doc/crossings.rst from the runs.
+Each bench has a target of its own (`make startup`, `make dark`, `make saturation`,
+`make noise`, `make settling`, `make stability`), at the corner given by
+`CORNER=tt|ss_cold|ff_hot`. `make signoff` runs every check. Block benches run with
+`make block-NAME`, for example `make block-ota_ac`, at the typical corner of
+benches/blocks/corner.spice. Three longer runs are kept outside CI: `make crossings` runs
+the block benches and the stability and noise benches once at four corner crossings and
+writes doc/crossings.rst, `make readout-samples` reads the two rows on five mismatch
+samples, and `make fpn-samples` runs the dark line on 30.
 
 ## Signals
 
@@ -119,20 +178,53 @@ outside CI and writes doc/crossings.rst from the runs.
 ## Timing
 
 A line is 20 slots of 5 us (400 clocks). Slots 0 to 3 sample the row, slots 4 to 19
-transfer columns 0 to 15. After RST_N rises the sequencer waits 32 clocks, resets all
-four rows for 1 us in a 20-clock flush slot, then reads rows 0 to 3 in turn. While the
-row is sampled the amplifier stays in reset and the CMFB phases PHA and PHB alternate.
+transfer columns 0 to 15. After RST_N rises the sequencer waits 32 clocks. A 20-clock
+flush then resets all four rows for 1 us and, once the columns sit at their reset level,
+charges every plate through SHS_TOP, SHR_TOP, SHS and SHR with row 0 selected, so that
+line 0 starts like any other. Rows 0 to 3 are then read in turn. During row sampling the
+amplifier stays in unity-gain reset (AMP_RST and FB closed).
 
 | Line event | Time (us) |
 |---|---|
-| ROW_SEL, LOAD_EN and the VCMS buffer on, SHS_TOP and SHS close | 0 |
-| SHS_TOP opens, then SHS | 6.0, 6.25 |
+| ROW_SEL and LOAD_EN on, SHS_TOP and SHS close | 0 |
+| CMFB held in phase b | 2.0 to 14.25 |
+| SHS_TOP opens, SHS_BUS closes | 2.75, 3.0 |
+| SHS_BUS opens (signal sampled), then SHS | 6.0, 6.25 |
 | ROW_RST pulse | 6.5 to 7.5 |
 | SHR_TOP and SHR close | 7.75 |
-| SHR_TOP opens, then SHR | 14.0, 14.25 |
-| LOAD_EN, ROW_SEL and the VCMS buffer off | 14.5 |
-| column k: AMP_RST and PHA closed | 20 + 5k to 21 + 5k |
-| column k: XFER[k] and PHB closed, output sampled as XFER[k] opens | 21.25 + 5k to 24.75 + 5k |
+| SHR_TOP opens, SHR_BUS closes | 10.75, 11.0 |
+| SHR_BUS opens (reset sampled), then SHR | 14.0, 14.25 |
+| LOAD_EN, ROW_SEL and VCMS_EN off | 14.5 |
+| VCMS_EN on for the next line | 85 |
+
+| Column slot k (starts at 20 + 5k us) | Clocks |
+|---|---|
+| FB open, AMP_RST and CFR not yet closed | 0 |
+| AMP_RST, CFR and CMFB phase b (column reset, Cf stores the offset) | 1 to 3 |
+| non-overlap | 4 |
+| XFER[k], FB and CMFB phase a (transfer) | 5 to 18 |
+| output sampling edge (XFER[k] opens) | end of 18 |
+| FB still closed, output held | 19 |
+
+## Changes from the plan
+
+The second cut departs from the plan in the places below. Each has its failure note in
+doc/failures.rst.
+
+- The VCMS follower has an enable of its own, VCMS_EN, on three slots ahead of each line,
+  because the start of its input pair kicks VCM by about 11 mV.
+- The CMFB is refreshed (phase b) in the column reset rather than in the transfer, so a
+  clipped over-range transfer does not store its common mode. In row sampling it is held
+  in phase b from line clock 8 to 56.
+- FB and AMP_RST are low-threshold devices (an lvt transmission gate and an lvt nfet of
+  2/0.15), because regular devices reach 100 kOhm in the middle of the output range at ss,
+  0 C and 1.7 V.
+- The reference diode of the bias block is sixteen units and VBP comes from four stacks.
+  The stacked diode sets every mirrored unit at 1.14 uA for the 1 uA of IREF at tt.
+- VCM comes from a divider of 330 kOhm seen from VCM, at 1.4 uA.
+- The bench light stops at a set drop of the pixel's own column, corrected for the
+  photodiode leakage since the flush, so the row 1 window (280 to 300 mV) holds at any
+  corner and under mismatch.
 
 ## Layout of the project
 
@@ -140,8 +232,8 @@ row is sampled the amplifier stays in reset and the CMFB phases PHA and PHB alte
 |---|---|
 | circuits/ | one SPICE subcircuit a block (pixel3t, column_load, sc_array, ota, cmfb, vcms_buffer, bias) and the two levels above them (pixel_array, nipcast) |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | the sign-off benches, their shared harness, and block benches under blocks/ |
-| model/ | the Python measurement code of the benches (package nipcast) |
+| benches/ | the sign-off benches, their shared harness, block benches under blocks/, and the crossings runner |
+| model/ | the Python measurement code of the benches (package nipcast) and the mismatch summary |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review and failure notes |
+| doc/ | design review, failure notes, corner crossings and plots |
