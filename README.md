@@ -124,8 +124,8 @@ amplified by 1 + Cs/Cf, read -6.4 % of full scale on its worst sample. The row o
 are the mean output error of the judged columns of a row, at the output.
 
 `make fpn-samples` runs the dark line on 30 samples (schematic, run of this revision).
-The FPN and the worst column error are referred as the rows do, the offset is the mean
-output error of the row at the output:
+The FPN is referred to the column and the worst column error is in % of full scale, as in
+the rows fpn and dark_error. The offset is the mean output error of the row, at the output:
 
 | 30 samples | fpn_mv | offset_mv | max_error_pct |
 |---|---|---|---|
