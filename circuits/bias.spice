@@ -1,9 +1,10 @@
 .subckt bias IREF VBN VBP VBPC VBNC VBCM VCM VDD VSS
 
 * reference diode and vbn
-* Sixteen units, four stacks of four in parallel, so the diode sits at the gate voltage
-* of one unit at 1 uA with sixteen times its area. Its 1/f noise reaches every current
-* source of the slice, and the amplifier in reset puts it on the sampled top plates.
+* Sixteen units, four stacks of four in parallel, for sixteen times the area of one unit.
+* Its 1/f noise reaches every current source of the slice, and the amplifier in reset puts
+* it on the sampled top plates. The stacks sit 10 mV above one unit at 1 uA, so every
+* mirrored unit carries about 1.14 uA at tt.
 XM1A1 IREF IREF NR1A VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM1A2 NR1A IREF NR2A VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM1A3 NR2A IREF NR3A VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -2,8 +2,9 @@
 
 * sense caps, about 75 fF
 * The sink gates load the CMFB node with about 0.36 pF. Sense and refresh caps of this size
-* bring the common-mode loop gain in phase b to 0.6 of its ideal, which the 8 pF of top
-* plates in each bus window need to settle in 3 us.
+* bring the common-mode loop gain in phase b to 0.6 of its ideal, so the common mode
+* settles within about 0.1 mV of the hand-over step in the 3 us bus window with 8 pF of
+* top plates on one bus.
 XC1 CMFB OUTP sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 XC2 CMFB OUTN sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 

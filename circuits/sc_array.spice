@@ -75,7 +75,7 @@ Cwfn far_n VSS 8f
 
 * far plates to the outputs
 * A low-threshold transmission gate: with regular devices the gate reaches 100 kOhm
-* near 0.9 V at ss, 0 C and 1.7 V. This one stays under 9 kOhm from 0.4 to 1.15 V.
+* near 0.9 V at ss, 0 C and 1.7 V. This one stays at or under 8 kOhm from 0.4 to 1.15 V.
 XM3 far_p FB OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4 far_p FB_N OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM5 far_n FB OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -128,10 +128,9 @@ module sequencer (
         // The vcms follower is switched on three slots ahead of the line, because
         // its input pair kicks VCM by about 11 mV when it starts, and VCM, the cmfb
         // reference, must have recovered before the first refresh of the line.
-        if (mode_next == RUN)
+        if (mode_next == RUN) begin
             vcms_en_next = line_clock_next <= 9'd57 || slot_next >= 5'(LINE_SLOTS - 3);
 
-        if (mode_next == RUN) begin
             if (slot_next < 5'(SAMPLE_SLOTS)) begin
                 // row sampling: top plates on vcms for the bulk of the charge, then on
                 // the buses up to the sampling edges at line clocks 23 and 55

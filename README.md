@@ -60,7 +60,7 @@ revision. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, res and cap high),
 | Nonlinearity, 0 to 300 mV (% of 600 mV) | 0.5 max | 0.0048 | 0.0198 | 0.0135 | readout |
 | Average power at 200 kpixel/s (uW) | 35 max | 27.09 | | | readout |
 | Row 1 columns judged at uniform full scale (of 16) | 16 min | 16 | 16 | 16 | readout |
-| Start-up error, CMFB charge at either rail (%) | 1.0 max | 0.158 | 0.135 | lost (0.297 alone) | startup |
+| Start-up error, CMFB charge at either rail (%) | 1.0 max | 0.158 | 0.135 | lost in the whole run (0.297 alone) | startup |
 | Four full-scale columns among 12 saturated ones (%) | 1.0 max | 0.162 | 0.149 | 0.287 | saturation |
 | Dark FPN referred to the column, worst of 5 mismatch samples (mV rms) | 1.5 max | 0.071 | | | dark |
 | Dark line error, worst column of 5 mismatch samples (%) | 1.0 max | 0.163 | | | dark |
@@ -81,7 +81,7 @@ stand in `signoff/pending`. The stretch rows gate nothing: the noise stretch row
 is missed at every corner, 501 uV at its worst, and the power stretch row
 (20 uW) is missed, 27.09 uW at tt.
 
-The corner crossings (doc/crossings.rst, from `make crossings`) meet every limit and
+The corner crossings (doc/crossings.rst, schematic, from `make crossings`) meet every limit and
 target but one: the reset loop leaves BUSP 0.09 to 0.11 mV from its final value at the
 signal sampling edge, against a target of well under 0.1 mV. That rest is common mode
 (BUSP - BUSN at most 0.026 mV), and it stands in `signoff/pending`.
@@ -89,7 +89,8 @@ signal sampling edge, against a target of well under 0.1 mV. That rest is common
 The co-simulation of the sequencer (d_cosim with Icarus) cannot take back an analog time
 step. In the whole sign-off run it loses the SHS_BUS and SHR_BUS edges of the start-up run
 at ff_hot with the CMFB charge at the low rail, the same way in three CI runs, and that run
-refuses to give a figure. The same run alone gives both edges and 0.297 %, so the
+refuses to give a figure. The same run alone (`signoff sim signoff/nipcast.toml startup
+--corner ff_hot`, schematic) gives both edges and 0.297 %, so the
 start-up row stands in `signoff/pending` with a tool reason (doc/failures.rst).
 
 The plots come from the readout tables of the CI run of this revision (`make plots`
