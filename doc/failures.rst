@@ -228,7 +228,7 @@ Second cut
        never rose, although the sequencer ran (XFER0 and ROW_SEL0 switched),
        and the bench stopped with "its sampling edges are not in the run". The
        same deck run again gave both edges and a figure.
-     - The next two CI runs lost the same two edges in the same run (7597
+     - The next three CI runs lost the same two edges in the same run (7597
        time points each time). The same deck run alone, through signoff sim or
        through signoff run of a configuration that holds only the start-up
        bench, gives both edges, 7681 time points and 0.297 %. The co-simulation

@@ -88,7 +88,7 @@ signal sampling edge, against a target of well under 0.1 mV. That rest is common
 
 The co-simulation of the sequencer (d_cosim with Icarus) cannot take back an analog time
 step. In the whole sign-off run it loses the SHS_BUS and SHR_BUS edges of the start-up run
-at ff_hot with the CMFB charge at the low rail, the same way in three CI runs, and that run
+at ff_hot with the CMFB charge at the low rail, the same way in four CI runs, and that run
 refuses to give a figure. The same run alone (`signoff sim signoff/nipcast.toml startup
 --corner ff_hot`, schematic) gives both edges and 0.297 %, so the
 start-up row stands in `signoff/pending` with a tool reason (doc/failures.rst).
