@@ -1,4 +1,4 @@
-.subckt sc_column COL SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER BUSP_NEAR BUSP BUSN_NEAR BUSN VCMS VSS
+.subckt sc_column COL SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER BUSP BUSN VCMS VSS
 
 * signal and reset capacitors, 4 units each, bottom plate (c1) on the column side
 XC1 sig_top sig_bot sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
@@ -29,17 +29,6 @@ XM5 sig_top XFER BUSP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=
 XM6 rst_top XFER BUSN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM7 sig_bot XFER rst_bot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* plate wiring, metal3 bottom plates about 3% of Cs to substrate
-Cwst sig_top VSS 3f
-Cwrt rst_top VSS 3f
-Cwsb sig_bot VSS 15f
-Cwrb rst_bot VSS 15f
-
-* bus segment past this column, 0.3 pF a side over 16 taps
-Rwbusp BUSP_NEAR BUSP 10
-Rwbusn BUSN_NEAR BUSN 10
-Cwbusp BUSP VSS 18.75f
-Cwbusn BUSN VSS 18.75f
 
 .ends sc_column
 
@@ -48,30 +37,28 @@ Cwbusn BUSN VSS 18.75f
 + XFER10 XFER11 XFER12 XFER13 XFER14 XFER15 AMP_RST FB FB_N CFR BUSP BUSN OUTP OUTN VCMS VDD VSS
 
 * columns, 0 nearest the amplifier and 15 at the far end of the bus
-xcolumn0 COL0 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER0 BUSP busp0 BUSN busn0 VCMS VSS sc_column
-xcolumn1 COL1 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER1 busp0 busp1 busn0 busn1 VCMS VSS sc_column
-xcolumn2 COL2 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER2 busp1 busp2 busn1 busn2 VCMS VSS sc_column
-xcolumn3 COL3 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER3 busp2 busp3 busn2 busn3 VCMS VSS sc_column
-xcolumn4 COL4 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER4 busp3 busp4 busn3 busn4 VCMS VSS sc_column
-xcolumn5 COL5 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER5 busp4 busp5 busn4 busn5 VCMS VSS sc_column
-xcolumn6 COL6 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER6 busp5 busp6 busn5 busn6 VCMS VSS sc_column
-xcolumn7 COL7 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER7 busp6 busp7 busn6 busn7 VCMS VSS sc_column
-xcolumn8 COL8 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER8 busp7 busp8 busn7 busn8 VCMS VSS sc_column
-xcolumn9 COL9 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER9 busp8 busp9 busn8 busn9 VCMS VSS sc_column
-xcolumn10 COL10 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER10 busp9 busp10 busn9 busn10 VCMS VSS sc_column
-xcolumn11 COL11 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER11 busp10 busp11 busn10 busn11 VCMS VSS sc_column
-xcolumn12 COL12 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER12 busp11 busp12 busn11 busn12 VCMS VSS sc_column
-xcolumn13 COL13 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER13 busp12 busp13 busn12 busn13 VCMS VSS sc_column
-xcolumn14 COL14 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER14 busp13 busp14 busn13 busn14 VCMS VSS sc_column
-xcolumn15 COL15 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER15 busp14 busp15 busn14 busn15 VCMS VSS sc_column
+xcolumn0 COL0 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER0 BUSP BUSN VCMS VSS sc_column
+xcolumn1 COL1 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER1 BUSP BUSN VCMS VSS sc_column
+xcolumn2 COL2 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER2 BUSP BUSN VCMS VSS sc_column
+xcolumn3 COL3 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER3 BUSP BUSN VCMS VSS sc_column
+xcolumn4 COL4 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER4 BUSP BUSN VCMS VSS sc_column
+xcolumn5 COL5 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER5 BUSP BUSN VCMS VSS sc_column
+xcolumn6 COL6 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER6 BUSP BUSN VCMS VSS sc_column
+xcolumn7 COL7 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER7 BUSP BUSN VCMS VSS sc_column
+xcolumn8 COL8 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER8 BUSP BUSN VCMS VSS sc_column
+xcolumn9 COL9 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER9 BUSP BUSN VCMS VSS sc_column
+xcolumn10 COL10 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER10 BUSP BUSN VCMS VSS sc_column
+xcolumn11 COL11 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER11 BUSP BUSN VCMS VSS sc_column
+xcolumn12 COL12 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER12 BUSP BUSN VCMS VSS sc_column
+xcolumn13 COL13 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER13 BUSP BUSN VCMS VSS sc_column
+xcolumn14 COL14 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER14 BUSP BUSN VCMS VSS sc_column
+xcolumn15 COL15 SHS_TOP SHS_BUS SHS SHR_TOP SHR_BUS SHR XFER15 BUSP BUSN VCMS VSS sc_column
 
 * feedback capacitors, 2 units a side, bottom plates on the far side
 XC1 BUSP far_p sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
 XC2 BUSP far_p sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
 XC3 BUSN far_n sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
 XC4 BUSN far_n sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
-Cwfp far_p VSS 8f
-Cwfn far_n VSS 8f
 
 * far plates to the outputs
 * A low-threshold transmission gate: with regular devices the gate reaches 100 kOhm
@@ -89,8 +76,5 @@ XM7 far_p CFR far_n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 * well under 1/gm of the amplifier: about 2 kOhm at VCM, ss and 0 C.
 XM1 BUSP AMP_RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2 BUSN AMP_RST OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* reference line across the array
-Cwvcms VCMS VSS 100f
 
 .ends sc_array
