@@ -2,10 +2,19 @@ CONFIG := signoff/nipcast.toml
 CORNER ?= tt
 BENCHES := readout startup dark saturation noise settling stability
 SEQUENCER := build/sequencer.vvp
+ARRAY := build/layout/sc_array.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test signoff plots crossings readout-samples fpn-samples $(BENCHES) clean
+.PHONY: all layout layout-plot test signoff plots crossings readout-samples fpn-samples $(BENCHES) clean
 
-all: $(SEQUENCER)
+all: $(SEQUENCER) $(ARRAY)
+
+layout: $(ARRAY)
+
+$(ARRAY): layout/sc_array.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/sc_array.tcl </dev/null
+	test -s $@
 
 $(SEQUENCER): rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build
@@ -14,7 +23,7 @@ $(SEQUENCER): rtl/sequencer.sv rtl/sequencer_cosim.sv
 test:
 	python3 -m pytest -q tests
 
-$(BENCHES): $(SEQUENCER)
+$(BENCHES): $(SEQUENCER) $(ARRAY)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # block benches at typical, for example make block-ota_ac
@@ -26,11 +35,11 @@ crossings: $(SEQUENCER)
 	python3 benches/crossings.py
 
 # mismatch runs at typical outside CI, fixed seeds
-readout-samples: $(SEQUENCER)
+readout-samples: $(SEQUENCER) $(ARRAY)
 	signoff sim $(CONFIG) readout --corner tt --samples 5 --out build/readout-samples
 	python3 model/sample_summary.py build/readout-samples readout max_error_pct row0_offset_mv row1_offset_mv row1_columns_judged
 
-fpn-samples: $(SEQUENCER)
+fpn-samples: $(SEQUENCER) $(ARRAY)
 	signoff sim $(CONFIG) dark --corner tt --samples 30 --out build/fpn-samples
 	python3 model/sample_summary.py build/fpn-samples dark fpn_mv offset_mv max_error_pct
 
@@ -38,7 +47,12 @@ fpn-samples: $(SEQUENCER)
 plots:
 	python3 doc/plot_readout.py
 
-signoff: $(SEQUENCER)
+# layout picture, needs the klayout module
+layout-plot: $(ARRAY)
+	$(PYTHON_EXE) layout/plot_layout.py
+
+signoff: $(SEQUENCER) $(ARRAY)
+	signoff run signoff/sc_array.toml
 	signoff run $(CONFIG)
 
 clean:
