@@ -11,7 +11,7 @@ all: $(SEQUENCER) $(ARRAY)
 
 layout: $(ARRAY)
 
-$(ARRAY): layout/sc_array.tcl
+$(ARRAY): layout/sc_array.tcl layout/column.tcl
 	mkdir -p build/layout
 	$(MAGIC) layout/sc_array.tcl </dev/null
 	test -s $@

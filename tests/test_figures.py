@@ -146,6 +146,24 @@ def test_line_samples_read_at_the_edges():
     assert result == pytest.approx(outputs)
 
 
+def test_column_kick_at_the_edge_is_not_read():
+    drops = [0.01 * column for column in range(16)]
+    table = synthetic_line([2 * drop for drop in drops], drops=drops)
+    time = table["time"]
+    after = next(index for index, t in enumerate(time) if t > 6.1e-6)
+    rows = [(6.120e-6, 1.8, 0.0), (6.121e-6, 0.0, -0.01), (6.200e-6, 0.0, 0.0)]
+    for offset, (when, gate, kick) in enumerate(rows):
+        index = after + offset
+        for name, values in table.items():
+            values.insert(index, values[index - 1])
+        table["time"][index] = when
+        table["shs_bus"][index] = gate
+        for column in range(16):
+            table[f"col{column}"][index] += kick
+    signal, reset, _ = figures.line_samples(table, 0)
+    assert figures.column_differences(signal, reset) == pytest.approx(drops, abs=1e-4)
+
+
 def test_line_start_skips_the_flush():
     table = synthetic_line([0.0] * 16)
     # a flush selects row 0 from 0.5 to 2 us, the line from 2.5 us on (0.25 us steps)

@@ -11,6 +11,10 @@ COLUMN_SWING_V = 0.3
 NOMINAL_GAIN = 2.0
 COLUMNS = 16
 
+# The falling sampling gate kicks every column line for about 50 ns through its crossing of
+# the line, so the column level is read just ahead of the edge.
+COLUMN_LEAD_S = 10e-9
+
 
 def read_table(path):
     """Read a wrdata table written with wr_singlescale and wr_vecnames."""
@@ -106,8 +110,8 @@ def line_samples(table, line, columns=COLUMNS):
     signal, reset, result = [], [], []
     for column in range(columns):
         column_line = vector(table, f"col{column}")
-        signal.append(value_at(time, column_line, signal_edges[line]))
-        reset.append(value_at(time, column_line, reset_edges[line]))
+        signal.append(value_at(time, column_line, signal_edges[line] - COLUMN_LEAD_S))
+        reset.append(value_at(time, column_line, reset_edges[line] - COLUMN_LEAD_S))
         # the bus taps start to open well above half supply, so the output is
         # read where the falling transfer gate passes 90 % of the supply
         transfer_ends = [edge for edge in
