@@ -4,7 +4,8 @@ Design failures
 Each failure met while the slice was built, with its cause and its fix. Figures
 come from schematic simulations at the corner named, and block bench runs are
 marked as such. The second table holds the failures of the offset-compensated
-reset (second cut).
+reset (second cut), and the third those of the drawn array, whose figures come from the
+extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -248,3 +249,77 @@ Second cut
        lit columns while the bench light is judging their drop.
      - The lit columns of the saturation bench take 0.9 of the full-scale
        drop.
+
+Drawn array
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Row or block
+     - Failure
+     - Cause
+     - Fix
+   * - sc_array layout (Magic DRC)
+     - 48 errors, "can't overlap those layers" and "can't abut or partially
+       overlap between subcells", at the via4 that joined each unit's top plate
+       to its metal5 strap.
+     - The via4 sat on the top-plate contact (mimcc) inside the kit's capacitor
+       cell, and Magic refuses a contact stacked on the MIM contact.
+     - A metal4 tab leads each top plate into the gap on the side away from its
+       bottom-plate contact, with the via4 on the tab, one for every unit of
+       Csig and of Crst.
+   * - sc_array layout (capm.11)
+     - The kit's capacitor draws its bottom-plate contact as a metal3 band on one
+       side, and capm.11 keeps another net's metal3 1.34 um from a MIM, where a
+       10 um site leaves 0.96 um.
+     - The contact band of a unit faced a unit of the other capacitor or a dummy.
+     - Units 1 and 2, 3 and 4, 5 and 6 face each other with their bands, which
+       are joined, and units 0 and 7 face the dummy rows, whose capm sits
+       0.75 um nearer the cell edge than a unit's.
+   * - dark at tt, 5 samples (extracted array)
+     - Worst column error 0.387 % on sample 4 (schematic 0.104 %), column 14
+       reading a column difference 1.3 mV lower than before.
+     - The bench read the column line at the half-supply crossing of SHS_BUS.
+       Through its crossing of the column's metal2, the falling gate line kicks
+       every column line by 9 to 11 mV for about 50 ns, so the reading fell on
+       the kick.
+     - The column level is read 10 ns ahead of the sampling edge
+       (model/nipcast/figures.py, with a test of a kicked line). Sample 4 then
+       gives 0.112 %.
+   * - readout, every corner (extracted array)
+     - 1.101 / 0.907 / 1.363 % at tt / ss_cold / ff_hot (schematic 0.153 /
+       0.166 / 0.301 %), gain 2.023, nonlinearity 0.31 %; saturation 1.68 % at
+       tt.
+     - 15.8 fF between sig_top and rst_top of a column (each metal5 strap runs
+       over the other capacitor's top plates) and 4.7 fF from rst_top to the
+       next column's sig_top. While Csig was sampled, the Crst plates floated
+       and the signal bottom plate dragged them through 7.3 fF of bottom-plate
+       coupling, by about a fifth of its step, so part of the signal reached
+       Csig through the top-plate coupling. The tt deck with the extracted
+       netlist edited gives 0.392 % without the top-to-top couplings and
+       0.200 % without the couplings between bottom plates of different
+       capacitors.
+     - SHR_TOP closes at line clock 0 instead of 31, so the reset top plates
+       sit on VCMS while the signal is sampled: 0.760 / 0.744 / 0.853 %, gain
+       1.997, saturation 0.743 % at tt (the first layout, runs of the edited
+       sequencer outside sign-off).
+   * - readout row offsets (extracted array)
+     - After that fix every row read 3 to 4 mV low at the output, worst in
+       columns 13 to 15.
+     - The VCMS track lay next to BUSP alone (32.7 fF to BUSP, 22.2 fF to BUSN),
+       and VCMS moves when its follower is switched on in slot 17. XFER ran
+       0.35 um off the column's axis, nearer the BUSN tap, with 0.29 fF more to
+       BUSN than to BUSP.
+     - VCMS and VSS tracks exchanged (VSS under BUSP, as the tap strip lies
+       over BUSN), and XFER on the column's axis with COL beside it. The
+       asymmetry to the buses is then on VSS and on column 0's top plate
+       alone. RESULT_B
+   * - noise at 70 C (extracted array)
+     - 403 uV at tt against 456 uV on the schematic, a move of more than a third
+       of the margin, towards the limit's good side.
+     - The schematic's estimated bus and plate loads were larger than the drawn
+       ones: the reset gain (Cf + Cp)/Cf falls from 2.49 to 1.78.
+     - None.
+

@@ -2,8 +2,10 @@
 
 namespace eval column {
     variable flip 0
-    variable tracks {VSS 1.0 SHS 2.2 SHR 3.4 SHS_TOP 4.6 SHR_TOP 5.8 SHS_BUS 7.0
-        SHR_BUS 8.2 VCMS 9.4 BUSP 10.6 BUSN 11.8}
+    # VSS sits below BUSP, as the tap strip sits above BUSN, so that both buses see
+    # alike neighbours; VCMS moves when its follower is switched and stays far from them
+    variable tracks {VCMS 1.0 SHS 2.2 SHR 3.4 SHS_TOP 4.6 SHR_TOP 5.8 SHS_BUS 7.0
+        SHR_BUS 8.2 VSS 9.4 BUSP 10.6 BUSN 11.8}
 }
 
 # rectangle, mirrored about x = 5 while drawing the reset half
@@ -176,27 +178,27 @@ proc draw_column {} {
     column::rect metal1 0.16 12.82 9.7 13.18
     column::rect psubdiffcont 0.4 12.915 9.6 13.085
     column::rect mcon 0.4 12.915 9.6 13.085
-    column::line 0.35 0.81 13.19
-    column::via 0.35 1.0 2 3
+    column::line 0.35 9.21 13.19
+    column::via 0.35 9.4 2 3
     column::via 0.35 13.0 1 2
 
     # col and xfer lines from the bottom edge
-    column::line 4.65 0 15.19
-    column::line 5.35 0 22.49
+    column::line 4.3 0 15.19
+    column::line 5.0 0 22.49
 
     # col joins both bottom-plate switches
     column::bar 2.705 7.295 15.0
-    column::via 4.65 15.0 1 2
+    column::via 4.3 15.0 1 2
 
     # crowbar between the bottom plates
     column::nfet xm7 1 5.0 18.0
     column::terminal 5.0 18.0 0.35
     column::terminal 5.0 18.0 9.65
-    column::gate 5.0 18.0 1 19.3 5.35
+    column::gate 5.0 18.0 1 19.3 5.0
 
     # xfer gate bar for both bus taps
     column::bar 2.455 7.545 22.3
-    column::via 5.35 22.3 1 2
+    column::via 5.0 22.3 1 2
 
     column::half sig
     column::half rst

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] column.tcl]
 
 # metal2 x ranges of COL and XFER inside sc_column
-set column_lines {COL 4.5 4.8 XFER 5.2 5.5}
+set column_lines {COL 4.15 4.45 XFER 4.85 5.15}
 
 # axis between far_p and far_n, shared by the two mirrored switch sides
 set axis -9.735
@@ -229,10 +229,10 @@ proc draw_ring {left bottom right top} {
 
     set inner_left [expr {$left + $width / 2}]
     set inner_right [expr {$right - $width / 2}]
-    rect metal3 $left 0.75 0 1.25
-    rect metal3 160 0.75 $right 1.25
-    stack $inner_left 1.0 1 3
-    stack $inner_right 1.0 1 3
+    rect metal3 $left 9.15 0 9.65
+    rect metal3 160 9.15 $right 9.65
+    stack $inner_left 9.4 1 3
+    stack $inner_right 9.4 1 3
     foreach y {35 80 125} {
         dummy_sheet $left [expr {$y - 0.6}] -21.21 [expr {$y + 0.6}]
         dummy_sheet 170.05 [expr {$y - 0.6}] $right [expr {$y + 0.6}]
@@ -244,7 +244,7 @@ proc draw_ring {left bottom right top} {
 # ports of the column tracks at the right end, COL and XFER at the bottom edge
 proc draw_labels {} {
     set y 1.0
-    foreach name {VSS SHS SHR SHS_TOP SHR_TOP SHS_BUS SHR_BUS VCMS BUSP BUSN} {
+    foreach name {VCMS SHS SHR SHS_TOP SHR_TOP SHS_BUS SHR_BUS VSS BUSP BUSN} {
         if {$name ni {VSS BUSP BUSN}} {
             pin_label $name metal3 160 [expr {$y - 0.25}] 161 [expr {$y + 0.25}]
         }

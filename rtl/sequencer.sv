@@ -140,7 +140,10 @@ module sequencer (
                 shs_bus_next           = line_clock_next >= 9'd12 && line_clock_next <= 9'd23;
                 shs_next               = line_clock_next <= 9'd24;
                 row_rst_next[row_next] = line_clock_next >= 9'd26 && line_clock_next <= 9'd29;
-                shr_top_next           = line_clock_next >= 9'd31 && line_clock_next <= 9'd42;
+                // The reset plates stay on vcms through the signal window: left floating,
+                // the signal bottom plate drags them, and their coupling to the signal top
+                // plate (16 fF in the drawn column) turned that into a gain error.
+                shr_top_next           = line_clock_next <= 9'd42;
                 shr_bus_next           = line_clock_next >= 9'd44 && line_clock_next <= 9'd55;
                 shr_next               = line_clock_next >= 9'd31 && line_clock_next <= 9'd56;
 

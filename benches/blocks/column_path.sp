@@ -38,7 +38,7 @@ Vshs_bus shs_bus_source 0 pwl(0 0 {line+3.75u} 0 {line+3.75u+edge} {vdd} {line+6
 Rshs_bus shs_bus_source shs_bus 300
 Vshs shs_source 0 pwl(0 0 {line} 0 {line+edge} {vdd} {line+6.25u} {vdd} {line+6.25u+edge} 0)
 Rshs shs_source shs 300
-Vshr_top shr_top_source 0 pwl(0 0 {line+7.75u} 0 {line+7.75u+edge} {vdd} {line+11.5u} {vdd} {line+11.5u+edge} 0)
+Vshr_top shr_top_source 0 pwl(0 0 {line} 0 {line+edge} {vdd} {line+11.5u} {vdd} {line+11.5u+edge} 0)
 Rshr_top shr_top_source shr_top 300
 Vshr_bus shr_bus_source 0 pwl(0 0 {line+11.75u} 0 {line+11.75u+edge} {vdd} {line+14.0u} {vdd} {line+14.0u+edge} 0)
 Rshr_bus shr_bus_source shr_bus 300

@@ -134,15 +134,54 @@ the rows fpn and dark_error. The offset is the mean output error of the row, at 
 | sigma | 0.01188 | 0.1078 | 0.03501 |
 | worst | 0.0834 | -0.4279 | 0.2189 |
 
+## Drawn array
+
+sc_array is the one drawn block. `make layout` runs layout/sc_array.tcl in Magic (batch,
+with the kit's rc file), which draws the column cell from layout/column.tcl and writes
+build/layout/sc_array.gds. The devices are the kit's Magic generators (cap_mim_m3_1 at
+7.7 by 7.7 um, nfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt) and the wiring is painted by the
+script. No GDS is committed.
+
+The column cell is drawn once and placed 16 times, unflipped, at a 10 um pitch, so every
+column and every bus tap has the same geometry. Each column holds its eight units on
+10 um sites in the order Csig, Crst, Crst, Csig, Csig, Crst, Crst, Csig from the bottom,
+so that both capacitors have their centroid at the middle of the column. The top plates
+(c0, the summing-node side) are joined by two 2 um metal5 straps, one for sig_top and one
+for rst_top, each with one via4 a unit on a metal4 tab beside the plate. The bottom plates
+come down on metal2. The nine switches sit below the units, the signal half mirrored into
+the reset half, and below them ten metal3 tracks (VCMS, SHS, SHR, SHS_TOP, SHR_TOP, SHS_BUS,
+SHR_BUS, VSS, BUSP, BUSN, from the bottom edge up) run across the whole array and are joined
+by abutment. VSS lies under BUSP as the tap strip lies over BUSN, so the two buses have
+alike neighbours, and VCMS, which moves when its follower is switched, is kept away from
+them. COLk and XFERk enter each column on metal2 at the bottom edge, XFERk on the
+column's axis of symmetry so that it couples alike into both bus taps.
+
+The four Cf units sit in a column of their own at the amplifier end, next to column 0,
+in the order dummy, dummy, P, N, N, P, dummy, dummy (P on BUSP and far_p, N on BUSN and
+far_n), with AMP_RST, the two FB transmission gates and CFR below them, the P and N sides
+drawn as mirror images. A ring of dummy units (a row above and below every column and a
+dummy column at each end) has both plates on VSS, and a substrate tap ring closes the
+block. Every port is labelled on metal in the top cell. The block is 195.5 by 134 um.
+
+![sc_array layout](doc/sc_array_layout.png)
+
+The picture is made by `make layout-plot` (layout/plot_layout.py, with the klayout module).
+
+`signoff run signoff/sc_array.toml` judges the drawn block: DRC in the kit's KLayout deck
+and Magic's full rules, LVS against circuits/sc_array.spice, extraction with wiring
+capacitance only, and the capacitor ratio of every column from benches/array_ratio.sp,
+which reads each Csig, Crst and Cf of the extracted array as AC charge into the held buses.
+
 ## Tools
 
 The project needs ngspice 45 with XSPICE d_cosim and its Icarus Verilog bridge (ivlng),
-Icarus Verilog, Python 3 with pytest, GNU make, the sky130A PDK under `$PDK_ROOT`, and the
-sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff run` means the
-design is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`,
-and it is the verdict today: the Python model, the sequencer's own bench and flow, and the
-drawn sc_array are not built yet, and the start-up row at ff_hot is lost to the
-co-simulation in the whole run (see Results).
+Icarus Verilog, Magic (batch, for the layout), Python 3 with pytest, GNU make, the sky130A
+PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which runs KLayout, Magic and
+Netgen for the drawn block. The layout picture needs the klayout Python module
+(`$PYTHON_EXE`). Only a last line of SIGNOFF PASS from `signoff run` means the design is
+signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, and it is
+the verdict today for signoff/nipcast.toml: the Python model and the sequencer's own bench
+and flow are not built yet (see Results).
 
 ## Use
 
@@ -159,7 +198,9 @@ Each bench has a target of its own (`make startup`, `make dark`, `make saturatio
 `make noise`, `make settling`, `make stability`), at the corner given by
 `CORNER=tt|ss_cold|ff_hot`. `make signoff` runs every check. Block benches run with
 `make block-NAME`, for example `make block-ota_ac`, at the typical corner of
-benches/blocks/corner.spice. Three longer runs are kept outside CI: `make crossings` runs
+benches/blocks/corner.spice, and simulate the schematic of sc_array, which carries no
+wire loads. Every bench of `signoff sim` and `signoff run` simulates the extracted array.
+`make layout` draws the array and `signoff run signoff/sc_array.toml` checks it. Three longer runs are kept outside CI: `make crossings` runs
 the block benches and the stability and noise benches once at four corner crossings and
 writes doc/crossings.rst, `make readout-samples` reads the two rows on five mismatch
 samples, and `make fpn-samples` runs the dark line on 30.
@@ -187,12 +228,12 @@ amplifier stays in unity-gain reset (AMP_RST and FB closed).
 
 | Line event | Time (us) |
 |---|---|
-| ROW_SEL and LOAD_EN on, SHS_TOP and SHS close | 0 |
+| ROW_SEL and LOAD_EN on, SHS_TOP, SHR_TOP and SHS close | 0 |
 | CMFB held in phase b | 2.0 to 14.25 |
 | SHS_TOP opens, SHS_BUS closes | 2.75, 3.0 |
 | SHS_BUS opens (signal sampled), then SHS | 6.0, 6.25 |
 | ROW_RST pulse | 6.5 to 7.5 |
-| SHR_TOP and SHR close | 7.75 |
+| SHR closes | 7.75 |
 | SHR_TOP opens, SHR_BUS closes | 10.75, 11.0 |
 | SHR_BUS opens (reset sampled), then SHR | 14.0, 14.25 |
 | LOAD_EN, ROW_SEL and VCMS_EN off | 14.5 |
@@ -226,6 +267,10 @@ doc/failures.rst.
 - The bench light stops at a set drop of the pixel's own column, corrected for the
   photodiode leakage since the flush, so the row 1 window (280 to 300 mV) holds at any
   corner and under mismatch.
+- With the drawn array, SHR_TOP closes at the start of the line, with SHS_TOP, and holds
+  the reset top plates on VCMS through the signal window. Left floating there, they were
+  dragged by the signal bottom plate and coupled it into the signal sample through the
+  16 fF between the two top plates of a column.
 
 ## Layout of the project
 
@@ -237,4 +282,5 @@ doc/failures.rst.
 | model/ | the Python measurement code of the benches (package nipcast) and the mismatch summary |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
+| layout/ | the layout script of sc_array, its column cell and the layout picture's generator |
 | doc/ | design review, failure notes, corner crossings and plots |
