@@ -315,7 +315,8 @@ Drawn array
      - VCMS and VSS tracks exchanged (VSS under BUSP, as the tap strip lies
        over BUSN), and XFER on the column's axis with COL beside it. The
        asymmetry to the buses is then on VSS and on column 0's top plate
-       alone. RESULT_B
+       alone. Readout 0.569 / 0.589 / 0.628 %, row offsets -1.6 to -3.0 mV,
+       saturation 0.532 % at tt (runs of signoff sim on this layout).
    * - noise at 70 C (extracted array)
      - 403 uV at tt against 456 uV on the schematic, a move of more than a third
        of the margin, towards the limit's good side.
