@@ -323,4 +323,23 @@ Drawn array
      - The schematic's estimated bus and plate loads were larger than the drawn
        ones: the reset gain (Cf + Cp)/Cf falls from 2.49 to 1.78.
      - None.
+   * - readout, dark_error and startup (extracted array, CI run)
+     - The rows are met, but each moved by more than a third of its margin
+       from the schematic: readout 0.153 to 0.569 % at tt, dark line error
+       0.163 to 0.527 %, start-up 0.158 to 0.541 % at tt. Every row reads 1.6
+       to 3.0 mV low at the output, and row 1 (uniform full scale) reads
+       0.55 % low in column 0 and 0.07 % low in column 14, so it remembers the
+       previous row's level in its own column.
+     - Two couplings, found by editing the extracted netlist of the tt readout
+       deck: without the top-to-top couplings (15.8 fF inside a column, 4.7 fF
+       to the next column) the row 0 offset falls from -2.8 to -1.3 mV and the
+       worst column to 0.418 %; without the couplings from the buses to the
+       row and column control lines it falls to -1.6 mV and 0.374 %. The
+       memory is the reset bottom plate, which floats from the crowbar of the
+       previous line to the SHR edge, and whose step couples through the
+       bottom plates into the floating signal pair and through the top-plate
+       coupling into the reset sample.
+     - None yet. The rows keep 0.37 % of margin. A column with its top-plate
+       straps clear of the other capacitor's plates, and the reset bottom
+       plate set to a fixed level before each line, are the next steps.
 

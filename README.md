@@ -48,28 +48,38 @@ one stored common mode.
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, estimated wire loads,
-no extracted layout yet), from `signoff run signoff/nipcast.toml` in the CI run of this
-revision. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, res and cap high), ff_hot
-(ff, 1.9 V, 70 C, res and cap low). The noise row is run at 70 C at every corner.
+Every figure below comes from `signoff run signoff/nipcast.toml` in the CI run of this
+revision, at transistor level with sc_array extracted from its layout (Magic, wiring
+capacitance) and every other block from its schematic with estimated wire loads. Corners:
+tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, res and cap high), ff_hot (ff, 1.9 V, 70 C, res
+and cap low). The noise row is run at 70 C at every corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Readout error, worst column (% of 600 mV) | 1.0 max | 0.153 | 0.166 | 0.301 | readout |
-| Gain (V/V) | 1.92 to 2.08 | 1.9975 | 1.9976 | 1.9951 | readout |
-| Nonlinearity, 0 to 300 mV (% of 600 mV) | 0.5 max | 0.0048 | 0.0198 | 0.0135 | readout |
-| Average power at 200 kpixel/s (uW) | 35 max | 27.09 | | | readout |
+| Readout error, worst column (% of 600 mV) | 1.0 max | 0.569 | 0.589 | 0.628 | readout |
+| Gain (V/V) | 1.92 to 2.08 | 1.9982 | 1.9977 | 1.9977 | readout |
+| Nonlinearity, 0 to 300 mV (% of 600 mV) | 0.5 max | 0.0585 | 0.0653 | 0.0697 | readout |
+| Average power at 200 kpixel/s (uW) | 35 max | 27.13 | | | readout |
 | Row 1 columns judged at uniform full scale (of 16) | 16 min | 16 | 16 | 16 | readout |
-| Start-up error, CMFB charge at either rail (%) | 1.0 max | 0.158 | 0.135 | lost in the whole run (0.297 alone) | startup |
-| Four full-scale columns among 12 saturated ones (%) | 1.0 max | 0.162 | 0.149 | 0.287 | saturation |
-| Dark FPN referred to the column, worst of 5 mismatch samples (mV rms) | 1.5 max | 0.071 | | | dark |
-| Dark line error, worst column of 5 mismatch samples (%) | 1.0 max | 0.163 | | | dark |
-| Readout noise at 70 C, referred to the column (uV rms) | 600 max | 456 | 410 | 501 | noise |
-| Settling, distance from final value at the sampling edge (mV) | 1.0 max | | 0.0009 | | settling |
-| Phase margin, differential loop, worse of VCM and full-scale output (deg) | 55 min | 89.6 | 90.2 | 89.4 | stability |
-| Phase margin, CMFB loop, worse of VCM and full-scale output (deg) | 55 min | 86.3 | 86.7 | 85.6 | stability |
+| Start-up error, CMFB charge at either rail (%) | 1.0 max | 0.541 | 0.591 | 0.588 | startup |
+| Four full-scale columns among 12 saturated ones (%) | 1.0 max | 0.532 | 0.568 | 0.581 | saturation |
+| Dark FPN referred to the column, worst of 5 mismatch samples (mV rms) | 1.5 max | 0.104 | | | dark |
+| Dark line error, worst column of 5 mismatch samples (%) | 1.0 max | 0.527 | | | dark |
+| Readout noise at 70 C, referred to the column (uV rms) | 600 max | 403 | 365 | 437 | noise |
+| Settling, distance from final value at the sampling edge (mV) | 1.0 max | | 0.0064 | | settling |
+| Phase margin, differential loop, worse of VCM and full-scale output (deg) | 55 min | 89.7 | 90.6 | 89.3 | stability |
+| Phase margin, CMFB loop, worse of VCM and full-scale output (deg) | 55 min | 86.0 | 86.4 | 85.4 | stability |
 | Far transfer gate under HOLD, 10 us after the edge (% of supply) | 90 min | | 100 | | settling |
 
+The drawn array moves the readout and dark figures from the schematic's (readout 0.153 /
+0.166 / 0.301 %, dark line error 0.163 %). Every row reads 1.6 to 3.0 mV low at the output
+(row offsets of the readout bench, and -1.4 to -3.2 mV on the five dark samples), and the
+worst columns are the end columns 0 and 15, next to the Cf column and the dummy column. doc/failures.rst holds the couplings that the extraction showed and the two
+changes that they led to. The ratio of every column, read as AC charge into the held buses
+of the extracted array alone (`signoff run signoff/sc_array.toml`, CI run of this
+revision), spreads by 0.043 / 0.038 / 0.050 % over the 16 columns at tt / ss_cold / ff_hot
+(limit 0.1 %). Column 0 is the outlier, through 3.3 fF from its signal top plate to the
+Cf column's BUSN strap.
 
 The noise figure is an estimate from .noise with the switches held in each phase, plus
 the charge that the opening switches freeze, because ngspice has no periodic noise
@@ -78,20 +88,23 @@ transfer and column-reset terms are added as independent ones, which errs high. 
 the supply energy of line 0 (100 us) divided by the 80 us of its 16 pixels and does not
 include the sequencer logic, which runs in Icarus. Rows that are not built or not met
 stand in `signoff/pending`. The stretch rows gate nothing: the noise stretch row (400 uV)
-is missed at every corner, 501 uV at its worst, and the power stretch row
-(20 uW) is missed, 27.09 uW at tt.
+is met at ss_cold and missed at tt and ff_hot, 437 uV at its worst, and the power stretch
+row (20 uW) is missed, 27.13 uW at tt. The noise is lower than on the schematic (456 /
+410 / 501 uV) because the drawn bus and plates carry less capacitance than the schematic's
+estimate, which lowers the reset gain (Cf + Cp)/Cf from 2.49 to 1.78.
 
-The corner crossings (doc/crossings.rst, schematic, from `make crossings`) meet every limit and
+The corner crossings (doc/crossings.rst, from `make crossings` on the schematic of the second
+cut with its estimated wire loads, not run again on the drawn array) meet every limit and
 target but one: the reset loop leaves BUSP 0.09 to 0.11 mV from its final value at the
 signal sampling edge, against a target of well under 0.1 mV. That rest is common mode
 (BUSP - BUSN at most 0.026 mV), and it stands in `signoff/pending`.
 
 The co-simulation of the sequencer (d_cosim with Icarus) cannot take back an analog time
-step. In the whole sign-off run it loses the SHS_BUS and SHR_BUS edges of the start-up run
-at ff_hot with the CMFB charge at the low rail, the same way in four CI runs, and that run
-refuses to give a figure. The same run alone (`signoff sim signoff/nipcast.toml startup
---corner ff_hot`, schematic) gives both edges and 0.297 %, so the
-start-up row stands in `signoff/pending` with a tool reason (doc/failures.rst).
+step. On the schematic it lost the SHS_BUS and SHR_BUS edges of the start-up run at ff_hot
+in four whole CI runs, the same way each time, and the run refused to give a figure. With
+the extracted array the whole run gives both edges at every corner, and the start-up row
+is met. Every bench that reads sampling or transfer edges still refuses a run in which one
+is missing (doc/failures.rst).
 
 The plots come from the readout tables of the CI run of this revision (`make plots`
 after `make signoff`; the script needs matplotlib): the transfer of rows 0 and 1 at the
