@@ -120,24 +120,27 @@ over row 0 at tt. Column 8 of row 0 is the over-range column and is not judged.
 The readout and dark benches also run on mismatch samples at tt, with the fixed seeds
 of `signoff sim`. The rows fpn and dark_error judge five dark samples in every CI run.
 Two longer runs are kept outside CI. `make readout-samples` reads rows 0 and 1 on five
-samples (schematic, run of this revision):
+samples (extracted array, run of this revision):
 
 | sample | max_error_pct | row0_offset_mv | row1_offset_mv | row1_columns_judged |
 |---|---|---|---|---|
-| 1 | 0.2461 | -0.615 | -0.9195 | 16 |
-| 2 | 0.209 | -0.5058 | -0.7697 | 16 |
-| 3 | 0.2939 | -0.7224 | -1.109 | 16 |
-| 4 | 0.1876 | -0.412 | -0.676 | 16 |
-| 5 | 0.2539 | -0.5554 | -0.8147 | 16 |
-| mean | 0.2381 | -0.5621 | -0.8578 | 16 |
-| sigma | 0.0413 | 0.1164 | 0.1656 | 0 |
-| worst | 0.2939 | -0.7224 | -1.109 | 16 |
+| 1 | 0.6362 | -3.094 | -1.979 | 16 |
+| 2 | 0.6753 | -3.278 | -1.944 | 16 |
+| 3 | 0.4565 | -2.364 | -0.979 | 16 |
+| 4 | 0.4767 | -2.322 | -0.955 | 16 |
+| 5 | 0.3692 | -1.864 | -0.4998 | 16 |
+| mean | 0.5228 | -2.584 | -1.271 | 16 |
+| sigma | 0.1287 | 0.5868 | 0.6583 | 0 |
+| worst | 0.6753 | -3.278 | -1.979 | 16 |
 
 Every sample meets the readout limit, where the first cut, with its amplifier offset
 amplified by 1 + Cs/Cf, read -6.4 % of full scale on its worst sample. The row offsets
-are the mean output error of the judged columns of a row, at the output.
+are the mean output error of the judged columns of a row, at the output. On the schematic
+of the second cut the worst sample read 0.294 %, and the difference is the row offset that
+the drawn array adds (doc/failures.rst).
 
-`make fpn-samples` runs the dark line on 30 samples (schematic, run of this revision).
+`make fpn-samples` runs the dark line on 30 samples (schematic of the second cut, with
+estimated wire loads, not run again on the drawn array).
 The FPN is referred to the column and the worst column error is in % of full scale, as in
 the rows fpn and dark_error. The offset is the mean output error of the row, at the output:
 
