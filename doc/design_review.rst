@@ -153,9 +153,9 @@ found in the review of the first cut's runs follow them.
        4 full-scale pixels after a dark row slews BUSP for about 4 us and
        leaves 1.4 to 3.4 mV at the four in-scale outputs.
      - Loses the readout margin
-     - The VCMS follower takes the bulk of the charge (top plates on VCMS for
-       line clocks 0 to 10 and 31 to 42), and the buses get the top plates
-       for 12 clocks (3 us) before each sampling edge. The CMFB is refreshed
+     - The VCMS follower takes the bulk of the charge (Csig top plates on VCMS
+       for line clocks 0 to 10, Crst top plates for 0 to 42), and the buses
+       get the top plates for 12 clocks (3 us) before each sampling edge. The CMFB is refreshed
        in the column reset and not in the transfer, so a clipped saturated
        transfer does not carry its common mode into the next column.
      - saturation bench at every corner (project row saturation)
@@ -199,7 +199,9 @@ found in the review of the first cut's runs follow them.
        in weak inversion near 1.05 V, so the refresh plate trailed the output.
        Phase b now falls in the column reset, where the outputs are at the bus
        level.
-     - settling bench at ss_cold (row settling, 0.0009 mV in the CI run)
+     - settling bench at ss_cold (row settling: 0.0009 mV on the schematic in
+       the CI run of the second cut, 0.0064 mV on the extracted array in the
+       CI run of the drawn array)
    * - R2
      - The noise deck read its totals from the plot names noise2 and noise4,
        which an added analysis would shift.
@@ -208,3 +210,24 @@ found in the review of the first cut's runs follow them.
        and the spectrum from the plot before it.
      - noise bench at every corner (row noise); a scratch copy with an added
        op, ac and two noise analyses ahead of them gave the same totals
+   * - R3
+     - With the drawn array the readout read 1.10 / 0.91 / 1.36 % at tt /
+       ss_cold / ff_hot, with a gain of 2.023 (runs of signoff sim on the
+       first layout, extracted).
+     - Readout limit at tt and ff_hot
+     - The Crst top plates floated while Csig was sampled and coupled the
+       signal into it through the 15.8 fF between the two top plates of a
+       column. SHR_TOP now holds them on VCMS from line clock 0.
+     - readout bench at every corner on the extracted array (rows readout,
+       readout_tt, gain: 0.569 / 0.589 / 0.628 %, gain 1.998 in the CI run
+       of the drawn array)
+   * - R4
+     - Every row read 3 to 4 mV low at the output, worst in columns 13 to 15
+       (scratch runs of the edited sequencer on the first layout, extracted).
+     - Readout margin
+     - VCMS lay next to BUSP alone and XFER off the column's axis. The VCMS
+       and VSS tracks are exchanged and XFER runs on the axis. The rest of the
+       offset (1.6 to 3.0 mV) stands in doc/failures.rst.
+     - readout and dark benches on the extracted array (rows readout and
+       dark_error in the CI run of the drawn array)
+

@@ -282,9 +282,12 @@ Drawn array
      - Worst column error 0.387 % on sample 4 (schematic 0.104 %), column 14
        reading a column difference 1.3 mV lower than before.
      - The bench read the column line at the half-supply crossing of SHS_BUS.
-       Through its crossing of the column's metal2, the falling gate line kicks
-       every column line by 9 to 11 mV for about 50 ns, so the reading fell on
-       the kick.
+       On the extracted array the falling gate kicks every column line by 9 to
+       11 mV for about 50 ns (1.4 mV on the schematic), and the reading fell
+       on the kick. The drawn column adds 0.55 fF from SHS_BUS to sig_top and
+       0.31 fF to sig_bot, and the kick reaches the line through the closed
+       SHS switch. It comes back alike at the reset edge, so the outputs do
+       not show it.
      - The column level is read 10 ns ahead of the sampling edge
        (model/nipcast/figures.py, with a test of a kicked line). Sample 4 then
        gives 0.112 %.

@@ -11,8 +11,8 @@ COLUMN_SWING_V = 0.3
 NOMINAL_GAIN = 2.0
 COLUMNS = 16
 
-# The falling sampling gate kicks every column line for about 50 ns through its crossing of
-# the line, so the column level is read just ahead of the edge.
+# The falling sampling gate kicks every column line for about 50 ns (10 mV in the drawn
+# array), so the column level is read just ahead of the edge.
 COLUMN_LEAD_S = 10e-9
 
 
