@@ -20,7 +20,9 @@ module sequencer (
     output logic        fb_n,
     output logic        cfr,
     output logic        pha,
-    output logic        phb
+    output logic        phb,
+    output logic        smp,
+    output logic        smp_rst
 );
 
     localparam logic [1:0] WAKE  = 2'd0;
@@ -42,28 +44,27 @@ module sequencer (
     // The line clock (20 * slot + tick) is kept as the pair {slot, tick}. Because tick
     // stays below 20, the pair orders exactly as the count does, so comparisons with a
     // count need no adder.
-    logic [9:0] line_clock;
     logic [9:0] line_clock_next;
     logic [2:0] phase_next;
-    logic [3:0] column_next;
 
-    logic [3:0]  row_sel_next, row_rst_next;
-    logic        load_en_next, vcms_en_next, shs_top_next, shs_bus_next, shs_next;
-    logic        shr_top_next, shr_bus_next, shr_next;
-    logic [15:0] xfer_next;
-    logic        amp_rst_next, fb_next, cfr_next, pha_next, phb_next;
+    // windows, one register each
+    logic row_window, reset_window, transfer_window, load_reset, load_reset_late;
+    logic row_window_next, reset_window_next, transfer_window_next, load_reset_next;
+    logic vcms_en_next, shs_top_next, shs_bus_next, shs_next;
+    logic shr_top_next, shr_bus_next, shr_next;
+    logic amp_rst_next, fb_next, cfr_next, pha_next, phb_next;
 
     // clock gating
-    logic state_enable, row_enable, column_enable, amplifier_enable;
-    logic state_clk, row_clk, column_clk, amplifier_clk;
+    logic state_enable, row_enable, column_enable;
+    logic state_clk, row_clk, column_clk;
 
     function automatic logic [9:0] clocks(input int count);
         return {5'(count / SLOT_CLOCKS), 5'(count % SLOT_CLOCKS)};
     endfunction
 
-    assign line_clock = {slot, tick};
-
     // next state
+    // The row advances on the edge into column 0, while the row windows are closed, so
+    // the row decodes below change only under a closed window.
     always_comb begin
         mode_next = mode;
         row_next  = row;
@@ -79,20 +80,19 @@ module sequencer (
 
         case (mode)
             WAKE:
-                if (line_clock == clocks(WAKE_CLOCKS - 1)) begin
+                if ({slot, tick} == clocks(WAKE_CLOCKS - 1)) begin
                     mode_next = FLUSH;
                     slot_next = '0;
                     tick_next = '0;
                 end
             FLUSH:
-                if (line_clock == clocks(FLUSH_CLOCKS - 1)) begin
+                if ({slot, tick} == clocks(FLUSH_CLOCKS - 1)) begin
                     mode_next = RUN;
-                    row_next  = '0;
                     slot_next = '0;
                     tick_next = '0;
                 end
             default:
-                if (slot == 5'(LINE_SLOTS - 1) && tick == 5'(SLOT_CLOCKS - 1))
+                if (slot == 5'(SAMPLE_SLOTS - 1) && tick == 5'(SLOT_CLOCKS - 1))
                     row_next = row + 2'd1;
         endcase
     end
@@ -100,21 +100,20 @@ module sequencer (
     assign line_clock_next = {slot_next, tick_next};
     // 20 * slot is 4 * slot modulo 8
     assign phase_next = tick_next[2:0] + {slot_next[0], 2'b0};
-    assign column_next = 4'(slot_next - 5'(SAMPLE_SLOTS));
 
-    // outputs for the next state
+    // windows for the next state
     always_comb begin
-        row_sel_next = '0;
-        row_rst_next = '0;
-        load_en_next = 1'b0;
-        vcms_en_next = 1'b1;
-        shs_top_next = 1'b0;
-        shs_bus_next = 1'b0;
-        shs_next     = 1'b0;
-        shr_top_next = 1'b0;
-        shr_bus_next = 1'b0;
-        shr_next     = 1'b0;
-        xfer_next    = '0;
+        row_window_next      = 1'b0;
+        reset_window_next    = 1'b0;
+        transfer_window_next = 1'b0;
+        load_reset_next      = 1'b0;
+        vcms_en_next         = 1'b1;
+        shs_top_next         = 1'b0;
+        shs_bus_next         = 1'b0;
+        shs_next             = 1'b0;
+        shr_top_next         = 1'b0;
+        shr_bus_next         = 1'b0;
+        shr_next             = 1'b0;
 
         // amplifier in unity-gain reset with Cf shorted, cmfb refreshed
         amp_rst_next = 1'b1;
@@ -127,36 +126,37 @@ module sequencer (
         // The plate switches close only after the reset, with the column at its reset
         // level, so both plates rise together and VCMS supplies just their difference.
         if (mode_next == FLUSH) begin
-            row_rst_next    = {4{line_clock_next <= clocks(3)}};
-            row_sel_next[0] = line_clock_next <= clocks(18);
-            load_en_next    = line_clock_next <= clocks(18);
-            shs_top_next    = line_clock_next >= clocks(5) && line_clock_next <= clocks(15);
-            shr_top_next    = line_clock_next >= clocks(5) && line_clock_next <= clocks(15);
-            shs_next        = line_clock_next >= clocks(5) && line_clock_next <= clocks(16);
-            shr_next        = line_clock_next >= clocks(5) && line_clock_next <= clocks(16);
+            reset_window_next = line_clock_next <= clocks(3);
+            row_window_next   = line_clock_next <= clocks(18);
+            shs_top_next      = line_clock_next >= clocks(5) && line_clock_next <= clocks(15);
+            shr_top_next      = line_clock_next >= clocks(5) && line_clock_next <= clocks(15);
+            shs_next          = line_clock_next >= clocks(5) && line_clock_next <= clocks(16);
+            shr_next          = line_clock_next >= clocks(5) && line_clock_next <= clocks(16);
         end
 
-        // The vcms follower is switched on three slots ahead of the line, because
-        // its input pair kicks VCM by about 11 mV when it starts, and VCM, the cmfb
-        // reference, must have recovered before the first refresh of the line.
+        // The vcms follower turns on in the last clock of the line before, after the
+        // sampling edge of column 15, so no transfer sees its start.
         if (mode_next == RUN) begin
-            vcms_en_next = line_clock_next <= clocks(57) || slot_next >= 5'(LINE_SLOTS - 3);
+            vcms_en_next = line_clock_next <= clocks(57)
+                || line_clock_next == clocks(SLOT_CLOCKS * LINE_SLOTS - 1);
+
+            // the next-stage load is reset in the last clock of every slot before a transfer
+            load_reset_next = slot_next >= 5'(SAMPLE_SLOTS - 1) && tick_next == 5'(SLOT_CLOCKS - 1);
 
             if (slot_next < 5'(SAMPLE_SLOTS)) begin
                 // row sampling: top plates on vcms for the bulk of the charge, then on
                 // the buses up to the sampling edges at line clocks 23 and 55
-                row_sel_next[row_next] = line_clock_next <= clocks(57);
-                load_en_next           = line_clock_next <= clocks(57);
-                shs_top_next           = line_clock_next <= clocks(10);
-                shs_bus_next           = line_clock_next >= clocks(12) && line_clock_next <= clocks(23);
-                shs_next               = line_clock_next <= clocks(24);
-                row_rst_next[row_next] = line_clock_next >= clocks(26) && line_clock_next <= clocks(29);
+                row_window_next   = line_clock_next <= clocks(57);
+                shs_top_next      = line_clock_next <= clocks(10);
+                shs_bus_next      = line_clock_next >= clocks(12) && line_clock_next <= clocks(23);
+                shs_next          = line_clock_next <= clocks(24);
+                reset_window_next = line_clock_next >= clocks(26) && line_clock_next <= clocks(29);
                 // The reset plates stay on vcms through the signal window: left floating,
                 // the signal bottom plate drags them, and their coupling to the signal top
                 // plate (16 fF in the drawn column) turned that into a gain error.
-                shr_top_next           = line_clock_next <= clocks(42);
-                shr_bus_next           = line_clock_next >= clocks(44) && line_clock_next <= clocks(55);
-                shr_next               = line_clock_next >= clocks(31) && line_clock_next <= clocks(56);
+                shr_top_next      = line_clock_next <= clocks(42);
+                shr_bus_next      = line_clock_next >= clocks(44) && line_clock_next <= clocks(55);
+                shr_next          = line_clock_next >= clocks(31) && line_clock_next <= clocks(56);
 
                 // The cmfb stays in phase b from a cycle before the signal bus window to
                 // one clock past the reset sampling edge, so both edges see one stored
@@ -175,39 +175,33 @@ module sequencer (
                 // 5 to 18, far plates on the outputs until the end of clock 19 so the
                 // output is held through the sampling edge; clocks 0 and 4 keep FB
                 // and CFR apart
-                amp_rst_next           = tick_next >= 5'd1 && tick_next <= 5'd3;
-                cfr_next               = tick_next >= 5'd1 && tick_next <= 5'd3;
-                fb_next                = tick_next >= 5'd5;
-                xfer_next[column_next] = tick_next >= 5'd5 && tick_next <= 5'd18;
+                amp_rst_next         = tick_next >= 5'd1 && tick_next <= 5'd3;
+                cfr_next             = tick_next >= 5'd1 && tick_next <= 5'd3;
+                fb_next              = tick_next >= 5'd5;
+                transfer_window_next = tick_next >= 5'd5 && tick_next <= 5'd18;
 
                 // The cmfb charge is refreshed in the column reset, with the outputs
                 // at the bus level, and not in the transfer. An over-range column
                 // clips one output, and a refresh then would store the clipped common
                 // mode and carry it into the next columns.
-                pha_next               = tick_next >= 5'd5 && tick_next <= 5'd18;
-                phb_next               = tick_next >= 5'd1 && tick_next <= 5'd3;
+                pha_next             = tick_next >= 5'd5 && tick_next <= 5'd18;
+                phb_next             = tick_next >= 5'd1 && tick_next <= 5'd3;
             end
         end
     end
 
-    // Each bank of registers is clocked only when one of them will change and HOLD
-    // is low. A gated edge then loads exactly what an enabled edge would, and the
-    // edge that samples HOLD high changes nothing (a registered hold would act one
-    // clock late). Only tick still takes HOLD as an enable.
-    assign state_enable = !hold && {mode_next, slot_next, row_next} != {mode, slot, row};
-    assign row_enable = !hold
-        && {row_sel_next, row_rst_next, load_en_next, vcms_en_next, shs_top_next, shs_bus_next,
-            shs_next, shr_top_next, shr_bus_next, shr_next}
-        != {row_sel, row_rst, load_en, vcms_en, shs_top, shs_bus, shs, shr_top, shr_bus, shr};
-    assign column_enable = !hold && xfer_next != xfer;
-    // fb_n is always the inverse of fb, so fb alone stands for both
-    assign amplifier_enable = !hold
-        && {amp_rst_next, fb_next, cfr_next, pha_next, phb_next} != {amp_rst, fb, cfr, pha, phb};
+    // Each bank is clocked only in the clocks after which one of its registers can
+    // change, and never on an edge that samples HOLD high (a registered hold would act
+    // one clock late). A gated edge loads exactly what an enabled edge would.
+    assign state_enable = !hold && (tick == 5'(SLOT_CLOCKS - 1) || mode == WAKE);
+    assign row_enable = !hold && (mode != RUN || slot < 5'(SAMPLE_SLOTS)
+        || (slot == 5'(LINE_SLOTS - 1) && tick >= 5'(SLOT_CLOCKS - 2)));
+    assign column_enable = !hold && (mode != RUN || slot < 5'(SAMPLE_SLOTS)
+        || tick == 5'd0 || tick == 5'd3 || tick == 5'd4 || tick >= 5'd18);
 
-    clock_gate state_gate     (.clk(clk), .enable(state_enable),     .gated(state_clk));
-    clock_gate row_gate       (.clk(clk), .enable(row_enable),       .gated(row_clk));
-    clock_gate column_gate    (.clk(clk), .enable(column_enable),    .gated(column_clk));
-    clock_gate amplifier_gate (.clk(clk), .enable(amplifier_enable), .gated(amplifier_clk));
+    clock_gate state_gate  (.clk(clk), .enable(state_enable),  .gated(state_clk));
+    clock_gate row_gate    (.clk(clk), .enable(row_enable),    .gated(row_clk));
+    clock_gate column_gate (.clk(clk), .enable(column_enable), .gated(column_clk));
 
     // clock within the slot
     always_ff @(posedge clk or negedge rst_n) begin
@@ -230,59 +224,82 @@ module sequencer (
         end
     end
 
-    // row and sampling switches
+    // row and sampling windows
     always_ff @(posedge row_clk or negedge rst_n) begin
         if (!rst_n) begin
-            row_sel <= '0;
-            row_rst <= '0;
-            load_en <= 1'b0;
-            vcms_en <= 1'b1;
-            shs_top <= 1'b0;
-            shs_bus <= 1'b0;
-            shs     <= 1'b0;
-            shr_top <= 1'b0;
-            shr_bus <= 1'b0;
-            shr     <= 1'b0;
+            row_window   <= 1'b0;
+            reset_window <= 1'b0;
+            vcms_en      <= 1'b1;
+            shs_top      <= 1'b0;
+            shs_bus      <= 1'b0;
+            shs          <= 1'b0;
+            shr_top      <= 1'b0;
+            shr_bus      <= 1'b0;
+            shr          <= 1'b0;
         end else begin
-            row_sel <= row_sel_next;
-            row_rst <= row_rst_next;
-            load_en <= load_en_next;
-            vcms_en <= vcms_en_next;
-            shs_top <= shs_top_next;
-            shs_bus <= shs_bus_next;
-            shs     <= shs_next;
-            shr_top <= shr_top_next;
-            shr_bus <= shr_bus_next;
-            shr     <= shr_next;
+            row_window   <= row_window_next;
+            reset_window <= reset_window_next;
+            vcms_en      <= vcms_en_next;
+            shs_top      <= shs_top_next;
+            shs_bus      <= shs_bus_next;
+            shs          <= shs_next;
+            shr_top      <= shr_top_next;
+            shr_bus      <= shr_bus_next;
+            shr          <= shr_next;
         end
     end
 
-    // column transfer switches
+    // column and amplifier windows
     always_ff @(posedge column_clk or negedge rst_n) begin
-        if (!rst_n)
-            xfer <= '0;
-        else
-            xfer <= xfer_next;
-    end
-
-    // amplifier and cmfb switches
-    always_ff @(posedge amplifier_clk or negedge rst_n) begin
         if (!rst_n) begin
-            amp_rst <= 1'b1;
-            fb      <= 1'b1;
-            fb_n    <= 1'b0;
-            cfr     <= 1'b0;
-            pha     <= 1'b1;
-            phb     <= 1'b0;
+            transfer_window <= 1'b0;
+            load_reset      <= 1'b0;
+            amp_rst         <= 1'b1;
+            fb              <= 1'b1;
+            cfr             <= 1'b0;
+            pha             <= 1'b1;
+            phb             <= 1'b0;
         end else begin
-            amp_rst <= amp_rst_next;
-            fb      <= fb_next;
-            fb_n    <= !fb_next;
-            cfr     <= cfr_next;
-            pha     <= pha_next;
-            phb     <= phb_next;
+            transfer_window <= transfer_window_next;
+            load_reset      <= load_reset_next;
+            amp_rst         <= amp_rst_next;
+            fb              <= fb_next;
+            cfr             <= cfr_next;
+            pha             <= pha_next;
+            phb             <= phb_next;
         end
     end
+
+    // The load reset is also taken on the falling edge. The load opens on the rising
+    // edge that starts the reset clock, exactly at the sampling edge, the reset closes
+    // half a clock later and opens at the end of the clock, and the load closes again
+    // half a clock after that. Each output is a gate of two registers that never
+    // change on the same edge, so neither can glitch.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            load_reset_late <= 1'b0;
+        else
+            load_reset_late <= load_reset;
+    end
+
+    // decoded outputs
+    // Each decode changes only while its window is closed: the row advances after the
+    // row windows, the slot between transfers, and the mode leaves the flush after
+    // its reset window.
+    assign load_en = row_window;
+    assign fb_n    = !fb;
+    assign smp     = !(load_reset || load_reset_late);
+    assign smp_rst = load_reset && load_reset_late;
+
+    always_comb
+        for (int k = 0; k < 4; k++) begin
+            row_sel[k] = row_window && row == 2'(k);
+            row_rst[k] = reset_window && (mode == FLUSH || row == 2'(k));
+        end
+
+    always_comb
+        for (int k = 0; k < 16; k++)
+            xfer[k] = transfer_window && slot == 5'(k + SAMPLE_SLOTS);
 
 endmodule
 

@@ -43,7 +43,9 @@ module sequencer_cosim (
     output logic fb_n,
     output logic cfr,
     output logic pha,
-    output logic phb
+    output logic phb,
+    output logic smp,
+    output logic smp_rst
 );
 
     sequencer core (
@@ -67,7 +69,9 @@ module sequencer_cosim (
         .fb_n    (fb_n),
         .cfr     (cfr),
         .pha     (pha),
-        .phb     (phb)
+        .phb     (phb),
+        .smp     (smp),
+        .smp_rst (smp_rst)
     );
 
 endmodule

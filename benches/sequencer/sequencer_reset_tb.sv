@@ -13,13 +13,13 @@ module sequencer_reset_tb;
     logic [3:0]  row_sel, row_rst;
     logic        load_en, vcms_en, shs_top, shs_bus, shs, shr_top, shr_bus, shr;
     logic [15:0] xfer;
-    logic        amp_rst, fb, fb_n, cfr, pha, phb;
-    logic [37:0] outputs;
+    logic        amp_rst, fb, fb_n, cfr, pha, phb, smp, smp_rst;
+    logic [39:0] outputs;
 
     sequencer dut (.*);
 
     assign outputs = {row_sel, row_rst, load_en, vcms_en, shs_top, shs_bus, shs, shr_top, shr_bus,
-                      shr, xfer, amp_rst, fb, fb_n, cfr, pha, phb};
+                      shr, xfer, amp_rst, fb, fb_n, cfr, pha, phb, smp, smp_rst};
 
     int samples = 0;
     int unknown = 0;

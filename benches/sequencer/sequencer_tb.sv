@@ -41,6 +41,7 @@ module sequencer_tb;
     logic        load_en, vcms_en, shs_top, shs_bus, shs, shr_top, shr_bus, shr;
     logic [15:0] xfer;
     logic        amp_rst, fb, fb_n, cfr, pha, phb;
+    logic        smp, smp_rst;
     levels_t     seen;
 
     sequencer dut (.*);
@@ -60,6 +61,9 @@ module sequencer_tb;
     logic    held = 1'b0;
     logic    have_previous = 1'b0;
     levels_t previous;
+    int      previous_position = 0;
+    logic    load_before = 1'b1;
+    logic    load_reset_before = 1'b0;
 
     // position in the frame
     function automatic logic in_range(int value, int first, int last);
@@ -129,7 +133,8 @@ module sequencer_tb;
             clock = line_clock(at);
             row = line_row(at);
             levels = amplifier_reset(clock);
-            levels.vcms_en = in_range(clock, 0, 57) || in_range(clock, 340, 399);
+            // the follower turns on in the last clock of the line before
+            levels.vcms_en = in_range(clock, 0, 57) || clock == LINE_CLOCKS - 1;
 
             if (clock < SAMPLING) begin
                 levels.row_sel      = in_range(clock, 0, 57) ? 4'b0001 << row : 4'b0000;
@@ -162,6 +167,14 @@ module sequencer_tb;
 
         levels.fb_n = !levels.fb;
         return levels;
+    endfunction
+
+    // The next-stage load is reset in clock 19 of every slot before a transfer. The load
+    // opens at the rising edge that starts that clock, the reset is closed from its
+    // falling edge to its end, and the load closes at the falling edge of the next clock.
+    function automatic logic load_reset_clock(int at);
+        return at >= FIRST_LINE && line_clock(at) >= SAMPLING - 1
+            && (line_clock(at) - (SAMPLING - 1)) % SLOT_CLOCKS == 0;
     endfunction
 
     // checks
@@ -233,6 +246,35 @@ module sequencer_tb;
             fail("ROW_RST and SHS without a clock between them");
         if (!apart(|last.row_rst, |now.row_rst, last.shr, now.shr))
             fail("ROW_RST and SHR without a clock between them");
+        if (!last.vcms_en && now.vcms_en && |now.xfer)
+            fail("VCMS_EN rose inside a transfer");
+    endtask
+
+    // one half clock of the load lines, against the rules and the half before
+    task automatic check_load_half(input logic want_load, input logic want_reset, input string half);
+        if (smp !== want_load)
+            fail($sformatf("SMP is %b in the %s half, expected %b", smp, half, want_load));
+        if (smp_rst !== want_reset)
+            fail($sformatf("SMP_RST is %b in the %s half, expected %b", smp_rst, half, want_reset));
+        if (smp === 1'b1 && smp_rst === 1'b1)
+            fail($sformatf("SMP and SMP_RST closed together in the %s half", half));
+        if ((smp === 1'b1 && load_reset_before) || (smp_rst === 1'b1 && load_before))
+            fail($sformatf("SMP and SMP_RST without half a clock between them, %s half", half));
+        load_before = smp;
+        load_reset_before = smp_rst;
+    endtask
+
+    task automatic check_load_first_half;
+        logic now_reset, last_reset;
+        now_reset = load_reset_clock(position);
+        last_reset = load_reset_clock(previous_position);
+        check_load_half(!(now_reset || last_reset), now_reset && last_reset, "first");
+    endtask
+
+    task automatic check_load_second_half;
+        check_load_half(!load_reset_clock(position), load_reset_clock(position), "second");
+        if (|seen.xfer && smp !== 1'b1)
+            fail("next-stage load open during a transfer");
     endtask
 
     task automatic check_clock;
@@ -241,6 +283,7 @@ module sequencer_tb;
         clocks++;
         compare(expected(position));
         check_rules(last, seen);
+        check_load_second_half();
         if (held && in_column(position) && column_tick(position) == 18 && |last.xfer)
             clock_18_holds++;
         previous = seen;
@@ -286,22 +329,28 @@ module sequencer_tb;
         end
     endtask
 
-    // one clock: the rising edge, then the check at the falling edge
+    // one clock: the rising edge, the load lines in the first half, the falling edge,
+    // then every output in the second half
     task automatic cycle;
-        #125 clk = 1'b1;
+        #63 clk = 1'b1;
         held = rst_n && hold;
+        previous_position = position;
         if (rst_n && !hold)
             position++;
-        #125 clk = 1'b0;
-        check_clock();
+        #62 check_load_first_half();
+        #63 clk = 1'b0;
+        #62 check_clock();
         plan_hold();
     endtask
 
     task automatic reset(input int edges);
         rst_n = 1'b0;
         position = 0;
+        previous_position = 0;
         held = 1'b0;
         have_previous = 1'b0;
+        load_before = 1'b1;
+        load_reset_before = 1'b0;
         #1 check_clock();
         repeat (edges) cycle();
         rst_n = 1'b1;
