@@ -14,7 +14,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-from nipcast import figures, parameters, readout  # noqa: E402
+from nipcast import edges, figures, parameters, readout  # noqa: E402
 from slice_deck import head, std_cells  # noqa: E402
 
 NOISE_TEMP_C = 70
@@ -510,6 +510,7 @@ def main():
             print(f"parameter {name}: {values[name]}")
     run_deck(folder, write_row_deck(folder))
     try:
+        edges.check(folder, "row.txt")
         rms = agreement(folder, model)
     except ValueError as error:
         raise SystemExit(f"row table: {error}")

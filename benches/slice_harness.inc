@@ -41,16 +41,31 @@ aclock 0 clk clock
 + rise_delay=1e-10 fall_delay=1e-10
 
 * slice
-xnipcast clk rst_n hold iref outp outn
+xnipcast clk rst_n hold iref outp outn smp smp_rst
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 pd16 pd17 pd18 pd19 pd20
 + pd21 pd22 pd23 pd24 pd25 pd26 pd27 pd28 pd29 pd30 pd31 pd32 pd33 pd34 pd35 pd36 pd37 pd38 pd39 pd40
 + pd41 pd42 pd43 pd44 pd45 pd46 pd47 pd48 pd49 pd50 pd51 pd52 pd53 pd54 pd55 pd56 pd57 pd58 pd59 pd60
 + pd61 pd62 pd63
 + vdd 0 nipcast
 
-* next-stage sampling load, 0.5 pF each
-xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
-xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+* next-stage sampling load, 0.5 pF a side
+* Each output is sampled like the input of a column-parallel converter. Its capacitor is
+* on the output from clock 0 to the sampling edge and joined to the other side in clock 19,
+* so it starts every column at the output common mode of the column before. Through the
+* flush and the row sampling it stays on the outputs and the reset stays open. The switch
+* drivers of the next stage have a supply of their own, so the slice's supply current
+* holds only the charge that the outputs give to the load.
+vnext_supply next_vdd 0 pwl(0 0 2u {vdd})
+xsmp_inv smp 0 0 next_vdd next_vdd smp_n sky130_fd_sc_hd__inv_1
+xsmp_rst_inv smp_rst 0 0 next_vdd next_vdd smp_rst_n sky130_fd_sc_hd__inv_1
+xsample_p_n outp smp load_p 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_p_p outp smp_n load_p next_vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsample_n_n outn smp load_n 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_n_p outn smp_n load_n next_vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjoin_n load_p smp_rst load_n 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjoin_p load_p smp_rst_n load_n next_vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_p load_p 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+xload_n load_n 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 
 * photodiodes, 3 um by 3 um
 xd0 0 pd0 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
@@ -119,14 +134,22 @@ xd62 0 pd62 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
 xd63 0 pd63 sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
 
 * saves
-.save v(vdd) i(vsupply) v(outp) v(outn)
-+ v(xnipcast.row_sel0) v(xnipcast.shs_bus) v(xnipcast.shr_bus) v(xnipcast.vcms) v(xnipcast.vcm)
+* Every sequencer line is saved after its buffer, with RST_N and HOLD, so that each bench
+* can compare the run's edges with a standalone run of the logic.
+.save v(vdd) i(vsupply) v(outp) v(outn) v(load_p) v(load_n) v(rst_n) v(hold)
++ v(xnipcast.vcms) v(xnipcast.vcm)
 + v(xnipcast.busp) v(xnipcast.busn) v(xnipcast.cmfb) v(xnipcast.xarray.far_p) v(xnipcast.xarray.far_n)
 + v(xnipcast.col0) v(xnipcast.col1) v(xnipcast.col2) v(xnipcast.col3) v(xnipcast.col4)
 + v(xnipcast.col5) v(xnipcast.col6) v(xnipcast.col7) v(xnipcast.col8) v(xnipcast.col9)
 + v(xnipcast.col10) v(xnipcast.col11) v(xnipcast.col12) v(xnipcast.col13) v(xnipcast.col14)
 + v(xnipcast.col15)
++ v(xnipcast.row_sel0) v(xnipcast.row_sel1) v(xnipcast.row_sel2) v(xnipcast.row_sel3)
++ v(xnipcast.row_rst0) v(xnipcast.row_rst1) v(xnipcast.row_rst2) v(xnipcast.row_rst3)
++ v(xnipcast.load_en) v(xnipcast.vcms_en) v(xnipcast.shs_top) v(xnipcast.shs_bus) v(xnipcast.shs)
++ v(xnipcast.shr_top) v(xnipcast.shr_bus) v(xnipcast.shr)
 + v(xnipcast.xfer0) v(xnipcast.xfer1) v(xnipcast.xfer2) v(xnipcast.xfer3) v(xnipcast.xfer4)
 + v(xnipcast.xfer5) v(xnipcast.xfer6) v(xnipcast.xfer7) v(xnipcast.xfer8) v(xnipcast.xfer9)
 + v(xnipcast.xfer10) v(xnipcast.xfer11) v(xnipcast.xfer12) v(xnipcast.xfer13) v(xnipcast.xfer14)
 + v(xnipcast.xfer15)
++ v(xnipcast.amp_rst) v(xnipcast.fb) v(xnipcast.fb_n) v(xnipcast.cfr) v(xnipcast.pha) v(xnipcast.phb)
++ v(smp) v(smp_rst)

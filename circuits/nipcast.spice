@@ -1,4 +1,4 @@
-.subckt nipcast CLK RST_N HOLD IREF OUTP OUTN
+.subckt nipcast CLK RST_N HOLD IREF OUTP OUTN SMP SMP_RST
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 PD16 PD17 PD18 PD19 PD20
 + PD21 PD22 PD23 PD24 PD25 PD26 PD27 PD28 PD29 PD30 PD31 PD32 PD33 PD34 PD35 PD36 PD37 PD38 PD39 PD40
 + PD41 PD42 PD43 PD44 PD45 PD46 PD47 PD48 PD49 PD50 PD51 PD52 PD53 PD54 PD55 PD56 PD57 PD58 PD59 PD60
@@ -19,18 +19,18 @@ Asequencer [CLK rst_n_d hold_d]
 + [row_sel0_d row_sel1_d row_sel2_d row_sel3_d row_rst0_d row_rst1_d row_rst2_d row_rst3_d
 + load_en_d vcms_en_d shs_top_d shs_bus_d shs_d shr_top_d shr_bus_d shr_d xfer0_d xfer1_d xfer2_d
 + xfer3_d xfer4_d xfer5_d xfer6_d xfer7_d xfer8_d xfer9_d xfer10_d
-+ xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d fb_d fb_n_d cfr_d pha_d phb_d] sequencer
++ xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d fb_d fb_n_d cfr_d pha_d phb_d smp_d smp_rst_d] sequencer
 
 * logic levels to the buffer inputs
 Adrivers
 + [row_sel0_d row_sel1_d row_sel2_d row_sel3_d row_rst0_d row_rst1_d row_rst2_d row_rst3_d
 + load_en_d vcms_en_d shs_top_d shs_bus_d shs_d shr_top_d shr_bus_d shr_d xfer0_d xfer1_d xfer2_d
 + xfer3_d xfer4_d xfer5_d xfer6_d xfer7_d xfer8_d xfer9_d xfer10_d
-+ xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d fb_d fb_n_d cfr_d pha_d phb_d]
++ xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d fb_d fb_n_d cfr_d pha_d phb_d smp_d smp_rst_d]
 + [row_sel0_a row_sel1_a row_sel2_a row_sel3_a row_rst0_a row_rst1_a row_rst2_a row_rst3_a
 + load_en_a vcms_en_a shs_top_a shs_bus_a shs_a shr_top_a shr_bus_a shr_a xfer0_a xfer1_a xfer2_a
 + xfer3_a xfer4_a xfer5_a xfer6_a xfer7_a xfer8_a xfer9_a xfer10_a
-+ xfer11_a xfer12_a xfer13_a xfer14_a xfer15_a amp_rst_a fb_a fb_n_a cfr_a pha_a phb_a] seq_out
++ xfer11_a xfer12_a xfer13_a xfer14_a xfer15_a amp_rst_a fb_a fb_n_a cfr_a pha_a phb_a smp_a smp_rst_a] seq_out
 
 * row and sample lines, 16 gates and 50 fF each
 Xbuf_row_sel0 row_sel0_a vss vss vdd vdd row_sel0 sky130_fd_sc_hd__buf_2
@@ -74,6 +74,10 @@ Xbuf_cfr cfr_a vss vss vdd vdd cfr sky130_fd_sc_hd__buf_1
 Xbuf_pha pha_a vss vss vdd vdd pha sky130_fd_sc_hd__buf_1
 Xbuf_phb phb_a vss vss vdd vdd phb sky130_fd_sc_hd__buf_1
 
+* next-stage load lines, out to the sampling switches of the next stage
+Xbuf_smp smp_a vss vss vdd vdd SMP sky130_fd_sc_hd__buf_1
+Xbuf_smp_rst smp_rst_a vss vss vdd vdd SMP_RST sky130_fd_sc_hd__buf_1
+
 * wire estimates, not designed capacitors
 Cw_row_sel0 row_sel0 vss 50f
 Cw_row_sel1 row_sel1 vss 50f
@@ -113,6 +117,8 @@ Cw_fb_n fb_n vss 10f
 Cw_cfr cfr vss 10f
 Cw_pha pha vss 10f
 Cw_phb phb vss 10f
+Cw_smp SMP vss 10f
+Cw_smp_rst SMP_RST vss 10f
 
 * pixels
 xpixels col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15

@@ -142,6 +142,18 @@ def frame(out):
     return vcd
 
 
+def power_uw(out):
+    """Power of the routed sequencer at the typical corner, with the activity of one frame."""
+    vcd = frame(out)
+    library, rules = CORNERS["typical"]
+    text = openroad("power", out, library, rules, POWER.format(vcd=vcd))
+    unannotated = int(only("power", r"^unannotated\s+(\d+)$", text))
+    if unannotated:
+        raise StepFailed(f"power: {unannotated} pins have no activity from the frame")
+    total = only("power", r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%$", text)
+    return number("power", total) * 1e6
+
+
 def main():
     base = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ROOT / "build/flow"))
 
@@ -162,14 +174,7 @@ def main():
 
         figures["route_violations"] = route_violations(out)
 
-        vcd = frame(out)
-        library, rules = CORNERS["typical"]
-        text = openroad("power", out, library, rules, POWER.format(vcd=vcd))
-        unannotated = int(only("power", r"^unannotated\s+(\d+)$", text))
-        if unannotated:
-            raise StepFailed(f"power: {unannotated} pins have no activity from the frame")
-        total = only("power", r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%$", text)
-        figures["power_uw"] = number("power", total) * 1e6
+        figures["power_uw"] = power_uw(out)
     except (StepFailed, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from nipcast import figures  # noqa: E402
+from nipcast import edges, figures  # noqa: E402
 
 ROW1_LIGHT_V = (0.280, 0.300)
 SATURATION_COLUMNS = (0, 5, 10, 15)
@@ -36,6 +36,7 @@ def common_offset_mv(differences, outputs, kept):
 
 
 def readout(folder):
+    edges.check(folder, "readout.txt")
     table = figures.read_table(os.path.join(folder, "readout.txt"))
     judged, gain_x, gain_y = [], [], []
     for line in (0, 1):
@@ -69,6 +70,7 @@ def readout(folder):
 
 
 def dark(folder):
+    edges.check(folder, "dark.txt")
     table = figures.read_table(os.path.join(folder, "dark.txt"))
     signal, reset, outputs = figures.line_samples(table, 0)
     show_line("dark", signal, reset, outputs)
@@ -82,6 +84,7 @@ def dark(folder):
 
 
 def saturation(folder):
+    edges.check(folder, "saturation.txt")
     table = figures.read_table(os.path.join(folder, "saturation.txt"))
     signal, reset, outputs = figures.line_samples(table, 0)
     show_line("row0", signal, reset, outputs)
@@ -97,6 +100,7 @@ def saturation(folder):
 
 
 def startup(folder):
+    edges.check(folder, "startup_low.txt", "startup_high.txt")
     errors = []
     for start in ("low", "high"):
         table = figures.read_table(os.path.join(folder, f"startup_{start}.txt"))
@@ -107,6 +111,7 @@ def startup(folder):
 
 
 def settling(folder):
+    edges.check(folder, "settling.txt")
     table = figures.read_table(os.path.join(folder, "settling.txt"))
     time = table["time"]
     level = figures.half_supply(table)

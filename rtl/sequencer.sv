@@ -99,7 +99,7 @@ module sequencer (
 
     assign line_clock_next = {slot_next, tick_next};
     // 20 * slot is 4 * slot modulo 8
-    assign phase_next = tick_next[2:0] + {slot_next[0], 2'b0};
+    assign phase_next = {tick_next[2] ^ slot_next[0], tick_next[1:0]};
 
     // windows for the next state
     always_comb begin
@@ -192,35 +192,54 @@ module sequencer (
 
     // Each bank is clocked only in the clocks after which one of its registers can
     // change, and never on an edge that samples HOLD high (a registered hold would act
-    // one clock late). A gated edge loads exactly what an enabled edge would.
-    assign state_enable = !hold && (tick == 5'(SLOT_CLOCKS - 1) || mode == WAKE);
-    assign row_enable = !hold && (mode != RUN || slot < 5'(SAMPLE_SLOTS)
-        || (slot == 5'(LINE_SLOTS - 1) && tick >= 5'(SLOT_CLOCKS - 2)));
-    assign column_enable = !hold && (mode != RUN || slot < 5'(SAMPLE_SLOTS)
-        || tick == 5'd0 || tick == 5'd3 || tick == 5'd4 || tick >= 5'd18);
+    // one clock late). A gated edge loads exactly what an enabled edge would. The upper
+    // tick bits, the slot, the row and the mode change only after tick[1:0] = 3 (every
+    // slot ends in clock 19 and the wake time in clock 11).
+    function automatic logic row_event(input logic [9:0] line_clock);
+        case (line_clock)
+            clocks(10), clocks(11), clocks(23), clocks(24), clocks(25), clocks(29), clocks(30),
+            clocks(42), clocks(43), clocks(55), clocks(56), clocks(57),
+            clocks(SLOT_CLOCKS * LINE_SLOTS - 2), clocks(SLOT_CLOCKS * LINE_SLOTS - 1):
+                return 1'b1;
+            default:
+                return 1'b0;
+        endcase
+    endfunction
+
+    // Outside the column slots the cmfb phases change after clocks 2 and 3 of every 4,
+    // and the held phase b ends after line clock 56. Every bank is clocked while RST_N
+    // is low, because a reset held from power-up brings no falling edge of RST_N, and
+    // a bank whose enable is already low would never see it.
+    assign state_enable = !rst_n || !hold && tick[1:0] == 2'd3;
+    assign row_enable = !rst_n || !hold && (mode != RUN || row_event({slot, tick}));
+    assign column_enable = !rst_n || !hold && ((mode != RUN || slot < 5'(SAMPLE_SLOTS))
+        ? tick[1] || {slot, tick} == clocks(56)
+        : tick == 5'd0 || tick == 5'd3 || tick == 5'd4 || tick >= 5'd18);
 
     clock_gate state_gate  (.clk(clk), .enable(state_enable),  .gated(state_clk));
     clock_gate row_gate    (.clk(clk), .enable(row_enable),    .gated(row_clk));
     clock_gate column_gate (.clk(clk), .enable(column_enable), .gated(column_clk));
 
-    // clock within the slot
+    // clock within the slot, low bits
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            tick <= '0;
+            tick[1:0] <= '0;
         else if (!hold)
-            tick <= tick_next;
+            tick[1:0] <= tick_next[1:0];
     end
 
-    // mode, slot and row
+    // upper tick bits, mode, slot and row
     always_ff @(posedge state_clk or negedge rst_n) begin
         if (!rst_n) begin
-            mode <= WAKE;
-            slot <= '0;
-            row  <= '0;
+            tick[4:2] <= '0;
+            mode      <= WAKE;
+            slot      <= '0;
+            row       <= '0;
         end else begin
-            mode <= mode_next;
-            slot <= slot_next;
-            row  <= row_next;
+            tick[4:2] <= tick_next[4:2];
+            mode      <= mode_next;
+            slot      <= slot_next;
+            row       <= row_next;
         end
     end
 
@@ -274,8 +293,10 @@ module sequencer (
     // edge that starts the reset clock, exactly at the sampling edge, the reset closes
     // half a clock later and opens at the end of the clock, and the load closes again
     // half a clock after that. Each output is a gate of two registers that never
-    // change on the same edge, so neither can glitch.
-    always_ff @(negedge clk or negedge rst_n) begin
+    // change on the same edge, so neither can glitch. The falling edge is taken from
+    // the column bank's gated clock, which runs in every clock that follows a change
+    // of the load reset.
+    always_ff @(negedge column_clk or negedge rst_n) begin
         if (!rst_n)
             load_reset_late <= 1'b0;
         else

@@ -41,18 +41,18 @@ Asequencer [clk_d rst_n_d hold_d]
 + [row_sel0_d row_sel1_d row_sel2_d row_sel3_d row_rst0_d row_rst1_d row_rst2_d row_rst3_d
 + load_en_d vcms_en_d shs_top_d shs_bus_d shs_d shr_top_d shr_bus_d shr_d xfer0_d xfer1_d xfer2_d
 + xfer3_d xfer4_d xfer5_d xfer6_d xfer7_d xfer8_d xfer9_d xfer10_d
-+ xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d fb_d fb_n_d cfr_d pha_d phb_d] sequencer
++ xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d fb_d fb_n_d cfr_d pha_d phb_d smp_d smp_rst_d] sequencer
 
 * logic levels to the buffer inputs
 Adrivers
 + [row_sel0_d row_sel1_d row_sel2_d row_sel3_d row_rst0_d row_rst1_d row_rst2_d row_rst3_d
 + load_en_d vcms_en_d shs_top_d shs_bus_d shs_d shr_top_d shr_bus_d shr_d xfer0_d xfer1_d xfer2_d
 + xfer3_d xfer4_d xfer5_d xfer6_d xfer7_d xfer8_d xfer9_d xfer10_d
-+ xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d fb_d fb_n_d cfr_d pha_d phb_d]
++ xfer11_d xfer12_d xfer13_d xfer14_d xfer15_d amp_rst_d fb_d fb_n_d cfr_d pha_d phb_d smp_d smp_rst_d]
 + [row_sel0_a row_sel1_a row_sel2_a row_sel3_a row_rst0_a row_rst1_a row_rst2_a row_rst3_a
 + load_en_a vcms_en_a shs_top_a shs_bus_a shs_a shr_top_a shr_bus_a shr_a xfer0_a xfer1_a xfer2_a
 + xfer3_a xfer4_a xfer5_a xfer6_a xfer7_a xfer8_a xfer9_a xfer10_a
-+ xfer11_a xfer12_a xfer13_a xfer14_a xfer15_a amp_rst_a fb_a fb_n_a cfr_a pha_a phb_a] seq_out
++ xfer11_a xfer12_a xfer13_a xfer14_a xfer15_a amp_rst_a fb_a fb_n_a cfr_a pha_a phb_a smp_a smp_rst_a] seq_out
 
 * row and sample lines, 16 gates and 50 fF each
 Xbuf_row_sel0 row_sel0_a vss vss vdd vdd row_sel0 sky130_fd_sc_hd__buf_2
@@ -95,6 +95,8 @@ Xbuf_fb_n fb_n_a vss vss vdd vdd fb_n sky130_fd_sc_hd__buf_1
 Xbuf_cfr cfr_a vss vss vdd vdd cfr sky130_fd_sc_hd__buf_1
 Xbuf_pha pha_a vss vss vdd vdd pha sky130_fd_sc_hd__buf_1
 Xbuf_phb phb_a vss vss vdd vdd phb sky130_fd_sc_hd__buf_1
+Xbuf_smp smp_a vss vss vdd vdd smp sky130_fd_sc_hd__buf_1
+Xbuf_smp_rst smp_rst_a vss vss vdd vdd smp_rst sky130_fd_sc_hd__buf_1
 
 * wire estimates, not designed capacitors
 Cw_row_sel0 row_sel0 vss 50f
@@ -135,6 +137,8 @@ Cw_fb_n fb_n vss 10f
 Cw_cfr cfr vss 10f
 Cw_pha pha vss 10f
 Cw_phb phb vss 10f
+Cw_smp smp vss 10f
+Cw_smp_rst smp_rst vss 10f
 
 * switch gates, 1.5 fF each (nfet_01v8 W 1 L 0.15 at 1.8 V)
 Cgate_row_sel0 row_sel0 vss 24f
@@ -176,11 +180,15 @@ Cgate_cfr cfr vss 1f
 Cgate_pha pha vss 6f
 Cgate_phb phb vss 6f
 
+* next-stage load switches, two transmission gates and an inverter each
+Cgate_smp smp vss 8f
+Cgate_smp_rst smp_rst vss 4f
+
 * control
 .control
 set num_threads=1
 save v(row_sel0) v(row_rst0) v(load_en) v(shs_top) v(shs_bus) v(shs) v(shr_top) v(shr_bus)
-+ v(shr) v(amp_rst) v(fb) v(fb_n) v(cfr) v(xfer0) v(xfer1)
++ v(shr) v(amp_rst) v(fb) v(fb_n) v(cfr) v(xfer0) v(xfer1) v(smp) v(smp_rst)
 
 tran 10n 56u
 let mid = vdd/2
@@ -225,6 +233,13 @@ meas tran t_fb_fall_after when v(fb)=$&high fall=1 td=$&t_xfer0_fall
 meas tran t_fb_n_rise when v(fb_n)=$&mid rise=1 td=$&slot0
 meas tran t_fb_fall when v(fb)=$&mid fall=1 td=$&slot0
 
+* next-stage load: opens at the sampling edge, reset half a clock from either edge
+meas tran t_smp_fall when v(smp)=$&mid fall=1 td=$&slot0
+meas tran t_smp_off when v(smp)=$&low fall=1 td=$&slot0
+meas tran t_smp_rst_on when v(smp_rst)=$&low rise=1 td=$&slot0
+meas tran t_smp_rst_off when v(smp_rst)=$&low fall=1 td=$&slot0
+meas tran t_smp_on when v(smp)=$&low rise=1 td=$&slot0
+
 let line_start_us = line_start*1e6
 let shs_top_fall_us = (t_shs_top_fall - line_start)*1e6
 let shs_bus_rise_us = (t_shs_bus_rise - line_start)*1e6
@@ -250,7 +265,11 @@ print row_rst0_rise_us row_rst0_fall_us shr_top_fall_us shr_bus_fall_us load_en_
 print xfer0_rise_us xfer0_fall_us xfer0_rise_ns xfer0_fall_ns
 print flush_row_sel0 flush_shs_top flush_shr_top flush_shs flush_shr
 print vcms_to_bus_gap_ns fb_to_cfr_gap_ns cfr_to_fb_gap_ns fb_to_amp_rst_gap_ns
+let smp_after_edge_ns = (t_smp_fall - t_xfer0_fall)*1e9
+let smp_to_reset_gap_ns = (t_smp_rst_on - t_smp_off)*1e9
+let reset_to_smp_gap_ns = (t_smp_on - t_smp_rst_off)*1e9
 print fb_held_after_edge_ns fb_n_skew_ns
+print smp_after_edge_ns smp_to_reset_gap_ns reset_to_smp_gap_ns
 meas tran hold_xfer1 find v(xfer1) at=55.625u
 print hold_xfer1
 .endc
