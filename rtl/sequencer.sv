@@ -75,7 +75,9 @@ module sequencer (
             tick_next = '0;
             slot_next = (slot == 5'(LINE_SLOTS - 1)) ? '0 : slot + 5'd1;
         end else begin
-            tick_next = tick + 5'd1;
+            // The low bits count at every clock, so their increment is written out
+            // bit by bit to keep it off the kit's half-adder cells.
+            tick_next = {tick[4:2] + 3'(tick[1] && tick[0]), tick[1] ^ tick[0], !tick[0]};
         end
 
         case (mode)
