@@ -62,6 +62,11 @@ module sequencer (
         return {5'(count / SLOT_CLOCKS), 5'(count % SLOT_CLOCKS)};
     endfunction
 
+    // The low bits count at every clock, so their increment is written out bit by bit
+    // to keep it off the kit's half-adder cells.
+    logic [4:0] tick_count;
+    assign tick_count = {tick[4:2] + 3'(tick[1] && tick[0]), tick[1] ^ tick[0], !tick[0]};
+
     // next state
     // The row advances on the edge into column 0, while the row windows are closed, so
     // the row decodes below change only under a closed window.
@@ -75,9 +80,7 @@ module sequencer (
             tick_next = '0;
             slot_next = (slot == 5'(LINE_SLOTS - 1)) ? '0 : slot + 5'd1;
         end else begin
-            // The low bits count at every clock, so their increment is written out
-            // bit by bit to keep it off the kit's half-adder cells.
-            tick_next = {tick[4:2] + 3'(tick[1] && tick[0]), tick[1] ^ tick[0], !tick[0]};
+            tick_next = tick_count;
         end
 
         case (mode)
