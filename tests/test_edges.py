@@ -77,7 +77,7 @@ def test_run_as_the_logic_passes(logic, tmp_path):
 
 
 def test_lost_cfr_pulse_is_refused(logic, tmp_path):
-    with pytest.raises(edges.EdgeMismatch, match="cfr edge 1"):
+    with pytest.raises(edges.EdgeMismatch, match="cfr, 2 edges in the run, 4 in the logic, first apart at edge 1"):
         edges.check_table(slice_table(logic, {("cfr", 0): None}), str(tmp_path), "planted")
 
 
@@ -87,7 +87,7 @@ def test_lost_phb_pulse_is_refused(logic, tmp_path):
 
 
 def test_edge_one_clock_late_is_refused(logic, tmp_path):
-    with pytest.raises(edges.EdgeMismatch, match="xfer0 edge 1"):
+    with pytest.raises(edges.EdgeMismatch, match="xfer0, .* first apart at edge 1"):
         edges.check_table(slice_table(logic, {("xfer0", 0): 250e-9}), str(tmp_path), "planted")
 
 
@@ -95,7 +95,7 @@ def test_tolerance(logic, tmp_path):
     inside = {("amp_rst", 2): edges.TOLERANCE_S - ARRIVAL - 1e-9}
     edges.check_table(slice_table(logic, inside), str(tmp_path), "planted")
     outside = {("amp_rst", 2): edges.TOLERANCE_S - ARRIVAL + 2e-9}
-    with pytest.raises(edges.EdgeMismatch, match="amp_rst edge 3"):
+    with pytest.raises(edges.EdgeMismatch, match="amp_rst, .* first apart at edge 3"):
         edges.check_table(slice_table(logic, outside), str(tmp_path), "planted")
 
 

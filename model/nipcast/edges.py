@@ -136,13 +136,15 @@ def compare(name, initial, analog, expected_initial, logic, end):
     logic = [(when + COSIM_DELAY_S, rising) for when, rising in logic if when + COSIM_DELAY_S < end]
     if initial != expected_initial:
         return f"{name} starts {'high' if initial else 'low'}, the logic {'high' if expected_initial else 'low'}"
+    count = f"{len(analog)} edges in the run, {len(logic)} in the logic"
     for index, ((seen, rising), (want, want_rising)) in enumerate(zip(analog, logic)):
         if rising != want_rising or abs(seen - want) > TOLERANCE_S:
             kind = "rising" if want_rising else "falling"
-            return (f"{name} edge {index + 1}: the logic's {kind} edge due at {want * 1e6:.4f} us,"
-                    f" the run's {'rising' if rising else 'falling'} edge at {seen * 1e6:.4f} us")
+            return (f"{name}, {count}, first apart at edge {index + 1}: the logic's {kind} edge"
+                    f" due at {want * 1e6:.4f} us, the run's {'rising' if rising else 'falling'}"
+                    f" edge at {seen * 1e6:.4f} us")
     if len(analog) != len(logic):
-        return f"{name} has {len(analog)} edges in the run, {len(logic)} in the logic"
+        return f"{name}, {count}"
     return None
 
 
