@@ -155,8 +155,8 @@ def check_table(table, folder, label):
     stop = table["time"][-1]
 
     # compare up to a point between clock edges, late enough for the last edge to arrive
-    edge_count = int((stop - HALF_CLOCK_S) / HALF_CLOCK_S)
-    end = edge_count * HALF_CLOCK_S + HALF_CLOCK_S / 2
+    half_clocks = int((stop - HALF_CLOCK_S) / HALF_CLOCK_S)
+    end = half_clocks * HALF_CLOCK_S + HALF_CLOCK_S / 2
     if end + TOLERANCE_S > stop:
         end -= HALF_CLOCK_S
 
