@@ -11,8 +11,11 @@ XM5 tail_top VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58
 XM6 tail enable_n tail_top VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair, output fed back to the right gate
-XM7 mirror VCM tail tail sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM8 VCMS VCMS tail tail sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The wells sit on VDD, not on the tail. The tail rises by about 0.4 V when the follower
+* starts, and a well on the tail coupled that step through the whole gate area into VCM
+* (18 mV at tt). Small devices keep the channel and overlap share of the step low too.
+XM7 mirror VCM tail VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM8 VCMS VCMS tail VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mirror load
 XM9 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
