@@ -9,7 +9,7 @@ Nipcast settling of a full-scale column at the far bus tap, HOLD asserted in clo
 .param t_hold=115.5u
 
 * light on column 15 of row 0
-xlight15 pd15 xnipcast.col15 light start=16.6u drop={full_scale_drop}
+xlight15 pd15 xnipcast.col15 light start=16.15u drop={full_scale_drop}
 
 .control
 set num_threads=1

@@ -5,17 +5,19 @@
 * The photocurrent stops once the pixel's own column has fallen by the drop from its level at
 * the start, less what the photodiode leaked since the flush reset ended near 11.9 us (seen at
 * the column through a follower gain of about 0.85), so the sampled difference is set at any
-* corner and under mismatch. The light ends before the top plates leave VCMS at line + 2.75 us,
-* and it fades out as the photodiode nears 0 V, as a saturated photodiode does, so a drop the
-* column cannot reach saturates the pixel.
-.subckt light PD COL params: start=16.6u drop=0 current=5n flush=12.2u
+* corner and under mismatch. It fades out as the photodiode nears 0 V, as a saturated
+* photodiode does, so a drop the column cannot reach saturates the pixel.
+* The light ends 1.7 us into the line. The column load sinks about 0.29 uA into 0.58 pF, so a
+* saturated column falls at 0.5 V/us and needs about 1 us, and every column must be still
+* before the top plates leave VCMS at line + 2.75 us.
+.subckt light PD COL params: start=16.15u drop=0 current=3.5n flush=12.2u width=1.45u
 bflush flushed 0 i=1m * (v(flushed) - v(PD)) * 0.5 * (1 - tanh((time - {flush}) / 2n))
 cflush flushed 0 1p
 bstart lit 0 i=1m * (v(lit) - v(PD)) * 0.5 * (1 - tanh((time - {start}) / 2n))
 cstart lit 0 1p
 bhold held 0 i=1m * (v(held) - v(COL)) * 0.5 * (1 - tanh((time - {start}) / 2n))
 chold held 0 1p
-bphoto PD 0 i={current} * 0.25 * (1 + tanh((time - {start}) / 5n)) * (1 - tanh((time - {start} - 1.9u) / 5n))
+bphoto PD 0 i={current} * 0.25 * (1 + tanh((time - {start}) / 5n)) * (1 - tanh((time - {start} - {width}) / 5n))
 + * 0.5 * (1 + tanh((v(COL) - v(held) + {drop} - 0.85 * (v(flushed) - v(lit))) / 3m))
 + * 0.5 * (1 + tanh((v(PD) - 0.1) / 20m))
 .ends light
