@@ -18,6 +18,13 @@ SETTLING_COLUMN = 15
 TRANSFER_TIME = 14 * 250e-9
 SETTLING_WAIT = 10e-6
 
+# A column still settling from its light when the top plates leave VCMS hands its charge
+# to the amplifier's output branches. The photodiode's own leakage drifts a dark column by
+# 0.5 to 1.6 mV over that window, harmlessly, so the drift limit is looser than the
+# settling one and only catches a light that runs through the window.
+SETTLING_MOVE_V = 0.1e-3
+DRIFT_MOVE_V = 5e-3
+
 
 def show_line(name, signal, reset, outputs):
     print(f"{name}: column  signal_v  reset_v  difference_mv  output_mv  error_pct")
@@ -33,6 +40,22 @@ def common_offset_mv(differences, outputs, kept):
     if not kept:
         raise ValueError("no column of the row is judged")
     return 1e3 * sum(outputs[k] - figures.NOMINAL_GAIN * differences[k] for k in kept) / len(kept)
+
+
+def check_column_moves(table, lines):
+    """Print the largest column moves of the lines and refuse a run in which one settles late."""
+    moves = [(line, column, raw, late)
+             for line in lines
+             for column, (raw, late) in enumerate(zip(*figures.column_moves(table, line)))]
+    raw_line, raw_column, raw = max(moves, key=lambda entry: abs(entry[2]))[:3]
+    late_line, late_column, _, late = max(moves, key=lambda entry: abs(entry[3]))
+    print(f"largest column move on the bus: row {raw_line} column {raw_column}")
+    print(f"column_move_mv = {1e3 * abs(raw):.4f}")
+    print(f"largest late settling: row {late_line} column {late_column}")
+    print(f"column_settling_mv = {1e3 * abs(late):.4f}")
+    if abs(late) > SETTLING_MOVE_V or abs(raw) > DRIFT_MOVE_V:
+        raise ValueError("a column moves after the top plates leave VCMS: light that ends"
+                         " later than the column can settle")
 
 
 def readout(folder):
@@ -57,6 +80,7 @@ def readout(folder):
             gain_y = [outputs[k] for k in kept]
         judged += [(line, k, errors[k]) for k in kept]
         print(f"row{line}_offset_mv = {common_offset_mv(differences, outputs, kept):.4f}")
+    check_column_moves(table, (0, 1))
     index, error = figures.worst([entry[2] for entry in judged])
     line, column = judged[index][:2]
     print(f"worst column: row {line} column {column}, {error:.3f} % of full scale")
@@ -85,6 +109,7 @@ def saturation(folder):
     table = figures.read_table(os.path.join(folder, "saturation.txt"))
     signal, reset, outputs = figures.line_samples(table, 0)
     show_line("row0", signal, reset, outputs)
+    check_column_moves(table, (0,))
     differences = figures.column_differences(signal, reset)
     kept = figures.in_scale(differences)
     print(f"columns_judged = {len(kept)}")

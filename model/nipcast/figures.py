@@ -124,6 +124,39 @@ def line_samples(table, line, columns=COLUMNS):
     return signal, reset, result
 
 
+def column_moves(table, line, columns=COLUMNS):
+    """Move of each column while its top plates hang on the bus: raw and settling lists, in volts.
+
+    The raw move runs from the falling SHS_TOP edge of the line to its falling SHS_BUS edge,
+    each read just ahead of the edge. The settling move is what remains once a straight
+    drift, taken from the second half of that window, is removed: 2 v(middle) - v(start) -
+    v(end). A leaking photodiode drifts the column along a straight line, while a column
+    still settling from its light moves in the first half.
+    """
+    time = vector(table, "time")
+    level = half_supply(table)
+    signal_edges = crossings(time, vector(table, "shs_bus"), level, falling=True)
+    if len(signal_edges) <= line:
+        raise ValueError(f"line {line}: its signal sampling edge is not in the run")
+    end = signal_edges[line]
+    leaving = [edge for edge in crossings(time, vector(table, "shs_top"), level, falling=True)
+               if edge < end]
+    if not leaving:
+        raise ValueError(f"line {line}: the top plates never leave VCMS before the signal edge")
+    start = leaving[-1]
+    if line > 0 and start <= signal_edges[line - 1]:
+        raise ValueError(f"line {line}: no SHS_TOP edge between the last two signal edges")
+    start, end = start - COLUMN_LEAD_S, end - COLUMN_LEAD_S
+    middle = (start + end) / 2
+    raw, settling = [], []
+    for column in range(columns):
+        column_line = vector(table, f"col{column}")
+        first, centre, last = (value_at(time, column_line, when) for when in (start, middle, end))
+        raw.append(last - first)
+        settling.append(2 * centre - first - last)
+    return raw, settling
+
+
 def line_start(table):
     """Start of line 0: the rise of ROW_SEL0 last before the first signal sampling edge.
 
