@@ -38,16 +38,16 @@ def test_crossings_tell_rising_from_falling():
 
 def test_error_is_against_twice_the_difference():
     differences = figures.column_differences([0.60, 0.50], [0.70, 0.80])
-    assert differences == pytest.approx([0.10, 0.30])
+    assert differences == pytest.approx([0.10, 0.30], abs=1e-12)
     errors = figures.errors_pct(differences, [0.20, 0.606])
-    assert errors == pytest.approx([0.0, 1.0])
+    assert errors == pytest.approx([0.0, 1.0], abs=1e-9)
 
 
 def test_swapped_samples_flip_the_sign():
     forward = figures.column_differences([0.5], [0.8])
     swapped = figures.column_differences([0.8], [0.5])
-    assert forward[0] == pytest.approx(-swapped[0])
-    assert figures.errors_pct(swapped, [0.6])[0] == pytest.approx(200.0)
+    assert forward[0] == pytest.approx(-swapped[0], abs=1e-12)
+    assert figures.errors_pct(swapped, [0.6])[0] == pytest.approx(200.0, rel=1e-9)
 
 
 def test_in_scale_drops_only_over_range_columns():
@@ -72,8 +72,8 @@ def test_worst_of_nothing_fails():
 def test_line_fit_gives_the_gain():
     x = [0.0, 0.1, 0.2, 0.3]
     slope, intercept = figures.fit_line(x, [2 * value + 0.01 for value in x])
-    assert slope == pytest.approx(2.0)
-    assert intercept == pytest.approx(0.01)
+    assert slope == pytest.approx(2.0, rel=1e-9)
+    assert intercept == pytest.approx(0.01, abs=1e-12)
 
 
 def test_nonlinearity_of_one_bent_point():
@@ -81,19 +81,19 @@ def test_nonlinearity_of_one_bent_point():
     y = [2 * value for value in x]
     y[2] += 0.0075
     # the fit takes a fifth of the bend, so 6 mV of residue remains: 1 % of 600 mV
-    assert figures.nonlinearity_pct(x, y) == pytest.approx(1.0)
+    assert figures.nonlinearity_pct(x, y) == pytest.approx(1.0, rel=1e-6)
 
 
 def test_rms_ignores_the_common_level():
-    assert figures.rms_about_mean([1.0, -1.0, 1.0, -1.0]) == pytest.approx(1.0)
-    assert figures.rms_about_mean([3.0, 1.0, 3.0, 1.0]) == pytest.approx(1.0)
+    assert figures.rms_about_mean([1.0, -1.0, 1.0, -1.0]) == pytest.approx(1.0, rel=1e-9)
+    assert figures.rms_about_mean([3.0, 1.0, 3.0, 1.0]) == pytest.approx(1.0, rel=1e-9)
 
 
 def test_power_counts_a_line_over_its_pixel_time():
     time = [index * 10e-6 for index in range(21)]
     table = {"time": time, "vdd": [1.8] * 21, "i(vsupply)": [-10e-6] * 21}
     # 18 uW for 100 us, spread over the 80 us of 16 pixels
-    assert figures.average_power(table, 50e-6) == pytest.approx(22.5e-6)
+    assert figures.average_power(table, 50e-6) == pytest.approx(22.5e-6, rel=1e-9)
     with pytest.raises(ValueError):
         figures.average_power(table, 150e-6)
 
@@ -109,6 +109,7 @@ def synthetic_lines(outputs, drops, signal=0.70, vdd=1.8):
                            for line in range(len(outputs))) else 0.0 for t in steps]
 
     table["row_sel0"] = gate(0.1e-6, 14.6e-6)
+    table["shs_top"] = gate(0.0, 2.8e-6)
     table["shs_bus"] = gate(0.0, 6.1e-6)
     table["shr_bus"] = gate(7.9e-6, 14.1e-6)
     out_p, out_n = [], []
@@ -142,8 +143,8 @@ def test_line_samples_read_at_the_edges():
     drops = [0.02 * column for column in range(16)]
     outputs = [2 * drop + 0.001 for drop in drops]
     signal, reset, result = figures.line_samples(synthetic_line(outputs, drops=drops), 0)
-    assert figures.column_differences(signal, reset) == pytest.approx(drops)
-    assert result == pytest.approx(outputs)
+    assert figures.column_differences(signal, reset) == pytest.approx(drops, abs=1e-9)
+    assert result == pytest.approx(outputs, abs=1e-9)
 
 
 def test_column_kick_at_the_edge_is_not_read():
@@ -303,8 +304,8 @@ def test_settling_fails_when_hold_lets_the_transfer_end(tmp_path):
 
 def test_sample_statistics_known_answer():
     mean, sigma, worst = figures.sample_statistics([1.0, 3.0])
-    assert mean == pytest.approx(2.0)
-    assert sigma == pytest.approx(2 ** 0.5)
+    assert mean == pytest.approx(2.0, rel=1e-12)
+    assert sigma == pytest.approx(2 ** 0.5, rel=1e-12)
     assert worst == 3.0
 
 
@@ -329,3 +330,109 @@ def test_garbled_printed_figure_fails(tmp_path):
     log.write_text("fpn_mv = 0.07.15\n")
     with pytest.raises(ValueError):
         figures.read_printed(str(log))
+
+
+def moving_line(columns):
+    """One line in 10 ns steps: SHS_TOP falls at 2.775 us and SHS_BUS at 6.025 us, both
+    crossing half supply midway between two steps. columns maps each column to a
+    function of time in us."""
+    steps = [index * 10e-9 for index in range(801)]
+    table = {"time": steps, "vdd": [1.8] * len(steps)}
+    table["shs_top"] = [1.8 if t < 2.7705e-6 else 0.0 for t in steps]
+    table["shs_bus"] = [1.8 if 2.99e-6 < t < 6.0205e-6 else 0.0 for t in steps]
+    for column, level in enumerate(columns):
+        table[f"col{column}"] = [level(1e6 * t) for t in steps]
+    return table
+
+
+def test_column_move_of_a_straight_drift_is_all_drift():
+    # 0.3 mV/us from 2.765 to 6.015 us
+    raw, settling = figures.column_moves(moving_line([lambda t: 0.6 - 0.3e-3 * t]), 0, 1)
+    assert raw[0] == pytest.approx(-0.975e-3, abs=1e-9)
+    assert settling[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_column_still_settling_shows_in_the_settling_move():
+    # a step of -0.4 mV at 3.4 us, after the top plates leave VCMS and before the middle
+    raw, settling = figures.column_moves(
+        moving_line([lambda t: 0.6 - (0.4e-3 if t >= 3.4 else 0.0)]), 0, 1)
+    assert raw[0] == pytest.approx(-0.4e-3, abs=1e-9)
+    assert settling[0] == pytest.approx(-0.4e-3, abs=1e-9)
+
+
+def test_column_move_is_read_ahead_of_both_edges():
+    # kicks that start at the edges themselves are not read
+    kicked = lambda t: 0.6 + (5e-3 if 2.775 <= t < 2.9 or t >= 6.025 else 0.0)  # noqa: E731
+    raw, settling = figures.column_moves(moving_line([kicked]), 0, 1)
+    assert raw[0] == pytest.approx(0.0, abs=1e-9)
+    assert settling[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_column_move_needs_the_top_plate_edge():
+    table = moving_line([lambda t: 0.6])
+    del table["shs_top"]
+    with pytest.raises(ValueError):
+        figures.column_moves(table, 0, 1)
+    table["shs_top"] = [0.0] * len(table["time"])
+    with pytest.raises(ValueError):
+        figures.column_moves(table, 0, 1)
+
+
+def late_light_folder(tmp_path, bench, late_column):
+    """Lines of the readout or saturation bench in which one column still falls by 0.5 mV
+    between SHS_TOP (read at 2.865 us) and the middle of the bus window."""
+    if bench == "readout":
+        row0 = [0.02 * column for column in range(16)]
+        row0[8] = 0.33
+        drops = [row0, [0.295] * 16]
+    else:
+        drops = [[0.29 if column in (0, 5, 10, 15) else 0.68 for column in range(16)]]
+    outputs = [[2 * drop if drop < 0.3 else 1.3 for drop in line] for line in drops]
+    table = synthetic_lines(outputs, drops)
+    column_line = table[f"col{late_column}"]
+    for index, t in enumerate(table["time"]):
+        if t % 100e-6 < 3.1e-6:
+            column_line[index] += 0.5e-3
+    write_table(table, tmp_path / f"{bench}.txt")
+    return str(tmp_path)
+
+
+@pytest.mark.parametrize("bench", ["readout", "saturation"])
+def test_late_light_refuses_the_run(tmp_path, capsys, bench):
+    with pytest.raises(ValueError):
+        bench_figures.main([bench, late_light_folder(tmp_path, bench, 3)])
+    out = capsys.readouterr().out
+    assert "column 3" in out
+    assert "column_settling_mv = 0.5000" in out
+
+
+@pytest.mark.parametrize("late, still", [(3, 12), (12, 3)])
+def test_largest_move_is_found_in_either_order(tmp_path, capsys, late, still):
+    table = synthetic_lines([[0.0] * 16], [[0.0] * 16])
+    for column, size in ((late, 0.3e-3), (still, 0.1e-3)):
+        column_line = table[f"col{column}"]
+        for index, t in enumerate(table["time"]):
+            if t < 3.1e-6:
+                column_line[index] += size
+    with pytest.raises(ValueError):
+        bench_figures.check_column_moves(table, (0,))
+    out = capsys.readouterr().out
+    assert f"row 0 column {late}" in out
+    assert "column_move_mv = 0.3000" in out
+
+
+def test_slow_drift_is_printed_and_passes(capsys):
+    table = synthetic_lines([[0.0] * 16], [[0.0] * 16])
+    table["col7"] = [value - 0.5e-3 * 1e6 * t for value, t in zip(table["col7"], table["time"])]
+    bench_figures.check_column_moves(table, (0,))
+    out = capsys.readouterr().out
+    # 0.5 mV/us over the 3.25 us from 2.865 to 6.115 us, less 10 ns at each edge
+    assert "column_move_mv = 1.6250" in out
+    assert "column_settling_mv = 0.0000" in out
+
+
+def test_drift_through_the_window_refuses_the_run():
+    table = synthetic_lines([[0.0] * 16], [[0.0] * 16])
+    table["col7"] = [value - 2e-3 * 1e6 * t for value, t in zip(table["col7"], table["time"])]
+    with pytest.raises(ValueError):
+        bench_figures.check_column_moves(table, (0,))
