@@ -101,15 +101,19 @@ xheld15 xarray.xcolumn15.sig_top xarray.xcolumn15.rst_top xarray.xcolumn15.sig_b
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 
 * sampling of the signal level, Csig on BUSP with the amplifier in unity gain
 op
 let bus_cm = (v(busp) + v(busn)) / 2
 let out_cm = (v(outp) + v(outn)) / 2
 set op_plot = $curplot
-noise v(xarray.xcolumn0.sig_top, xarray.xcolumn0.sig_bot) vpd dec 20 1k 10g
+noise v(xarray.xcolumn0.sig_top, xarray.xcolumn0.sig_bot) vpd dec 20 1k 10g 1
 set noise_plot = $curplot
 setplot previous
+wrdata noise_sampling.txt all
 
 * Csig at SHS_BUS and Crst at SHR_BUS see the same bus and column noise 8 us apart, so the
 * sampled difference weighs the density by 2 (1 - cos 2 pi f T). The cosine is averaged over
@@ -141,8 +145,10 @@ op
 let bus_cm = (v(busp) + v(busn)) / 2
 let out_cm = (v(outp) + v(outn)) / 2
 set op_plot = $curplot
-noise v(outp, outn) vpd dec 20 1k 10g
+noise v(outp, outn) vpd dec 20 1k 10g 1
 set noise_plot = $curplot
+setplot previous
+wrdata noise_transfer.txt all
 setplot const
 let bus_cm_transfer = {$op_plot}.bus_cm
 let out_cm_transfer = {$op_plot}.out_cm
@@ -183,8 +189,10 @@ op
 let bus_cm = (v(busp) + v(busn)) / 2
 let out_cm = (v(outp) + v(outn)) / 2
 set op_plot = $curplot
-noise v(frozen) vpd dec 20 1k 10g
+noise v(frozen) vpd dec 20 1k 10g 1
 set noise_plot = $curplot
+setplot previous
+wrdata noise_reset.txt all
 setplot const
 let bus_cm_reset = {$op_plot}.bus_cm
 let out_cm_reset = {$op_plot}.out_cm

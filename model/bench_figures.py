@@ -18,12 +18,12 @@ SETTLING_COLUMN = 15
 TRANSFER_TIME = 14 * 250e-9
 SETTLING_WAIT = 10e-6
 
-# A column still settling from its light when the top plates leave VCMS hands its charge
-# to the amplifier's output branches. The photodiode's own leakage drifts a dark column by
-# 0.5 to 1.6 mV over that window, harmlessly, so the drift limit is looser than the
-# settling one and only catches a light that runs through the window.
-SETTLING_MOVE_V = 0.1e-3
-DRIFT_MOVE_V = 5e-3
+# A column still falling when the top plates leave VCMS hands its charge to the amplifier's
+# output branches instead of the VCMS follower. A still column drifts too: photodiode leakage
+# and the bus settling move a dark column by about 2 mV over the bus window at tt, and a
+# saturated column creeps toward 0 V through the load's triode region by up to 7 mV at
+# ss_cold. A light that runs into the window moves its column by 100 mV or more.
+COLUMN_MOVE_V = 10e-3
 
 
 def show_line(name, signal, reset, outputs):
@@ -43,7 +43,7 @@ def common_offset_mv(differences, outputs, kept):
 
 
 def check_column_moves(table, lines):
-    """Print the largest column moves of the lines and refuse a run in which one settles late."""
+    """Print the largest column moves of the lines and refuse a run in which one is still falling."""
     moves = [(line, column, raw, late)
              for line in lines
              for column, (raw, late) in enumerate(zip(*figures.column_moves(table, line)))]
@@ -53,9 +53,9 @@ def check_column_moves(table, lines):
     print(f"column_move_mv = {1e3 * abs(raw):.4f}")
     print(f"largest late settling: row {late_line} column {late_column}")
     print(f"column_settling_mv = {1e3 * abs(late):.4f}")
-    if abs(late) > SETTLING_MOVE_V or abs(raw) > DRIFT_MOVE_V:
-        raise ValueError("a column moves after the top plates leave VCMS: light that ends"
-                         " later than the column can settle")
+    if abs(raw) > COLUMN_MOVE_V:
+        raise ValueError(f"row {raw_line} column {raw_column} moves {1e3 * abs(raw):.2f} mV after"
+                         " the top plates leave VCMS: its light ends later than it can settle")
 
 
 def readout(folder):

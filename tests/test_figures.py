@@ -7,6 +7,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 
 import bench_figures  # noqa: E402
+import noise_devices  # noqa: E402
 from nipcast import figures  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
@@ -379,7 +380,7 @@ def test_column_move_needs_the_top_plate_edge():
 
 
 def late_light_folder(tmp_path, bench, late_column):
-    """Lines of the readout or saturation bench in which one column still falls by 0.5 mV
+    """Lines of the readout or saturation bench in which one column still falls by 20 mV
     between SHS_TOP (read at 2.865 us) and the middle of the bus window."""
     if bench == "readout":
         row0 = [0.02 * column for column in range(16)]
@@ -392,7 +393,7 @@ def late_light_folder(tmp_path, bench, late_column):
     column_line = table[f"col{late_column}"]
     for index, t in enumerate(table["time"]):
         if t % 100e-6 < 3.1e-6:
-            column_line[index] += 0.5e-3
+            column_line[index] += 20e-3
     write_table(table, tmp_path / f"{bench}.txt")
     return str(tmp_path)
 
@@ -402,14 +403,15 @@ def test_late_light_refuses_the_run(tmp_path, capsys, bench):
     with pytest.raises(ValueError):
         bench_figures.main([bench, late_light_folder(tmp_path, bench, 3)])
     out = capsys.readouterr().out
-    assert "column 3" in out
-    assert "column_settling_mv = 0.5000" in out
+    assert "row 0 column 3" in out
+    assert "column_move_mv = 20.0000" in out
+    assert "column_settling_mv = 20.0000" in out
 
 
 @pytest.mark.parametrize("late, still", [(3, 12), (12, 3)])
 def test_largest_move_is_found_in_either_order(tmp_path, capsys, late, still):
     table = synthetic_lines([[0.0] * 16], [[0.0] * 16])
-    for column, size in ((late, 0.3e-3), (still, 0.1e-3)):
+    for column, size in ((late, 30e-3), (still, 12e-3)):
         column_line = table[f"col{column}"]
         for index, t in enumerate(table["time"]):
             if t < 3.1e-6:
@@ -418,21 +420,87 @@ def test_largest_move_is_found_in_either_order(tmp_path, capsys, late, still):
         bench_figures.check_column_moves(table, (0,))
     out = capsys.readouterr().out
     assert f"row 0 column {late}" in out
-    assert "column_move_mv = 0.3000" in out
+    assert "column_move_mv = 30.0000" in out
 
 
 def test_slow_drift_is_printed_and_passes(capsys):
     table = synthetic_lines([[0.0] * 16], [[0.0] * 16])
-    table["col7"] = [value - 0.5e-3 * 1e6 * t for value, t in zip(table["col7"], table["time"])]
+    table["col7"] = [value - 2e-3 * 1e6 * t for value, t in zip(table["col7"], table["time"])]
     bench_figures.check_column_moves(table, (0,))
     out = capsys.readouterr().out
-    # 0.5 mV/us over the 3.25 us from 2.865 to 6.115 us, less 10 ns at each edge
-    assert "column_move_mv = 1.6250" in out
+    # 2 mV/us over the 3.25 us from 2.865 to 6.115 us, less 10 ns at each edge
+    assert "column_move_mv = 6.5000" in out
     assert "column_settling_mv = 0.0000" in out
 
 
-def test_drift_through_the_window_refuses_the_run():
+def test_falling_column_through_the_window_refuses_the_run():
     table = synthetic_lines([[0.0] * 16], [[0.0] * 16])
-    table["col7"] = [value - 2e-3 * 1e6 * t for value, t in zip(table["col7"], table["time"])]
+    table["col7"] = [value - 4e-3 * 1e6 * t for value, t in zip(table["col7"], table["time"])]
     with pytest.raises(ValueError):
         bench_figures.check_column_moves(table, (0,))
+
+
+PIXEL = "onoise.m.xpixel.xm3.msky130_fd_pr__nfet_01v8_lvt"
+RESISTOR = "onoise_r.xbias.xr1.rbody"
+
+
+def noise_table(path, densities, frequency=(1e3, 2e3, 3e3)):
+    """A wrdata table of flat noise densities, one column a vector."""
+    names = ["frequency"] + list(densities)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for value in frequency:
+            handle.write(" ".join(f"{number:.9e}" for number in
+                                  [value] + list(densities.values())) + "\n")
+    return str(path)
+
+
+def test_device_noise_leaves_out_the_listed_parts(tmp_path):
+    path = noise_table(tmp_path / "noise.txt", {
+        "onoise_spectrum": 9e-7, PIXEL: 2e-7, PIXEL + ".id": 1e-7, PIXEL + ".1overf": 1e-7,
+        RESISTOR: 1e-7, "onoise_r.xbias.xr1.rhead": 1e-7, RESISTOR + "_thermal": 1e-7})
+    frequency, columns = noise_devices.read_spectra(path)
+    powers = noise_devices.phase_powers(frequency, columns, sampled=False, gain=1.0)
+    # flat densities over 2 kHz: (2e-7)^2 x 2000 and 2 x (1e-7)^2 x 2000
+    assert powers == pytest.approx({"xpixel.xm3": 8e-11, "xbias.xr1": 4e-11}, rel=1e-9)
+    halved = noise_devices.phase_powers(frequency, columns, sampled=False, gain=2.0)
+    assert halved["xpixel.xm3"] == pytest.approx(2e-11, rel=1e-9)
+
+
+def test_two_samples_weigh_low_frequencies_out():
+    weights = noise_devices.sampled_weight([1.0, 1e9])
+    assert weights[0] == pytest.approx(0.0, abs=1e-8)
+    assert weights[1] == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("powers", [{"a": 1.0, "b": 4.0, "c": 2.0, "d": 3.0},
+                                    {"d": 3.0, "c": 2.0, "b": 4.0, "a": 1.0}])
+def test_largest_devices_in_either_order(powers):
+    assert noise_devices.largest(powers) == [("b", 4.0), ("d", 3.0), ("c", 2.0)]
+
+
+def test_noise_tables_print_the_largest_devices(tmp_path, capsys):
+    for name in ("noise_sampling.txt", "noise_reset.txt", "noise_transfer.txt"):
+        noise_table(tmp_path / name, {PIXEL: 2e-7, RESISTOR: 1e-7})
+    noise_devices.main([str(tmp_path)])
+    out = capsys.readouterr().out
+    # transfer: sqrt(8e-11) / 2 at the column is 4.5 uV, 80 % of the phase's power
+    assert "transfer: 1 xpixel.xm3 4.5 uV, 80.0 % of the phase" in out
+    assert "reset: 2 xbias.xr1 2.2 uV, 20.0 % of the phase" in out
+
+
+@pytest.mark.parametrize("text", ["frequency onoise.m.x1.m1\n1e3 1e-7\n2e3 x\n",
+                                  "frequency onoise.m.x1.m1\n1e3 1e-7\n2e3\n",
+                                  "time onoise.m.x1.m1\n1e3 1e-7\n2e3 1e-7\n",
+                                  "frequency onoise_spectrum\n1e3 1e-7\n2e3 1e-7\n"])
+def test_garbled_noise_table_fails(tmp_path, text):
+    path = tmp_path / "noise.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        frequency, columns = noise_devices.read_spectra(str(path))
+        noise_devices.phase_powers(frequency, columns, sampled=True, gain=1.0)
+
+
+def test_missing_noise_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        noise_devices.main([str(tmp_path)])
