@@ -1,24 +1,22 @@
 * full-scale column drop of the bench light
-.param full_scale_drop=0.278
+.param full_scale_drop=0.275
 
 * bench light of one pixel, line 0 starting near 15.9 us and line 1 near 115.9 us
-* The photocurrent stops once the pixel's own column has fallen by the drop from its level at
-* the start, less what the photodiode leaked since the flush reset ended near 11.9 us (seen at
-* the column through a follower gain of about 0.85), so the sampled difference is set at any
-* corner and under mismatch. It fades out as the photodiode nears 0 V, as a saturated
-* photodiode does, so a drop the column cannot reach saturates the pixel.
-* The light ends 1.7 us into the line. The column load sinks about 0.29 uA into 0.58 pF, so a
-* saturated column falls at 0.5 V/us and needs about 1 us, and every column must be still
-* before the top plates leave VCMS at line + 2.75 us.
-.subckt light PD COL params: start=16.15u drop=0 current=3.5n flush=12.2u width=1.45u
+* The photocurrent stops once the photodiode has fallen from its level at the end of the
+* flush reset (near 11.9 us) by the drop seen through a follower gain of 0.85, so leakage
+* since the flush counts toward the drop. It fades out as the photodiode nears 0 V, as a
+* saturated photodiode does, so a drop out of reach saturates the pixel.
+* The stop is judged on the photodiode and not on the column. At 0.29 uA of column load the
+* column lags its photodiode by tens of millivolts while it falls, and a uniform row drags
+* VCMS down and every column with it, by an amount that depends on the column's place in
+* the array.
+* The light ends 1.7 us into the line, so that a saturated column, falling at 0.5 V/us, is
+* still before the top plates leave VCMS at line + 2.75 us.
+.subckt light PD COL params: start=16.15u drop=0 current=5n flush=12.2u width=1.45u
 bflush flushed 0 i=1m * (v(flushed) - v(PD)) * 0.5 * (1 - tanh((time - {flush}) / 2n))
 cflush flushed 0 1p
-bstart lit 0 i=1m * (v(lit) - v(PD)) * 0.5 * (1 - tanh((time - {start}) / 2n))
-cstart lit 0 1p
-bhold held 0 i=1m * (v(held) - v(COL)) * 0.5 * (1 - tanh((time - {start}) / 2n))
-chold held 0 1p
 bphoto PD 0 i={current} * 0.25 * (1 + tanh((time - {start}) / 5n)) * (1 - tanh((time - {start} - {width}) / 5n))
-+ * 0.5 * (1 + tanh((v(COL) - v(held) + {drop} - 0.85 * (v(flushed) - v(lit))) / 3m))
++ * 0.5 * (1 + tanh((0.85 * (v(PD) - v(flushed)) + {drop}) / 3m))
 + * 0.5 * (1 + tanh((v(PD) - 0.1) / 20m))
 .ends light
 
