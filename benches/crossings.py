@@ -70,6 +70,9 @@ class Figure:
 
 OTA_TABLE = "OTA table, target"
 RESET_TARGET = "offset-compensated reset, target"
+VCMS_TARGET = "VCMS follower started one clock ahead, target"
+COLUMN_PATH = "pixel3t, column_load, sc_array, vcms_buffer, ota, cmfb, bias"
+VCMS_STEP = "vcms_buffer, bias, ota, cmfb, sc_array"
 
 FIGURES = [
     Figure("ota_ac", "ota", "dc_gain_db", "dB", low=70, source=OTA_TABLE),
@@ -78,10 +81,14 @@ FIGURES = [
     Figure("ota_ac", "ota", "tail_vsd_v", "V", low=0.25, source=OTA_TABLE),
     Figure("ota_ac", "ota", "sat_margin_v", "V"),
     Figure("cmfb_startup", "cmfb", "out_cm_error_mv", "mV"),
-    Figure("column_path", "pixel3t, column_load, sc_array, vcms_buffer", "dark_err_mv", "mV"),
-    Figure("column_path", "pixel3t, column_load, sc_array, vcms_buffer", "full_err_mv", "mV"),
-    Figure("vcms_step", "vcms_buffer", "vcms_residue_mv", "mV"),
-    Figure("vcms_step", "vcms_buffer", "vcms_offset_mv", "mV"),
+    Figure("column_path", COLUMN_PATH, "dark_err_mv", "mV"),
+    Figure("column_path", COLUMN_PATH, "full_err_mv", "mV"),
+    Figure("vcms_step", VCMS_STEP, "vcm_start_mv", "mV", high=0.1, source=VCMS_TARGET),
+    Figure("vcms_step", VCMS_STEP, "vcms_start_mv", "mV", high=0.1, source=VCMS_TARGET),
+    Figure("vcms_step", VCMS_STEP, "vcm_start_bus_mv", "mV"),
+    Figure("vcms_step", VCMS_STEP, "vcm_kick_mv", "mV"),
+    Figure("vcms_step", VCMS_STEP, "vcms_residue_mv", "mV"),
+    Figure("vcms_step", VCMS_STEP, "vcms_offset_mv", "mV"),
     Figure("reset_loop", "ota, cmfb, sc_array", "busp_settling_mv", "mV", high=0.1,
            source=RESET_TARGET),
     Figure("reset_loop", "ota, cmfb, sc_array", "diff_settling_mv", "mV", high=0.1,
@@ -412,8 +419,10 @@ with a run whose bus phase, and the phase b of the CMFB with it, is held 50 cloc
 longer, and busp_final_drift_mv is the change over the last 8 of those clocks.
 Limits of the stability and noise rows are the specification's and are judged by
 ``signoff sim``. A figure that a bench prints with no stated limit is listed with
-none. The column_path and vcms_step benches keep their ideal bench amplifier
-around the blocks under test.
+none. The column_path and vcms_step benches run the slice's own amplifier, cmfb
+and bias around the blocks under test. vcms_step starts the VCMS follower one clock
+before the line and holds VCM and VCMS, where the top plates leave VCMS, against a run
+that starts it 15 us ahead, judged as at most 0.1 mV.
 
 Results
 -------

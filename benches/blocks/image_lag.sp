@@ -6,6 +6,9 @@ image lag: soft reset of the pixel after a dark and after a full-scale frame
 .include ../../circuits/column_load.spice
 .include ../../circuits/sc_array.spice
 .include ../../circuits/vcms_buffer.spice
+.include ../../circuits/ota.spice
+.include ../../circuits/cmfb.spice
+.include ../../circuits/bias.spice
 
 * parameters
 * Row 0 is read in line 0 and again one frame (four lines) later.
@@ -14,21 +17,28 @@ image lag: soft reset of the pixel after a dark and after a full-scale frame
 .param iph=0
 .param edge=0.5n
 
-* supply and references
+* supply and reference current
 Vdd vdd 0 {vdd}
-Iref_n vdd vbn 1u
-XM1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Iref_p vbp 0 1u
-XM2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Vvcm vcm_source 0 0.75
-Rvcm vcm_source vcm 1k
-Vidle idle_source 0 0.7
-Ridle idle_source idle 1k
+Iref vdd iref 1u
+Rref vdd iref 100meg
+Vidle idle_source 0 {vdd - 1.0}
+Ridle idle_source idle 10k
 
-* buses held near VCM, as the amplifier in reset holds them
-Vbus bus_source 0 0.75
-Rbusp bus_source busp 1k
-Rbusn bus_source busn 1k
+* amplifier in unity-gain reset, its cmfb refreshed every 8 clocks
+Vamp_rst amp_rst_source 0 {vdd}
+Ramp_rst amp_rst_source amp_rst 300
+Vfb fb_source 0 {vdd}
+Rfb fb_source fb 300
+Vfb_n fb_n_source 0 0
+Rfb_n fb_n_source fb_n 300
+Vcfr cfr_source 0 0
+Rcfr cfr_source cfr 300
+* Phase b is also closed in the operating point, so the cmfb starts from charged capacitors.
+Vpha pha_source 0 pulse(0 {vdd} 2u {edge} {edge} {750n-edge} 2u)
+Rpha pha_source pha 300
+Vphb phb_train 0 pulse(0 {vdd} 1u {edge} {edge} {750n-edge} 2u)
+Vphb_start phb_source phb_train pwl(0 {vdd} 100n {vdd} {100n+edge} 0)
+Rphb phb_source phb 300
 
 * row controls of both frames
 Vsel sel_source 0 pwl(0 0 {line} 0 {line+edge} {vdd} {line+14.5u} {vdd} {line+14.5u+edge} 0
@@ -37,6 +47,10 @@ Rsel sel_source sel 300
 Vload load_source 0 pwl(0 0 {line} 0 {line+edge} {vdd} {line+14.5u} {vdd} {line+14.5u+edge} 0
 + {line+frame} 0 {line+frame+edge} {vdd} {line+frame+14.5u} {vdd} {line+frame+14.5u+edge} 0)
 Rload load_source load_en 300
+Vvcms_en vcms_en_source 0 pwl(0 0 {line-250n} 0 {line-250n+edge} {vdd} {line+14.5u} {vdd}
++ {line+14.5u+edge} 0 {line+frame-250n} 0 {line+frame-250n+edge} {vdd} {line+frame+14.5u} {vdd}
++ {line+frame+14.5u+edge} 0)
+Rvcms_en vcms_en_source vcms_en 300
 Vrst rst_source 0 pwl(0 0 0.5u 0 {0.5u+edge} {vdd} 1.5u {vdd} {1.5u+edge} 0
 + {line+6.5u} 0 {line+6.5u+edge} {vdd} {line+7.5u} {vdd} {line+7.5u+edge} 0
 + {line+frame+6.5u} 0 {line+frame+6.5u+edge} {vdd} {line+frame+7.5u} {vdd} {line+frame+7.5u+edge} 0)
@@ -62,20 +76,23 @@ Vshr shr_source 0 pwl(0 0 {line+7.75u} 0 {line+7.75u+edge} {vdd} {line+14.25u} {
 + {line+frame+7.75u} 0 {line+frame+7.75u+edge} {vdd} {line+frame+14.25u} {vdd} {line+frame+14.25u+edge} 0)
 Rshr shr_source shr 300
 
-* light in the first frame only, ends before the signal sample
+* light in the first frame only, from line + 0.25 us to line + 1.7 us
 .ic v(pd)=0.3
-Iph pd 0 pwl(0 0 {line+1u} 0 {line+1u+edge} {iph} {line+3u} {iph} {line+3u+edge} 0)
+Iph pd 0 pwl(0 0 {line+0.25u} 0 {line+0.25u+edge} {iph} {line+1.7u} {iph} {line+1.7u+edge} 0)
 Xpd 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
 
-* device under test, column 0 of the array with its amplifier side held
+* device under test, column 0 of the array with the slice's amplifier in reset
+Xbias iref vbn vbp vbpc vbnc vbcm vcm vdd 0 bias
 Xpixel col sel rst pd vdd 0 pixel3t
 Xload col vbn load_en 0 column_load
-Xbuffer vcm vcms load_en vbn vbp vdd 0 vcms_buffer
+Xbuffer vcm vcms vcms_en vbn vbp vdd 0 vcms_buffer
 Xarray col idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
 + shs_top shs_bus shs shr_top shr_bus shr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd vdd 0 0 busp busn outp outn vcms vdd 0 sc_array
-Rop outp vcm 10k
-Ron outn vcm 10k
++ amp_rst fb fb_n cfr busp busn outp outn vcms vdd 0 sc_array
+Xota busp busn outp outn cmfb vbp vbpc vbnc vdd 0 ota
+Xcmfb outp outn cmfb vcm vbcm pha phb vdd 0 cmfb
+Xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+Xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 
 * saves
 .save v(col) v(pd)
@@ -96,7 +113,7 @@ meas tran dark_rst2 find v(col) at=415.99u
 meas tran dark_pd1 find v(pd) at=15.99u
 
 * full-scale frame, about 300 mV at the column, then dark
-alterparam iph=2.4n
+alterparam iph=3.3n
 reset
 tran 10n 420u
 meas tran full_sig1 find v(col) at=7.99u
