@@ -28,7 +28,10 @@ XM11 mirror enable_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 
 * line held at vcm while off
 * Without it the line leaks down to about 0.2 V between rows and the buffer is still
-* slewing back at the signal sample.
+* slewing back at the signal sample. A transmission gate, so the charge that its two halves
+* put into VCM at the start mostly cancels: with the NMOS half alone, VCM was still 0.06 mV
+* off 3 us after the start on a 1.4 MOhm divider.
 XM12 VCMS enable_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM13 VCMS EN VCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends vcms_buffer
