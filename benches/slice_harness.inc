@@ -6,12 +6,12 @@
 * flush reset (near 11.9 us) by the drop seen through a follower gain of 0.85, so leakage
 * since the flush counts toward the drop. It fades out as the photodiode nears 0 V, as a
 * saturated photodiode does, so a drop out of reach saturates the pixel.
-* The stop is judged on the photodiode and not on the column. At 0.29 uA of column load the
+* The stop is judged on the photodiode and not on the column. At 0.25 uA of column load the
 * column lags its photodiode by tens of millivolts while it falls, and a uniform row drags
 * VCMS down and every column with it, by an amount that depends on the column's place in
 * the array.
-* The light ends 1.7 us into the line, so that a saturated column, falling at 0.5 V/us, is
-* still before the top plates leave VCMS at line + 2.75 us.
+* The light ends 1.7 us into the line, so that a saturated column, falling at 0.45 V/us, has
+* come down before the top plates leave VCMS at line + 2.75 us.
 .subckt light PD COL params: start=16.15u drop=0 current=5n flush=12.2u width=1.45u
 bflush flushed 0 i=1m * (v(flushed) - v(PD)) * 0.5 * (1 - tanh((time - {flush}) / 2n))
 cflush flushed 0 1p
