@@ -11,9 +11,9 @@ Nipcast readout of a row with 12 saturated and 4 full-scale pixels after the flu
 * light on row 0
 * The flush leaves every bottom plate at the reset level, as a dark row does, so the
 * saturated columns move the most top-plate charge a row can. Columns 0, 5, 10 and 15
-* are lit near full scale and judged. Their drop is 0.9 of the full-scale one (257 mV at
-* ss_cold), which keeps them in scale at every corner. A 1 V drop is out of reach, so the
-* other lights run until their photodiodes saturate.
+* are lit near full scale and judged. Their drop is 0.9 of the full-scale one, which keeps
+* them clear of the 300 mV scale limit (257 mV at ss_cold). A 1 V drop is out of reach, so
+* the other lights run until their photodiodes saturate.
 xlight0 pd0 xnipcast.col0 light start=16.15u drop={0.9 * full_scale_drop}
 xlight1 pd1 xnipcast.col1 light start=16.15u drop=1 current=20n
 xlight2 pd2 xnipcast.col2 light start=16.15u drop=1 current=20n
