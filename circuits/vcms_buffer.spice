@@ -11,8 +11,11 @@ XM5 tail_top VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58
 XM6 tail enable_n tail_top VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair, output fed back to the right gate
-XM7 mirror VCM tail tail sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM8 VCMS VCMS tail tail sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The wells sit on VDD, not on the tail. The tail rises by about 0.4 V when the follower
+* starts, and a well on the tail coupled that step through the whole gate area into VCM
+* (18 mV at tt). Small devices keep the channel and overlap share of the step low too.
+XM7 mirror VCM tail VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM8 VCMS VCMS tail VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mirror load
 XM9 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -25,7 +28,10 @@ XM11 mirror enable_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 
 * line held at vcm while off
 * Without it the line leaks down to about 0.2 V between rows and the buffer is still
-* slewing back at the signal sample.
+* slewing back at the signal sample. A transmission gate, so the charge that its two halves
+* put into VCM at the start mostly cancels: with the NMOS half alone, VCM was still 0.06 mV
+* off 3 us after the start on a 1.4 MOhm divider.
 XM12 VCMS enable_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM13 VCMS EN VCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends vcms_buffer

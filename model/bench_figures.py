@@ -18,6 +18,13 @@ SETTLING_COLUMN = 15
 TRANSFER_TIME = 14 * 250e-9
 SETTLING_WAIT = 10e-6
 
+# A column still falling when the top plates leave VCMS hands its charge to the amplifier's
+# output branches instead of the VCMS follower. A still column drifts too: photodiode leakage
+# and the bus settling move a dark column by about 2 mV over the bus window at tt, and a
+# saturated column creeps toward 0 V through the load's triode region by up to 7 mV at
+# ss_cold. A light that runs into the window moves its column by 100 mV or more.
+COLUMN_MOVE_V = 10e-3
+
 
 def show_line(name, signal, reset, outputs):
     print(f"{name}: column  signal_v  reset_v  difference_mv  output_mv  error_pct")
@@ -33,6 +40,22 @@ def common_offset_mv(differences, outputs, kept):
     if not kept:
         raise ValueError("no column of the row is judged")
     return 1e3 * sum(outputs[k] - figures.NOMINAL_GAIN * differences[k] for k in kept) / len(kept)
+
+
+def check_column_moves(table, lines):
+    """Print the largest column moves of the lines and refuse a run in which one is still falling."""
+    moves = [(line, column, raw, late)
+             for line in lines
+             for column, (raw, late) in enumerate(zip(*figures.column_moves(table, line)))]
+    raw_line, raw_column, raw = max(moves, key=lambda entry: abs(entry[2]))[:3]
+    late_line, late_column, _, late = max(moves, key=lambda entry: abs(entry[3]))
+    print(f"largest column move on the bus: row {raw_line} column {raw_column}")
+    print(f"column_move_mv = {1e3 * abs(raw):.4f}")
+    print(f"largest late settling: row {late_line} column {late_column}")
+    print(f"column_settling_mv = {1e3 * abs(late):.4f}")
+    if abs(raw) > COLUMN_MOVE_V:
+        raise ValueError(f"row {raw_line} column {raw_column} moves {1e3 * abs(raw):.2f} mV after"
+                         " the top plates leave VCMS: its light ends later than it can settle")
 
 
 def readout(folder):
@@ -58,6 +81,7 @@ def readout(folder):
             gain_y = [outputs[k] for k in kept]
         judged += [(line, k, errors[k]) for k in kept]
         print(f"row{line}_offset_mv = {common_offset_mv(differences, outputs, kept):.4f}")
+    check_column_moves(table, (0, 1))
     index, error = figures.worst([entry[2] for entry in judged])
     line, column = judged[index][:2]
     print(f"worst column: row {line} column {column}, {error:.3f} % of full scale")
@@ -88,6 +112,7 @@ def saturation(folder):
     table = figures.read_table(os.path.join(folder, "saturation.txt"))
     signal, reset, outputs = figures.line_samples(table, 0)
     show_line("row0", signal, reset, outputs)
+    check_column_moves(table, (0,))
     differences = figures.column_differences(signal, reset)
     kept = figures.in_scale(differences)
     print(f"columns_judged = {len(kept)}")
