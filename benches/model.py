@@ -473,7 +473,7 @@ def header_temperature(header):
 
 def write_row_deck(folder):
     lights = "\n".join(
-        f"xlight{column} pd{column} xnipcast.col{column} light start=16.6u"
+        f"xlight{column} pd{column} xnipcast.col{column} light start=16.15u"
         f" drop={{{level:.4f} * full_scale_drop}}"
         for column, level in enumerate(row_levels()))
     lines = head("Nipcast model bench, one row read on transistors at seeded levels")
