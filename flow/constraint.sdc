@@ -30,7 +30,3 @@ set_input_delay {*}$outside -min 0.2 $inputs
 set_output_delay {*}$outside -max [expr {0.2 * $clk_period}] $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
 
-# The falling-edge register of the load reset takes its reset level from its input for
-# the whole wake time after RST_N rises, so the release can't change it. Its recovery
-# against the half-period input budget is therefore not timed.
-set_false_path -from [get_ports rst_n] -to [get_cells load_reset_late*]

@@ -35,10 +35,16 @@ module sequencer (
     localparam int LINE_SLOTS   = 20;
     localparam int SAMPLE_SLOTS = 4;
 
+    // reset synchroniser
+    logic reset_first, released;
+
     // state
     logic [1:0] mode, mode_next;
     logic [4:0] slot, slot_next;
     logic [4:0] tick, tick_next;
+    logic [2:0] tick_high, tick_high_next;
+    logic [1:0] quarter;
+    logic slot_end;
     logic [1:0] row, row_next;
 
     // The line clock (20 * slot + tick) is kept as the pair {slot, tick}. Because tick
@@ -62,10 +68,12 @@ module sequencer (
         return {5'(count / SLOT_CLOCKS), 5'(count % SLOT_CLOCKS)};
     endfunction
 
-    // The low bits count at every clock, so their increment is written out bit by bit
-    // to keep it off the kit's half-adder cells.
-    logic [4:0] tick_count;
-    assign tick_count = {tick[4:2] + 3'(tick[1] && tick[0]), tick[1] ^ tick[0], !tick[0]};
+    localparam logic [9:0] WAKE_LAST = clocks(WAKE_CLOCKS - 1);
+
+    // The two low tick bits are kept as a Johnson count (00, 01, 11, 10), so a single
+    // register toggles at every clock and the step needs only an inverter.
+    assign tick = {tick_high, quarter[1], quarter[1] ^ quarter[0]};
+    assign slot_end = tick_high == 3'd4 && quarter == 2'b10;
 
     // next state
     // The row advances on the edge into column 0, while the row windows are closed, so
@@ -76,16 +84,16 @@ module sequencer (
         slot_next = slot;
         tick_next = tick;
 
-        if (tick == 5'(SLOT_CLOCKS - 1)) begin
+        if (slot_end) begin
             tick_next = '0;
             slot_next = (slot == 5'(LINE_SLOTS - 1)) ? '0 : slot + 5'd1;
         end else begin
-            tick_next = tick_count;
+            tick_next = tick + 5'd1;
         end
 
         case (mode)
             WAKE:
-                if ({slot, tick} == clocks(WAKE_CLOCKS - 1)) begin
+                if ({slot, tick} == WAKE_LAST) begin
                     mode_next = FLUSH;
                     slot_next = '0;
                     tick_next = '0;
@@ -101,6 +109,11 @@ module sequencer (
                     row_next = row + 2'd1;
         endcase
     end
+
+    // The upper tick bits are loaded only after tick[1:0] = 3, so their next value is
+    // written for that case alone.
+    assign tick_high_next = tick_high == 3'd4
+        || mode == WAKE && {slot, tick_high} == WAKE_LAST[9:2] ? 3'd0 : tick_high + 3'd1;
 
     assign line_clock_next = {slot_next, tick_next};
     // 20 * slot is 4 * slot modulo 8
@@ -198,8 +211,8 @@ module sequencer (
     // Each bank is clocked only in the clocks after which one of its registers can
     // change, and never on an edge that samples HOLD high (a registered hold would act
     // one clock late). A gated edge loads exactly what an enabled edge would. The upper
-    // tick bits, the slot, the row and the mode change only after tick[1:0] = 3 (every
-    // slot ends in clock 19 and the wake time in clock 11).
+    // tick bits change only after tick[1:0] = 3, and the slot, the row and the mode only
+    // after the last clock of a slot or of the wake time.
     function automatic logic row_event(input logic [9:0] line_clock);
         case (line_clock)
             clocks(10), clocks(11), clocks(23), clocks(24), clocks(25), clocks(29), clocks(30),
@@ -212,12 +225,12 @@ module sequencer (
     endfunction
 
     // Outside the column slots the cmfb phases change after clocks 2 and 3 of every 4,
-    // and the held phase b ends after line clock 56. Every bank is clocked while RST_N
-    // is low, because a reset held from power-up brings no falling edge of RST_N, and
-    // a bank whose enable is already low would never see it.
-    assign state_enable = !rst_n || !hold && tick[1:0] == 2'd3;
-    assign row_enable = !rst_n || !hold && (mode != RUN || row_event({slot, tick}));
-    assign column_enable = !rst_n || !hold && ((mode != RUN || slot < 5'(SAMPLE_SLOTS))
+    // and the held phase b ends after line clock 56. The row bank holds the reset
+    // synchroniser and is clocked at every edge until the reset is released.
+    assign state_enable = !hold && quarter == 2'b10;
+    assign row_enable = !released
+        || !hold && (mode != RUN || tick == 5'(SLOT_CLOCKS - 1) || row_event({slot, tick}));
+    assign column_enable = !hold && ((mode != RUN || slot < 5'(SAMPLE_SLOTS))
         ? tick[1] || {slot, tick} == clocks(56)
         : tick == 5'd0 || tick == 5'd3 || tick == 5'd4 || tick >= 5'd18);
 
@@ -225,32 +238,43 @@ module sequencer (
     clock_gate row_gate    (.clk(clk), .enable(row_enable),    .gated(row_clk));
     clock_gate column_gate (.clk(clk), .enable(column_enable), .gated(column_clk));
 
-    // clock within the slot, low bits
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            tick[1:0] <= '0;
-        else if (!hold)
-            tick[1:0] <= tick_next[1:0];
-    end
-
-    // upper tick bits, mode, slot and row
-    always_ff @(posedge state_clk or negedge rst_n) begin
+    // reset synchroniser
+    // RST_N is asserted asynchronously and released through two registers, so no other
+    // register sees its edge. Both advance only on edges that sample HOLD low, and the
+    // count starts at clock 2 of the wake time, so every output keeps its clock from the
+    // rise of RST_N.
+    always_ff @(posedge row_clk or negedge rst_n) begin
         if (!rst_n) begin
-            tick[4:2] <= '0;
-            mode      <= WAKE;
-            slot      <= '0;
-            row       <= '0;
-        end else begin
-            tick[4:2] <= tick_next[4:2];
-            mode      <= mode_next;
-            slot      <= slot_next;
-            row       <= row_next;
+            reset_first <= 1'b0;
+            released    <= 1'b0;
+        end else if (!hold) begin
+            reset_first <= 1'b1;
+            released    <= reset_first;
         end
     end
 
-    // row and sampling windows
-    always_ff @(posedge row_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // low tick bits
+    always_ff @(posedge clk or negedge released) begin
+        if (!released)
+            quarter <= 2'b11;
+        else if (!hold)
+            quarter <= {quarter[0], !quarter[1]};
+    end
+
+    // upper tick bits
+    always_ff @(posedge state_clk or negedge released) begin
+        if (!released)
+            tick_high <= '0;
+        else
+            tick_high <= tick_high_next;
+    end
+
+    // row and sampling windows, mode, slot and row
+    always_ff @(posedge row_clk or negedge released) begin
+        if (!released) begin
+            mode         <= WAKE;
+            slot         <= '0;
+            row          <= '0;
             row_window   <= 1'b0;
             reset_window <= 1'b0;
             vcms_en      <= 1'b1;
@@ -261,6 +285,9 @@ module sequencer (
             shr_bus      <= 1'b0;
             shr          <= 1'b0;
         end else begin
+            mode         <= mode_next;
+            slot         <= slot_next;
+            row          <= row_next;
             row_window   <= row_window_next;
             reset_window <= reset_window_next;
             vcms_en      <= vcms_en_next;
@@ -274,8 +301,8 @@ module sequencer (
     end
 
     // column and amplifier windows
-    always_ff @(posedge column_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge column_clk or negedge released) begin
+        if (!released) begin
             transfer_window <= 1'b0;
             load_reset      <= 1'b0;
             amp_rst         <= 1'b1;
@@ -301,8 +328,8 @@ module sequencer (
     // change on the same edge, so neither can glitch. The falling edge is taken from
     // the column bank's gated clock, which runs in every clock that follows a change
     // of the load reset.
-    always_ff @(negedge column_clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(negedge column_clk or negedge released) begin
+        if (!released)
             load_reset_late <= 1'b0;
         else
             load_reset_late <= load_reset;
