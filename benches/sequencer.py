@@ -7,11 +7,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl", "sequencer.sv")
 BENCHES = os.path.join(ROOT, "benches", "sequencer")
 
-# top module, its summary line, and the figure that the second count becomes
+# top module, its summary line, and the figures that the counts after the first add to
 RUNS = [
-    ("sequencer_tb", r"sequencer bench: clocks = (\d+), failures = (\d+)", "failures"),
-    ("sequencer_reset_tb", r"sequencer reset test: samples = (\d+), unknown_outputs = (\d+)",
-     "unknown_outputs"),
+    ("sequencer_tb", r"sequencer bench: clocks = (\d+), failures = (\d+)", ["failures"]),
+    ("sequencer_reset_tb",
+     r"sequencer reset test: samples = (\d+), unknown_outputs = (\d+), failures = (\d+)",
+     ["unknown_outputs", "failures"]),
 ]
 
 
@@ -44,20 +45,23 @@ def count(folder, top, summary):
     found = re.findall(rf"^{summary}$", text, re.MULTILINE)
     if len(found) != 1:
         raise SystemExit(f"{top}: no single summary line in {top}.log")
-    checked, value = (int(group) for group in found[0])
+    checked, *values = (int(group) for group in found[0])
     if checked == 0:
         raise SystemExit(f"{top}: nothing was checked")
 
     for line in text.splitlines():
         if line.startswith(("fail at", "unknown outputs")):
             sys.stderr.write(f"{top}: {line}\n")
-    return value
+    return values
 
 
 def main():
     folder = os.path.abspath(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
     os.makedirs(folder, exist_ok=True)
-    figures = {name: count(folder, top, summary) for top, summary, name in RUNS}
+    figures = {"failures": 0, "unknown_outputs": 0}
+    for top, summary, names in RUNS:
+        for name, value in zip(names, count(folder, top, summary)):
+            figures[name] += value
     for name, value in figures.items():
         print(f"{name} = {value}")
 
