@@ -41,17 +41,19 @@ module sequencer (
     // state
     logic [1:0] mode, mode_next;
     logic [4:0] slot, slot_next;
-    logic [4:0] tick, tick_next;
-    logic [2:0] tick_high, tick_high_next;
-    logic [1:0] quarter;
+    logic [2:0] tick_high, tick_high_next, tick_high_step;
+    logic [1:0] quarter, quarter_next;
     logic slot_end;
     logic [1:0] row, row_next;
 
     // The line clock (20 * slot + tick) is kept as the pair {slot, tick}. Because tick
     // stays below 20, the pair orders exactly as the count does, so comparisons with a
-    // count need no adder.
-    logic [9:0] line_clock_next;
-    logic [2:0] phase_next;
+    // count need no adder. The two low tick bits are a Johnson count (00, 01, 11, 10),
+    // so one register toggles at every clock, its step is an inverter, and the
+    // comparisons below reach them without an exclusive-or.
+    logic [7:0] upper, upper_next, tick_upper, tick_upper_next;
+    logic late_quarter;
+    logic phase_high_next, phase_held_next;
 
     // windows, one register each
     logic row_window, reset_window, transfer_window, load_reset, load_reset_late;
@@ -62,18 +64,62 @@ module sequencer (
 
     // clock gating
     logic state_enable, row_enable, column_enable;
-    logic state_clk, row_clk, column_clk;
+    logic tick_clk, state_clk, row_clk, column_clk;
 
     function automatic logic [9:0] clocks(input int count);
         return {5'(count / SLOT_CLOCKS), 5'(count % SLOT_CLOCKS)};
     endfunction
 
-    localparam logic [9:0] WAKE_LAST = clocks(WAKE_CLOCKS - 1);
+    function automatic logic [1:0] johnson(input int count);
+        case (count % 4)
+            0: return 2'b00;
+            1: return 2'b01;
+            2: return 2'b11;
+            default: return 2'b10;
+        endcase
+    endfunction
 
-    // The two low tick bits are kept as a Johnson count (00, 01, 11, 10), so a single
-    // register toggles at every clock and the step needs only an inverter.
-    assign tick = {tick_high, quarter[1], quarter[1] ^ quarter[0]};
-    assign slot_end = tick_high == 3'd4 && quarter == 2'b10;
+    // a line clock, as {slot, tick[4:2]} and the Johnson low bits, against a count
+    function automatic logic [7:0] upper_bits(input int count);
+        return 8'((count / SLOT_CLOCKS) * 8 + count % SLOT_CLOCKS / 4);
+    endfunction
+
+    function automatic logic clock_is(input logic [7:0] upper, input logic [1:0] low,
+                                      input int count);
+        return upper == upper_bits(count) && low == johnson(count);
+    endfunction
+
+    function automatic logic clock_from(input logic [7:0] upper, input logic [1:0] low,
+                                        input int count);
+        logic low_from;
+        case (count % 4)
+            0: low_from = 1'b1;
+            1: low_from = low != johnson(0);
+            2: low_from = low == johnson(2) || low == johnson(3);
+            default: low_from = low == johnson(3);
+        endcase
+        return upper > upper_bits(count) || upper == upper_bits(count) && low_from;
+    endfunction
+
+    function automatic logic clock_to(input logic [7:0] upper, input logic [1:0] low,
+                                      input int count);
+        logic low_to;
+        case (count % 4)
+            0: low_to = low == johnson(0);
+            1: low_to = low == johnson(0) || low == johnson(1);
+            2: low_to = low != johnson(3);
+            default: low_to = 1'b1;
+        endcase
+        return upper < upper_bits(count) || upper == upper_bits(count) && low_to;
+    endfunction
+
+    function automatic logic clock_in(input logic [7:0] upper, input logic [1:0] low,
+                                      input int first, input int last);
+        return clock_from(upper, low, first) && clock_to(upper, low, last);
+    endfunction
+
+    assign slot_end = tick_high == 3'd4 && quarter == johnson(2'd3);
+    assign quarter_next = {quarter[0], !quarter[1]};
 
     // next state
     // The row advances on the edge into column 0, while the row windows are closed, so
@@ -82,42 +128,45 @@ module sequencer (
         mode_next = mode;
         row_next  = row;
         slot_next = slot;
-        tick_next = tick;
+        tick_high_next = quarter == johnson(2'd3) ? tick_high + 3'd1 : tick_high;
 
         if (slot_end) begin
-            tick_next = '0;
+            tick_high_next = '0;
             slot_next = (slot == 5'(LINE_SLOTS - 1)) ? '0 : slot + 5'd1;
-        end else begin
-            tick_next = tick + 5'd1;
         end
 
         case (mode)
             WAKE:
-                if ({slot, tick} == WAKE_LAST) begin
-                    mode_next = FLUSH;
-                    slot_next = '0;
-                    tick_next = '0;
+                if (clock_is({slot, tick_high}, quarter, WAKE_CLOCKS - 1)) begin
+                    mode_next      = FLUSH;
+                    slot_next      = '0;
+                    tick_high_next = '0;
                 end
             FLUSH:
-                if ({slot, tick} == clocks(FLUSH_CLOCKS - 1)) begin
-                    mode_next = RUN;
-                    slot_next = '0;
-                    tick_next = '0;
+                if (clock_is({slot, tick_high}, quarter, FLUSH_CLOCKS - 1)) begin
+                    mode_next      = RUN;
+                    slot_next      = '0;
+                    tick_high_next = '0;
                 end
             default:
-                if (slot == 5'(SAMPLE_SLOTS - 1) && tick == 5'(SLOT_CLOCKS - 1))
+                if (slot == 5'(SAMPLE_SLOTS - 1) && slot_end)
                     row_next = row + 2'd1;
         endcase
     end
 
-    // The upper tick bits are loaded only after tick[1:0] = 3, so their next value is
+    // The upper tick bits are loaded only after tick[1:0] = 3, so their load value is
     // written for that case alone.
-    assign tick_high_next = tick_high == 3'd4
-        || mode == WAKE && {slot, tick_high} == WAKE_LAST[9:2] ? 3'd0 : tick_high + 3'd1;
+    assign tick_high_step = tick_high == 3'd4
+        || mode == WAKE && {slot, tick_high} == upper_bits(WAKE_CLOCKS - 1)
+        ? 3'd0 : tick_high + 3'd1;
 
-    assign line_clock_next = {slot_next, tick_next};
-    // 20 * slot is 4 * slot modulo 8
-    assign phase_next = {tick_next[2] ^ slot_next[0], tick_next[1:0]};
+    assign upper_next = {slot_next, tick_high_next};
+    assign tick_upper_next = {5'd0, tick_high_next};
+
+    // The cmfb phase is the line clock modulo 8, and 20 * slot is 4 * slot modulo 8.
+    // Phase a takes 0 to 2 and phase b 4 to 6.
+    assign phase_high_next = tick_high_next[0] ^ slot_next[0];
+    assign phase_held_next = quarter_next == johnson(2'd3);
 
     // windows for the next state
     always_comb begin
@@ -137,54 +186,55 @@ module sequencer (
         amp_rst_next = 1'b1;
         fb_next      = 1'b1;
         cfr_next     = 1'b0;
-        pha_next     = phase_next <= 3'd2;
-        phb_next     = phase_next >= 3'd4 && phase_next <= 3'd6;
+        pha_next     = !phase_high_next && !phase_held_next;
+        phb_next     = phase_high_next && !phase_held_next;
 
         // flush: every row reset, then the plates of row 0 charged as in a line
         // The plate switches close only after the reset, with the column at its reset
         // level, so both plates rise together and VCMS supplies just their difference.
         if (mode_next == FLUSH) begin
-            reset_window_next = line_clock_next <= clocks(3);
-            row_window_next   = line_clock_next <= clocks(18);
-            shs_top_next      = line_clock_next >= clocks(5) && line_clock_next <= clocks(15);
-            shr_top_next      = line_clock_next >= clocks(5) && line_clock_next <= clocks(15);
-            shs_next          = line_clock_next >= clocks(5) && line_clock_next <= clocks(16);
-            shr_next          = line_clock_next >= clocks(5) && line_clock_next <= clocks(16);
+            reset_window_next = clock_to(upper_next, quarter_next, 3);
+            row_window_next   = clock_to(upper_next, quarter_next, 18);
+            shs_top_next      = clock_in(upper_next, quarter_next, 5, 15);
+            shr_top_next      = clock_in(upper_next, quarter_next, 5, 15);
+            shs_next          = clock_in(upper_next, quarter_next, 5, 16);
+            shr_next          = clock_in(upper_next, quarter_next, 5, 16);
         end
 
         // The vcms follower turns on in the last clock of the line before, after the
         // sampling edge of column 15, so no transfer sees its start.
         if (mode_next == RUN) begin
-            vcms_en_next = line_clock_next <= clocks(57)
-                || line_clock_next == clocks(SLOT_CLOCKS * LINE_SLOTS - 1);
+            vcms_en_next = clock_to(upper_next, quarter_next, 57)
+                || clock_is(upper_next, quarter_next, SLOT_CLOCKS * LINE_SLOTS - 1);
 
             // the next-stage load is reset in the last clock of every slot before a transfer
-            load_reset_next = slot_next >= 5'(SAMPLE_SLOTS - 1) && tick_next == 5'(SLOT_CLOCKS - 1);
+            load_reset_next = slot_next >= 5'(SAMPLE_SLOTS - 1)
+                && clock_is(tick_upper_next, quarter_next, SLOT_CLOCKS - 1);
 
             if (slot_next < 5'(SAMPLE_SLOTS)) begin
                 // row sampling: top plates on vcms for the bulk of the charge, then on
                 // the buses up to the sampling edges at line clocks 23 and 55
-                row_window_next   = line_clock_next <= clocks(57);
-                shs_top_next      = line_clock_next <= clocks(10);
-                shs_bus_next      = line_clock_next >= clocks(12) && line_clock_next <= clocks(23);
-                shs_next          = line_clock_next <= clocks(24);
-                reset_window_next = line_clock_next >= clocks(26) && line_clock_next <= clocks(29);
+                row_window_next   = clock_to(upper_next, quarter_next, 57);
+                shs_top_next      = clock_to(upper_next, quarter_next, 10);
+                shs_bus_next      = clock_in(upper_next, quarter_next, 12, 23);
+                shs_next          = clock_to(upper_next, quarter_next, 24);
+                reset_window_next = clock_in(upper_next, quarter_next, 26, 29);
                 // The reset plates stay on vcms through the signal window: left floating,
                 // the signal bottom plate drags them, and their coupling to the signal top
                 // plate (16 fF in the drawn column) turned that into a gain error.
-                shr_top_next      = line_clock_next <= clocks(42);
-                shr_bus_next      = line_clock_next >= clocks(44) && line_clock_next <= clocks(55);
-                shr_next          = line_clock_next >= clocks(31) && line_clock_next <= clocks(56);
+                shr_top_next      = clock_to(upper_next, quarter_next, 42);
+                shr_bus_next      = clock_in(upper_next, quarter_next, 44, 55);
+                shr_next          = clock_in(upper_next, quarter_next, 31, 56);
 
                 // The cmfb stays in phase b from a cycle before the signal bus window to
                 // one clock past the reset sampling edge, so both edges see one stored
                 // common mode. A refresh between them would move the bus common mode
                 // from one edge to the other, and its kicks, on the unequal bus loads,
                 // would become a differential error at the edges.
-                if (line_clock_next >= clocks(8) && line_clock_next <= clocks(56)) begin
+                if (clock_in(upper_next, quarter_next, 8, 56)) begin
                     pha_next = 1'b0;
                     phb_next = 1'b1;
-                end else if (line_clock_next >= clocks(8) && line_clock_next <= clocks(58)) begin
+                end else if (clock_in(upper_next, quarter_next, 8, 58)) begin
                     // no short phase a right after the held phase b
                     pha_next = 1'b0;
                 end
@@ -193,17 +243,17 @@ module sequencer (
                 // 5 to 18, far plates on the outputs until the end of clock 19 so the
                 // output is held through the sampling edge; clocks 0 and 4 keep FB
                 // and CFR apart
-                amp_rst_next         = tick_next >= 5'd1 && tick_next <= 5'd3;
-                cfr_next             = tick_next >= 5'd1 && tick_next <= 5'd3;
-                fb_next              = tick_next >= 5'd5;
-                transfer_window_next = tick_next >= 5'd5 && tick_next <= 5'd18;
+                amp_rst_next         = clock_in(tick_upper_next, quarter_next, 1, 3);
+                cfr_next             = clock_in(tick_upper_next, quarter_next, 1, 3);
+                fb_next              = clock_from(tick_upper_next, quarter_next, 5);
+                transfer_window_next = clock_in(tick_upper_next, quarter_next, 5, 18);
 
                 // The cmfb charge is refreshed in the column reset, with the outputs
                 // at the bus level, and not in the transfer. An over-range column
                 // clips one output, and a refresh then would store the clipped common
                 // mode and carry it into the next columns.
-                pha_next             = tick_next >= 5'd5 && tick_next <= 5'd18;
-                phb_next             = tick_next >= 5'd1 && tick_next <= 5'd3;
+                pha_next             = clock_in(tick_upper_next, quarter_next, 5, 18);
+                phb_next             = clock_in(tick_upper_next, quarter_next, 1, 3);
             end
         end
     end
@@ -213,30 +263,47 @@ module sequencer (
     // one clock late). A gated edge loads exactly what an enabled edge would. The upper
     // tick bits change only after tick[1:0] = 3, and the slot, the row and the mode only
     // after the last clock of a slot or of the wake time.
-    function automatic logic row_event(input logic [9:0] line_clock);
-        case (line_clock)
-            clocks(10), clocks(11), clocks(23), clocks(24), clocks(25), clocks(29), clocks(30),
-            clocks(42), clocks(43), clocks(55), clocks(56), clocks(57),
-            clocks(SLOT_CLOCKS * LINE_SLOTS - 2), clocks(SLOT_CLOCKS * LINE_SLOTS - 1):
-                return 1'b1;
-            default:
-                return 1'b0;
-        endcase
+    function automatic logic row_event(input logic [7:0] upper, input logic [1:0] low);
+        return clock_is(upper, low, 10) || clock_is(upper, low, 11) || clock_is(upper, low, 23)
+            || clock_is(upper, low, 24) || clock_is(upper, low, 25) || clock_is(upper, low, 29)
+            || clock_is(upper, low, 30) || clock_is(upper, low, 42) || clock_is(upper, low, 43)
+            || clock_is(upper, low, 55) || clock_is(upper, low, 56) || clock_is(upper, low, 57)
+            || clock_is(upper, low, SLOT_CLOCKS * LINE_SLOTS - 2)
+            || clock_is(upper, low, SLOT_CLOCKS * LINE_SLOTS - 1);
+    endfunction
+
+    function automatic logic flush_event(input logic [7:0] upper, input logic [1:0] low);
+        return clock_is(upper, low, 3) || clock_is(upper, low, 4) || clock_is(upper, low, 15)
+            || clock_is(upper, low, 16) || clock_is(upper, low, 18);
     endfunction
 
     // Outside the column slots the cmfb phases change after clocks 2 and 3 of every 4,
-    // and the held phase b ends after line clock 56. The row bank holds the reset
-    // synchroniser and is clocked at every edge until the reset is released.
-    assign state_enable = !hold && quarter == 2'b10;
-    assign row_enable = !released
-        || !hold && (mode != RUN || tick == 5'(SLOT_CLOCKS - 1) || row_event({slot, tick}));
-    assign column_enable = !hold && ((mode != RUN || slot < 5'(SAMPLE_SLOTS))
-        ? tick[1] || {slot, tick} == clocks(56)
-        : tick == 5'd0 || tick == 5'd3 || tick == 5'd4 || tick >= 5'd18);
+    // except in the held phase b of a line, which ends after line clock 56. The row bank
+    // holds the reset synchroniser and is clocked at every edge until the reset is
+    // released.
+    assign upper = {slot, tick_high};
+    assign tick_upper = {5'd0, tick_high};
+    assign late_quarter = quarter == johnson(2) || quarter == johnson(3);
+    assign state_enable = !hold && quarter == johnson(3);
+    assign row_enable = !released || !hold && (slot_end
+        || mode == WAKE && clock_is(upper, quarter, WAKE_CLOCKS - 1)
+        || mode == FLUSH && flush_event(upper, quarter)
+        || mode == RUN && row_event(upper, quarter));
+    assign column_enable = !hold && (mode != RUN ? late_quarter
+        : slot < 5'(SAMPLE_SLOTS)
+            ? late_quarter && (clock_to(upper, quarter, 7) || clock_from(upper, quarter, 58))
+                || clock_is(upper, quarter, 56)
+            : clock_is(tick_upper, quarter, 0) || clock_is(tick_upper, quarter, 3)
+                || clock_is(tick_upper, quarter, 4) || clock_from(tick_upper, quarter, 18));
 
+    clock_gate tick_gate   (.clk(clk), .enable(!hold),         .gated(tick_clk));
     clock_gate state_gate  (.clk(clk), .enable(state_enable),  .gated(state_clk));
-    clock_gate row_gate    (.clk(clk), .enable(row_enable),    .gated(row_clk));
-    clock_gate column_gate (.clk(clk), .enable(column_enable), .gated(column_clk));
+    // The row bank's 23 registers and the column bank take the stronger gate, so their
+    // clocks come no later than the ones they read from. With the weaker one the row
+    // clock came 0.4 ns after the tick clock, and the hold repair put delay cells on
+    // the low tick nets.
+    clock_gate #(.DRIVE(2)) row_gate    (.clk(clk), .enable(row_enable),    .gated(row_clk));
+    clock_gate #(.DRIVE(2)) column_gate (.clk(clk), .enable(column_enable), .gated(column_clk));
 
     // reset synchroniser
     // RST_N is asserted asynchronously and released through two registers, so no other
@@ -254,11 +321,14 @@ module sequencer (
     end
 
     // low tick bits
-    always_ff @(posedge clk or negedge released) begin
+    // They take a gated clock as well, although it runs in every clock without HOLD,
+    // so they switch as late as the banks that read them and no hold delay lands on
+    // these busiest nets.
+    always_ff @(posedge tick_clk or negedge released) begin
         if (!released)
             quarter <= 2'b11;
-        else if (!hold)
-            quarter <= {quarter[0], !quarter[1]};
+        else
+            quarter <= quarter_next;
     end
 
     // upper tick bits
@@ -266,7 +336,7 @@ module sequencer (
         if (!released)
             tick_high <= '0;
         else
-            tick_high <= tick_high_next;
+            tick_high <= tick_high_step;
     end
 
     // row and sampling windows, mode, slot and row
@@ -360,14 +430,20 @@ endmodule
 // gated clock can't glitch. Synthesis takes the kit's integrated clock gate, whose
 // Liberty view carries the gating setup and hold checks. Icarus runs without the
 // kit's models in the cosimulation and takes the latch and the AND below.
-module clock_gate (
+module clock_gate #(
+    parameter int DRIVE = 1
+) (
     input  logic clk,
     input  logic enable,
     output logic gated
 );
 
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__dlclkp_1 kit_gate (.CLK(clk), .GATE(enable), .GCLK(gated));
+    if (DRIVE == 2) begin : drive_two
+        sky130_fd_sc_hd__dlclkp_2 kit_gate (.CLK(clk), .GATE(enable), .GCLK(gated));
+    end else begin : drive_one
+        sky130_fd_sc_hd__dlclkp_1 kit_gate (.CLK(clk), .GATE(enable), .GCLK(gated));
+    end
 `else
     logic open;
 
