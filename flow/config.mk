@@ -37,3 +37,10 @@ export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.60
+
+# placement
+# Setup slack is above 70 ns at both corners. Timing-driven placement and the buffers
+# that synthesis puts on wide nets only added buffers on the low tick bits, which
+# switch at every clock.
+export GPL_TIMING_DRIVEN = 0
+export REMOVE_ABC_BUFFERS = 1

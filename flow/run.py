@@ -46,6 +46,9 @@ POWER = """\
 read_vcd -scope frame_tb/dut {vcd}
 report_activity_annotation
 report_power -digits 4
+puts "pf: [sta::format_capacitance 1e-12 3]"
+report_net -digits 5 clk
+puts "clock period: [[sta::find_clock clk] period]"
 """
 
 
@@ -150,8 +153,17 @@ def power_uw(out):
     unannotated = int(only("power", r"^unannotated\s+(\d+)$", text))
     if unannotated:
         raise StepFailed(f"power: {unannotated} pins have no activity from the frame")
-    total = only("power", r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%$", text)
-    return number("power", total) * 1e6
+    total = number("power", only("power", r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%$", text))
+
+    # The clock port drives the gates and the free registers without a buffer, so the
+    # charge of its net, C V^2 f, is counted here. The report lists no driver for it.
+    if only("power", r"^pf: (\S+)$", text) != "1.000":
+        raise StepFailed("power: capacitance is not reported in pF")
+    load = number("power", only("power", r"^ Total capacitance: (?:\S+-)?(\S+)$", text)) * 1e-12
+    period = number("power", only("power", r"^clock period: (\S+)$", text))
+    volts, hundredths = only("power", r"_(\d)v(\d\d)\.lib$", library)
+    supply = int(volts) + int(hundredths) / 100
+    return (total + load * supply ** 2 / period) * 1e6
 
 
 def main():
