@@ -50,10 +50,10 @@ module sequencer (
     // stays below 20, the pair orders exactly as the count does, so comparisons with a
     // count need no adder. The two low tick bits are a Johnson count (00, 01, 11, 10),
     // so one register toggles at every clock, its step is an inverter, and the
-    // comparisons below reach them without an exclusive-or.
+    // comparisons below are written on them without an exclusive-or.
     logic [7:0] upper, upper_next, tick_upper, tick_upper_next;
     logic late_quarter;
-    logic phase_high_next, phase_held_next;
+    logic phase_high_next, phase_gap_next;
 
     // windows, one register each
     logic row_window, reset_window, transfer_window, load_reset, load_reset_late;
@@ -65,10 +65,6 @@ module sequencer (
     // clock gating
     logic state_enable, row_enable, column_enable;
     logic tick_clk, state_clk, row_clk, column_clk;
-
-    function automatic logic [9:0] clocks(input int count);
-        return {5'(count / SLOT_CLOCKS), 5'(count % SLOT_CLOCKS)};
-    endfunction
 
     function automatic logic [1:0] johnson(input int count);
         case (count % 4)
@@ -118,7 +114,9 @@ module sequencer (
         return clock_from(upper, low, first) && clock_to(upper, low, last);
     endfunction
 
-    assign slot_end = tick_high == 3'd4 && quarter == johnson(2'd3);
+    assign upper = {slot, tick_high};
+    assign tick_upper = {5'd0, tick_high};
+    assign slot_end = tick_high == 3'd4 && quarter == johnson(3);
     assign quarter_next = {quarter[0], !quarter[1]};
 
     // next state
@@ -128,7 +126,7 @@ module sequencer (
         mode_next = mode;
         row_next  = row;
         slot_next = slot;
-        tick_high_next = quarter == johnson(2'd3) ? tick_high + 3'd1 : tick_high;
+        tick_high_next = quarter == johnson(3) ? tick_high + 3'd1 : tick_high;
 
         if (slot_end) begin
             tick_high_next = '0;
@@ -137,13 +135,13 @@ module sequencer (
 
         case (mode)
             WAKE:
-                if (clock_is({slot, tick_high}, quarter, WAKE_CLOCKS - 1)) begin
+                if (clock_is(upper, quarter, WAKE_CLOCKS - 1)) begin
                     mode_next      = FLUSH;
                     slot_next      = '0;
                     tick_high_next = '0;
                 end
             FLUSH:
-                if (clock_is({slot, tick_high}, quarter, FLUSH_CLOCKS - 1)) begin
+                if (clock_is(upper, quarter, FLUSH_CLOCKS - 1)) begin
                     mode_next      = RUN;
                     slot_next      = '0;
                     tick_high_next = '0;
@@ -157,16 +155,16 @@ module sequencer (
     // The upper tick bits are loaded only after tick[1:0] = 3, so their load value is
     // written for that case alone.
     assign tick_high_step = tick_high == 3'd4
-        || mode == WAKE && {slot, tick_high} == upper_bits(WAKE_CLOCKS - 1)
+        || mode == WAKE && upper == upper_bits(WAKE_CLOCKS - 1)
         ? 3'd0 : tick_high + 3'd1;
 
     assign upper_next = {slot_next, tick_high_next};
     assign tick_upper_next = {5'd0, tick_high_next};
 
     // The cmfb phase is the line clock modulo 8, and 20 * slot is 4 * slot modulo 8.
-    // Phase a takes 0 to 2 and phase b 4 to 6.
+    // Phase a takes 0 to 2, phase b 4 to 6, and neither takes 3 or 7.
     assign phase_high_next = tick_high_next[0] ^ slot_next[0];
-    assign phase_held_next = quarter_next == johnson(2'd3);
+    assign phase_gap_next = quarter_next == johnson(3);
 
     // windows for the next state
     always_comb begin
@@ -186,8 +184,8 @@ module sequencer (
         amp_rst_next = 1'b1;
         fb_next      = 1'b1;
         cfr_next     = 1'b0;
-        pha_next     = !phase_high_next && !phase_held_next;
-        phb_next     = phase_high_next && !phase_held_next;
+        pha_next     = !phase_high_next && !phase_gap_next;
+        phb_next     = phase_high_next && !phase_gap_next;
 
         // flush: every row reset, then the plates of row 0 charged as in a line
         // The plate switches close only after the reset, with the column at its reset
@@ -281,8 +279,6 @@ module sequencer (
     // except in the held phase b of a line, which ends after line clock 56. The row bank
     // holds the reset synchroniser and is clocked at every edge until the reset is
     // released.
-    assign upper = {slot, tick_high};
-    assign tick_upper = {5'd0, tick_high};
     assign late_quarter = quarter == johnson(2) || quarter == johnson(3);
     assign state_enable = !hold && quarter == johnson(3);
     assign row_enable = !released || !hold && (slot_end
