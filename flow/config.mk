@@ -16,12 +16,11 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # clock tree
-# The tree is built for the root net alone, from clkbuf_1. Every clock gate drives its
-# bank (6 to 16 registers) directly and is balanced as an ordinary sink of the root
-# (-no_insertion_delay). The stock tree put clkbuf_16 on every gated net and delay buffers
-# on the root, and these took more power than all the registers. The two branches of the
-# root are left without dummy loads to even them out, as the slack at both corners
-# needs no trimming of skew.
+# The tree is built for the root net alone, from clkbuf_1, and flow/post_cts.tcl then
+# removes its buffers, so the port drives the four clock gates directly. Every gate
+# drives its bank (2 to 23 registers) directly and is balanced as an ordinary sink of
+# the root (-no_insertion_delay). The stock tree put clkbuf_16 on every gated net and
+# delay buffers on the root, and these took more power than all the registers.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load -clk_nets clk \
     -buf_list sky130_fd_sc_hd__clkbuf_1
 
