@@ -30,65 +30,73 @@ XR1 IREF VBNF1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 XR2 VBNF1 VBNF2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 XR3 VBNF2 VBNF3 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 XR4 VBNF3 VBN VSS sky130_fd_pr__res_high_po w=0.35 l=250
-XC2 VBN VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35
+XC1 VBN VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35
 
 * vbp diode, one stack of four units at a quarter of the unit current
 * A series stack of four units behaves as one unit at a quarter of the current, so VBP
-* is the gate voltage of a single W=1 L=2 device at the unit current.
-XM2 VBP VBN NP1 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* is the gate voltage of a single W=1 L=2 device at the unit current. The stack is
+* filtered like VBN, because with the amplifier in reset its noise reaches the buses as
+* common mode, which the two top-plate samples take 8 us apart.
+XM2 VBPD VBN NP1 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM3 NP1 VBN NP2 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4 NP2 VBN NP3 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM5 NP3 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6 VBP VBP PP1 VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM7 PP1 VBP PP2 VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM8 PP2 VBP PP3 VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM9 PP3 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6 VBPD VBPD PP1 VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM7 PP1 VBPD PP2 VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8 PP2 VBPD PP3 VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9 PP3 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR5 VBPD VBPF1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XR6 VBPF1 VBPF2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XR7 VBPF2 VBPF3 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XR8 VBPF3 VBP VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XC2 VDD VBP sky130_fd_pr__cap_mim_m3_1 W=27 L=27
 
 * vbcm, replica of one folding sink unit at an eighth of the unit current
 XM10 VBCM VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM11 VBCM VBCM NC1 VSS sky130_fd_pr__nfet_01v8 W=1 L=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM12 NC1 VBCM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM11 VBCM VBCM NC1 VSS sky130_fd_pr__nfet_01v8 W=0.74 L=6 ad=0.2146 as=0.2146 pd=2.06 ps=2.06
+XM12 NC1 VBCM NC2 VSS sky130_fd_pr__nfet_01v8 W=0.74 L=6 ad=0.2146 as=0.2146 pd=2.06 ps=2.06
+XM13 NC2 VBCM VSS VSS sky130_fd_pr__nfet_01v8 W=0.74 L=6 ad=0.2146 as=0.2146 pd=2.06 ps=2.06
 
 * nmos cascode bias, an eighth of the unit current
-* XM14 is a replica of the cascode at its current density. The long devices under it
+* XM15 is a replica of the cascode at its current density. The long devices under it
 * share its gate and work in triode, so the replica's source sits where the folding
-* nodes will, about 0.27 V at every corner, which is twice the sinks' saturation voltage
-* and leaves the cascodes saturated with the output 300 mV under VCM at 1.7 V.
-XM13 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM14 VBNC VBNC NN1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM15 NN1 VBNC NN2 VSS sky130_fd_pr__nfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-XM16 NN2 VBNC NN3 VSS sky130_fd_pr__nfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-XM17 NN3 VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* nodes will, 0.29 to 0.32 V over the corners. It follows the devices' overdrive rather
+* than an IREF x R drop, and keeps the cascodes saturated at full-scale output at 1.7 V.
+XM14 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM15 VBNC VBNC NN1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM16 NN1 VBNC NN2 VSS sky130_fd_pr__nfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+XM17 NN2 VBNC NN3 VSS sky130_fd_pr__nfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+XM18 NN3 VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * pmos cascode bias, an eighth of the unit current
 * The same structure in pfets, with the replica of the pmos cascode at its current
 * density, puts the top sources about 0.35 V under VDD.
-XM18 VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM19 VBPC VBPC NP4 VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM20 NP4 VBPC NP5 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM21 NP5 VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM19 VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM20 VBPC VBPC NP4 VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM21 NP4 VBPC NP5 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM22 NP5 VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcm, 7/16 of the supply from a divider of equal units
 * A ratio of like resistors holds VCM through the res and cap corners, where an
 * IREF copy into one resistor moved it by 13 %. About 1.4 MOhm seen from VCM (0.31 uA).
-XR5 VDD RV1 VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XR6 RV1 RV2 VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XR7 RV2 RV3 VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XR8 RV3 RV4 VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XR9 RV4 RV5 VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XR10 RV5 RV6 VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XR11 RV6 RV7 VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XR12 RV7 RV8 VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XR13 RV8 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XR14 VCM RV9 VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XR15 RV9 RV10 VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XR16 RV10 RV11 VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XR17 RV11 RV12 VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XR18 RV12 RV13 VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XR19 RV13 RV14 VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XR20 RV14 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=360
+XR9 VDD RV1 VSS sky130_fd_pr__res_high_po w=0.35 l=360
+XR10 RV1 RV2 VSS sky130_fd_pr__res_high_po w=0.35 l=360
+XR11 RV2 RV3 VSS sky130_fd_pr__res_high_po w=0.35 l=360
+XR12 RV3 RV4 VSS sky130_fd_pr__res_high_po w=0.35 l=360
+XR13 RV4 RV5 VSS sky130_fd_pr__res_high_po w=0.35 l=360
+XR14 RV5 RV6 VSS sky130_fd_pr__res_high_po w=0.35 l=360
+XR15 RV6 RV7 VSS sky130_fd_pr__res_high_po w=0.35 l=360
+XR16 RV7 RV8 VSS sky130_fd_pr__res_high_po w=0.35 l=360
+XR17 RV8 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=360
+XR18 VCM RV9 VSS sky130_fd_pr__res_high_po w=0.35 l=360
+XR19 RV9 RV10 VSS sky130_fd_pr__res_high_po w=0.35 l=360
+XR20 RV10 RV11 VSS sky130_fd_pr__res_high_po w=0.35 l=360
+XR21 RV11 RV12 VSS sky130_fd_pr__res_high_po w=0.35 l=360
+XR22 RV12 RV13 VSS sky130_fd_pr__res_high_po w=0.35 l=360
+XR23 RV13 RV14 VSS sky130_fd_pr__res_high_po w=0.35 l=360
+XR24 RV14 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=360
 
 * vcm decoupling
-XC1 VCM VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XC3 VCM VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 .ends

@@ -1,85 +1,109 @@
-cmfb start-up from a rail with the amplifier in reset
+cmfb start-up from either rail with the amplifier in reset and the top plates on the buses
 
 * corner and circuits
 .include corner.spice
 .include ../../circuits/ota.spice
 .include ../../circuits/cmfb.spice
 .include ../../circuits/bias.spice
+.include ../../circuits/vcms_buffer.spice
+.include ../../circuits/sc_array.spice
 
 * parameters
-.param cmfb_start=0
 .param tclk=250n
+.param edge=0.5n
+
+* slice around the amplifier
+* Every top plate sits on its bus and every bottom plate on its column, the amplifier is in
+* reset and Cf is shorted through FB, as at the end of a row-sampling window. The bias and
+* the amplifier have their own supply pins, so that their currents can be read.
+.subckt reset_slice column pha phb high low vdd vdd_bias vdd_ota outp outn vcm cmfb
+iref vdd_bias iref 1u
+rref vdd_bias iref 100meg
+xbias iref vbn vbp vbpc vbnc vbcm vcm vdd_bias 0 bias
+xvcms vcm vcms low vbn vbp vdd 0 vcms_buffer
+xarray column column column column column column column column column column column column
++ column column column column
++ low high high low high high low low low low low low low low low low low low low low low low
++ high high low low busp busn outp outn vcms vdd 0 sc_array
+xota busp busn outp outn cmfb vbp vbpc vbnc vdd_ota 0 ota
+xcmfb outp outn cmfb vcm vbcm pha phb vdd 0 cmfb
+xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+.ends reset_slice
 
 * sources
 vdd vdd 0 {vdd}
-iref vdd iref 1u
-rref vdd iref 100meg
+vdd_bias_low vdd vdd_bias_low 0
+vdd_ota_low vdd vdd_ota_low 0
+vdd_bias_high vdd vdd_bias_high 0
+vdd_ota_high vdd vdd_ota_high 0
+vhigh high_source 0 {vdd}
+rhigh high_source high 300
+vlow low_source 0 0
+rlow low_source low 300
 
-* phases, 3 clocks high and 1 low each, pulse sources stand in for the kit buffers
-vpha pha_src 0 pulse(0 {vdd} 0 0.5n 0.5n {3*tclk-0.5n} {8*tclk})
-vphb phb_src 0 pulse(0 {vdd} {4*tclk} 0.5n 0.5n {3*tclk-0.5n} {8*tclk})
-rpha pha_src pha 300
-rphb phb_src phb 300
-vrst rst_src 0 {vdd}
-rrst rst_src rst 300
+* columns at a dark level, one line for all 16
+vcolumn column_source 0 {vdd - 1.0}
+rcolumn column_source column 1k
 
-* device under test
-xbias iref vbn vbp vbpc vbnc vbcm vcm vdd 0 bias
-xota inp inn outp outn cmfb vbp vbpc vbnc vdd 0 ota
-xcmfb outp outn cmfb vcm vbcm pha phb vdd 0 cmfb
+* cmfb phases, 3 clocks high and 1 low each
+vpha pha_source 0 pulse(0 {vdd} 0 {edge} {edge} {3*tclk-edge} {8*tclk})
+vphb phb_source 0 pulse(0 {vdd} {4*tclk} {edge} {edge} {3*tclk-edge} {8*tclk})
+rpha pha_source pha 300
+rphb phb_source phb 300
 
-* feedback caps and reset switches
-xcfp1 inp outn sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
-xcfp2 inp outn sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
-xcfn1 inn outp sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
-xcfn2 inn outp sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
-xrstp inp rst outn 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrstn inn rst outp 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* bus and sampling caps at the inputs
-cbusp inp 0 0.79p
-cbusn inn 0 0.79p
-
-* next-stage load, 4 units a side
-xlp1 outp 0 sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
-xlp2 outp 0 sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
-xlp3 outp 0 sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
-xlp4 outp 0 sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
-xln1 outn 0 sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
-xln2 outn 0 sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
-xln3 outn 0 sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
-xln4 outn 0 sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
-
-.ic v(cmfb)={cmfb_start}
+* device under test, one copy started from each rail
+xlow column pha phb high low vdd vdd_bias_low vdd_ota_low outp_low outn_low vcm_low cmfb_low
++ reset_slice
+xhigh column pha phb high low vdd vdd_bias_high vdd_ota_high outp_high outn_high vcm_high
++ cmfb_high reset_slice
+.ic v(cmfb_low)=0 v(cmfb_high)={vdd}
 
 * saves
-.save v(outp) v(outn) v(vcm) v(cmfb) v(vbcm) i(vdd)
+.save v(outp_low) v(outn_low) v(vcm_low) v(cmfb_low) v(outp_high) v(outn_high) v(vcm_high)
++ v(cmfb_high) i(vdd_bias_low) i(vdd_ota_low)
 
 .control
 set num_threads=1
 op
-set vcm_dc_text = "$&v(vcm)"
-tran 2n 20u
-let out_cm = (v(outp) + v(outn)) / 2
-let cm_error = out_cm - v(vcm)
-* read at the end of the tenth and fifth phase b
-meas tran cm_error_10 find cm_error at=19.7u
-meas tran vcm_10 find v(vcm) at=19.7u
-meas tran cmfb_10 find v(cmfb) at=19.7u
-meas tran cm_error_5 find cm_error at=9.7u
-meas tran supply_avg avg i(vdd) from=16u to=20u
-let out_cm_error_mv = cm_error_10 * 1000
-let out_cm_error_5_mv = cm_error_5 * 1000
-let vcm_dc = $vcm_dc_text
-let out_cm_error_dc_mv = (cm_error_10 + vcm_10 - vcm_dc) * 1000
-let supply_ua = -supply_avg * 1e6
+let vcm_dc = v(vcm_low)
+set op_plot = $curplot
+tran 2n 30u
+let vcm_dc = {$op_plot}.vcm_dc
+
+* read at the end of the fifth, tenth and fifteenth phase b
+foreach start low high
+  let cm_error = (v(outp_{$start}) + v(outn_{$start})) / 2 - v(vcm_{$start})
+  meas tran cm_error_5 find cm_error at=9.7u
+  meas tran cm_error_10 find cm_error at=19.7u
+  meas tran cm_error_15 find cm_error at=29.7u
+  meas tran vcm_15 find v(vcm_{$start}) at=29.7u
+  meas tran vcm_min min v(vcm_{$start}) from=0.1u to=29.7u
+  meas tran vcm_max max v(vcm_{$start}) from=0.1u to=29.7u
+  let error_5_mv = cm_error_5 * 1000
+  let error_10_mv = cm_error_10 * 1000
+  let error_{$start}_mv = cm_error_15 * 1000
+  let error_dc_mv = (cm_error_15 + vcm_15 - vcm_dc) * 1000
+  let kick_mv = 1000 * max(vcm_max - vcm_dc, vcm_dc - vcm_min)
+  echo "out_cm_error_5_{$start}_mv = $&error_5_mv"
+  echo "out_cm_error_10_{$start}_mv = $&error_10_mv"
+  let value = error_{$start}_mv
+  echo "out_cm_error_{$start}_mv = $&value"
+  echo "out_cm_error_dc_{$start}_mv = $&error_dc_mv"
+  echo "vcm_kick_{$start}_mv = $&kick_mv"
+end
+let out_cm_error_mv = error_low_mv
+if abs(error_high_mv) > abs(error_low_mv)
+  let out_cm_error_mv = error_high_mv
+end
+meas tran bias_avg avg i(vdd_bias_low) from=26u to=30u
+meas tran ota_avg avg i(vdd_ota_low) from=26u to=30u
+let bias_supply_ua = bias_avg * 1e6
+let ota_supply_ua = ota_avg * 1e6
 echo "vcm_dc_v = $&vcm_dc"
-echo "vcm_v = $&vcm_10"
-echo "cmfb_v = $&cmfb_10"
-echo "out_cm_error_5_mv = $&out_cm_error_5_mv"
 echo "out_cm_error_mv = $&out_cm_error_mv"
-echo "out_cm_error_dc_mv = $&out_cm_error_dc_mv"
-echo "supply_ua = $&supply_ua"
+echo "bias_supply_ua = $&bias_supply_ua"
+echo "ota_supply_ua = $&ota_supply_ua"
 .endc
 
 .end

@@ -15,10 +15,12 @@ reset loop: buses settling after the Csig top plates move from VCMS onto them
 * parameters
 .param tclk=250n
 .param edge=0.5n
-.param line=28u
+.param line=48u
 .param bus_clocks=12
+.param offset=0
 .csparam line={line}
 .csparam tclk={tclk}
+.csparam offset={offset}
 
 * supply and reference current
 vdd vdd 0 {vdd}
@@ -69,14 +71,16 @@ rcfr cfr_source cfr 300
 vlow low_source 0 0
 rlow low_source low 300
 
-* cmfb phases, a in clocks 0 to 2 and b in 4 to 6 of every 8 before the line
+* cmfb phases, a in clocks 0 to 2 and b in 4 to 6 of every 8, 24 times before the line
 * In the line phase a runs in clocks 0 to 2 and phase b in 4 to 6, then phase b is held from
 * clock 8 to one clock past the bus phase, as the sequencer does. Phase b is also closed in the
-* operating point, so the cmfb starts from charged capacitors and not from a rail.
-vpha pha_train 0 pulse(0 {vdd} 0 {edge} {edge} {3*tclk-edge} {8*tclk} 14)
+* operating point, so the cmfb starts from charged capacitors and not from a rail. At ss_cold
+* that operating point still leaves the output common mode 0.5 V high, and the refreshes take
+* about 25 us to bring it within 0.2 mV, so the line starts at 48 us as a later line would.
+vpha pha_train 0 pulse(0 {vdd} 0 {edge} {edge} {3*tclk-edge} {8*tclk} 24)
 vpha_line pha_source pha_train pwl(0 0 {line} 0 {line+edge} {vdd} {line+3*tclk} {vdd} {line+3*tclk+edge} 0)
 rpha pha_source pha 300
-vphb phb_train 0 pulse(0 {vdd} {4*tclk} {edge} {edge} {3*tclk-edge} {8*tclk} 14)
+vphb phb_train 0 pulse(0 {vdd} {4*tclk} {edge} {edge} {3*tclk-edge} {8*tclk} 24)
 vphb_start phb_start phb_train pwl(0 {vdd} 100n {vdd} {100n+edge} 0)
 vphb_line phb_source phb_start pwl(0 0 {line+4*tclk} 0 {line+4*tclk+edge} {vdd}
 + {line+7*tclk} {vdd} {line+7*tclk+edge} 0 {line+8*tclk} 0 {line+8*tclk+edge} {vdd}
@@ -100,6 +104,20 @@ xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 
 .control
 set num_threads=1
+
+* amplifier offset
+* The offset is applied as a threshold shift of one input device, so the amplifier stays
+* as drawn. `ngspice -D amp_offset=0.009 -b reset_loop.sp` runs it at 3 sigma. The kit
+* sets the device's own delvto, so the shift is added to it, and it is put back after
+* every reset, which rebuilds the circuit.
+let vos = offset
+if $?amp_offset
+  let vos = $amp_offset
+end
+let delvto = @m.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[delvto] + vos
+let offset_mv = 1000 * vos
+echo "offset_mv = $&offset_mv"
+
 let t_close = line + 12*tclk
 let t_edge = line + 24*tclk
 let t_cycle = line + 64*tclk
@@ -111,6 +129,7 @@ let stop_edge = line + 26*tclk
 * The bus phase, with phase b, is held 50 clocks longer and read 48 clocks past the edge.
 alterparam bus_clocks=62
 reset
+alter @m.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&delvto
 tran 5n $&stop_final
 let bus_diff = v(busp) - v(busn)
 meas tran busp_final find v(busp) at=$&t_final
@@ -123,11 +142,18 @@ set busp_cycle_text = "$&busp_cycle"
 * bus phase of 12 clocks
 alterparam bus_clocks=12
 reset
+alter @m.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&delvto
 tran 5n $&stop_edge
 let bus_diff = v(busp) - v(busn)
 let bus_cm = (v(busp) + v(busn)) / 2
 let plate_step = v(xarray.xcolumn15.sig_top) - v(busp)
 meas tran step_close find plate_step at=$&t_close
+let t_early = t_close + 0.5u
+let t_late = t_close + 1.5u
+meas tran busp_early find v(busp) at=$&t_early
+meas tran busp_late find v(busp) at=$&t_late
+meas tran diff_early find bus_diff at=$&t_early
+meas tran diff_late find bus_diff at=$&t_late
 meas tran busp_edge find v(busp) at=$&t_edge
 meas tran diff_edge find bus_diff at=$&t_edge
 meas tran cm_edge find bus_cm at=$&t_edge
@@ -140,12 +166,31 @@ let busp_settling_mv = 1000 * abs(busp_edge - busp_final)
 let diff_settling_mv = 1000 * abs(diff_edge - diff_final)
 let busp_final_drift_mv = 1000 * abs(busp_cycle - busp_final)
 let bus_cm_error_mv = 1000 * (cm_edge - vcm_edge)
+let bus_offset_mv = 1000 * diff_final
+let error_early = abs(busp_early - busp_final)
+let error_late = abs(busp_late - busp_final)
+let diff_error_early = abs(diff_early - diff_final)
+let diff_error_late = abs(diff_late - diff_final)
 echo "step_mv = $&step_mv"
 echo "busp_settling_mv = $&busp_settling_mv"
 echo "diff_settling_mv = $&diff_settling_mv"
 echo "busp_final_drift_mv = $&busp_final_drift_mv"
 echo "bus_cm_v = $&cm_edge"
 echo "bus_cm_error_mv = $&bus_cm_error_mv"
+echo "bus_offset_mv = $&bus_offset_mv"
+* time constants of the BUSP and BUSP - BUSN errors, 0.5 to 1.5 us after the plates join
+if error_late > 1e-6
+  let reset_tau_us = 1 / ln(error_early / error_late)
+  echo "reset_tau_us = $&reset_tau_us"
+else
+  echo "BUSP error under 1 uV 1.5 us after the step, no time constant reported"
+end
+if diff_error_late > 1e-6
+  let reset_tau_diff_us = 1 / ln(diff_error_early / diff_error_late)
+  echo "reset_tau_diff_us = $&reset_tau_diff_us"
+else
+  echo "bus difference error under 1 uV 1.5 us after the step, no time constant reported"
+end
 .endc
 
 .end
