@@ -73,11 +73,17 @@ RESET_TARGET = "offset-compensated reset, target"
 
 FIGURES = [
     Figure("ota_ac", "ota", "dc_gain_db", "dB", low=70, source=OTA_TABLE),
+    Figure("ota_ac", "ota", "dc_gain_fs_db", "dB"),
     Figure("ota_ac", "ota", "ugf_mhz", "MHz", low=2, source=OTA_TABLE),
     Figure("ota_ac", "ota", "phase_margin_deg", "deg", low=60, source=OTA_TABLE),
     Figure("ota_ac", "ota", "tail_vsd_v", "V", low=0.25, source=OTA_TABLE),
     Figure("ota_ac", "ota", "sat_margin_v", "V"),
+    Figure("ota_ac", "ota", "sat_margin_fs_v", "V"),
+    Figure("ota_ac", "ota", "gm_pair_us", "uS"),
+    Figure("ota_ac", "ota", "gm_sinks_us", "uS"),
     Figure("cmfb_startup", "cmfb", "out_cm_error_mv", "mV"),
+    Figure("cmfb_startup", "cmfb", "out_cm_error_10_low_mv", "mV"),
+    Figure("cmfb_startup", "cmfb", "out_cm_error_10_high_mv", "mV"),
     Figure("column_path", "pixel3t, column_load, sc_array, vcms_buffer", "dark_err_mv", "mV"),
     Figure("column_path", "pixel3t, column_load, sc_array, vcms_buffer", "full_err_mv", "mV"),
     Figure("vcms_step", "vcms_buffer", "vcms_residue_mv", "mV"),
@@ -89,6 +95,7 @@ FIGURES = [
     Figure("reset_loop", "ota, cmfb, sc_array", "step_mv", "mV"),
     Figure("reset_loop", "ota, cmfb, sc_array", "bus_cm_v", "V"),
     Figure("reset_loop", "ota, cmfb, sc_array", "busp_final_drift_mv", "mV"),
+    Figure("reset_loop", "ota, cmfb, sc_array", "reset_tau_diff_us", "us"),
 ]
 
 BLOCK_BENCHES = ["ota_ac", "cmfb_startup", "column_path", "vcms_step", "reset_loop"]

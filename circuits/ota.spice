@@ -8,10 +8,10 @@ XM2 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=
 XM3 FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM4 FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* folding sinks, four 5.5 um2 units a side
-* W/L of 0.1 keeps their gm under that of the input pair, so they no longer set the
-* transfer noise, and their small gate area keeps the CMFB node light for the
-* common-mode loop. VBCM in the bias generator is a replica of one unit.
+* folding sinks, four 4.4 um2 units a side
+* A W/L of 0.12 keeps their gm under that of the input pair, so they no longer set the
+* transfer noise, and a gate area near the second cut's keeps the CMFB node light enough
+* for the common-mode loop. VBCM in the bias generator is a replica of one unit.
 XM5 FOLDN CMFB VSS VSS sky130_fd_pr__nfet_01v8 W=0.74 L=6 ad=0.2146 as=0.2146 pd=2.06 ps=2.06
 XM6 FOLDN CMFB VSS VSS sky130_fd_pr__nfet_01v8 W=0.74 L=6 ad=0.2146 as=0.2146 pd=2.06 ps=2.06
 XM7 FOLDN CMFB VSS VSS sky130_fd_pr__nfet_01v8 W=0.74 L=6 ad=0.2146 as=0.2146 pd=2.06 ps=2.06
