@@ -50,7 +50,7 @@ XC2 VBP VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45
 
 * vbcm, replica of one folding sink unit at half its current
 * The refresh draws its charge from VBCM as well, so this leg is not cut to an eighth.
-XM10 VBCM VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10 VBCM VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=10.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM11 VBCM VBCM NC1 VSS sky130_fd_pr__nfet_01v8 W=0.74 L=6 ad=0.2146 as=0.2146 pd=2.06 ps=2.06
 XM12 NC1 VBCM VSS VSS sky130_fd_pr__nfet_01v8 W=0.74 L=6 ad=0.2146 as=0.2146 pd=2.06 ps=2.06
 
