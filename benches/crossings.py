@@ -95,7 +95,6 @@ FIGURES = [
     Figure("reset_loop", "ota, cmfb, sc_array", "step_mv", "mV"),
     Figure("reset_loop", "ota, cmfb, sc_array", "bus_cm_v", "V"),
     Figure("reset_loop", "ota, cmfb, sc_array", "busp_final_drift_mv", "mV"),
-    Figure("reset_loop", "ota, cmfb, sc_array", "reset_tau_diff_us", "us"),
 ]
 
 BLOCK_BENCHES = ["ota_ac", "cmfb_startup", "column_path", "vcms_step", "reset_loop"]

@@ -1,7 +1,7 @@
 .subckt cmfb OUTP OUTN CMFB VCM VBCM PHA PHB VDD VSS
 
 * sense caps, about 75 fF
-* The sink gates load the CMFB node with about 0.36 pF. Sense and refresh caps of this size
+* The sink gates load the CMFB node with about 0.32 pF. Sense and refresh caps of this size
 * bring the common-mode loop gain in phase b to 0.6 of its ideal, so the common mode
 * settles within about 0.1 mV of the hand-over step in the 3 us bus window with 8 pF of
 * top plates on one bus.
