@@ -75,26 +75,26 @@ XM21 NP5 VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 p
 
 * vcm, 7/16 of the supply from a divider of equal units
 * A ratio of like resistors holds VCM through the res and cap corners, where an
-* IREF copy into one resistor moved it by 13 %. About 0.9 MOhm seen from VCM (0.5 uA).
+* IREF copy into one resistor moved it by 13 %. About 0.7 MOhm seen from VCM (0.62 uA).
 * While the outputs are far from VCM after power-up, every refresh draws charge from VCM,
 * and at four times the second cut's resistance VCM sagged enough to leave the bus common
-* mode 40 mV low at the first signal sample, so the divider has 2.5 times that resistance.
-XR3 VDD RV1 VSS sky130_fd_pr__res_high_po w=0.35 l=225
-XR4 RV1 RV2 VSS sky130_fd_pr__res_high_po w=0.35 l=225
-XR5 RV2 RV3 VSS sky130_fd_pr__res_high_po w=0.35 l=225
-XR6 RV3 RV4 VSS sky130_fd_pr__res_high_po w=0.35 l=225
-XR7 RV4 RV5 VSS sky130_fd_pr__res_high_po w=0.35 l=225
-XR8 RV5 RV6 VSS sky130_fd_pr__res_high_po w=0.35 l=225
-XR9 RV6 RV7 VSS sky130_fd_pr__res_high_po w=0.35 l=225
-XR10 RV7 RV8 VSS sky130_fd_pr__res_high_po w=0.35 l=225
-XR11 RV8 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=225
-XR12 VCM RV9 VSS sky130_fd_pr__res_high_po w=0.35 l=225
-XR13 RV9 RV10 VSS sky130_fd_pr__res_high_po w=0.35 l=225
-XR14 RV10 RV11 VSS sky130_fd_pr__res_high_po w=0.35 l=225
-XR15 RV11 RV12 VSS sky130_fd_pr__res_high_po w=0.35 l=225
-XR16 RV12 RV13 VSS sky130_fd_pr__res_high_po w=0.35 l=225
-XR17 RV13 RV14 VSS sky130_fd_pr__res_high_po w=0.35 l=225
-XR18 RV14 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=225
+* mode 40 mV low at the first signal sample, so the divider has twice that resistance.
+XR3 VDD RV1 VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XR4 RV1 RV2 VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XR5 RV2 RV3 VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XR6 RV3 RV4 VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XR7 RV4 RV5 VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XR8 RV5 RV6 VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XR9 RV6 RV7 VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XR10 RV7 RV8 VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XR11 RV8 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XR12 VCM RV9 VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XR13 RV9 RV10 VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XR14 RV10 RV11 VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XR15 RV11 RV12 VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XR16 RV12 RV13 VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XR17 RV13 RV14 VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XR18 RV14 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=180
 
 * vcm decoupling
 XC3 VCM VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
