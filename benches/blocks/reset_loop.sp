@@ -179,17 +179,17 @@ echo "bus_cm_v = $&cm_edge"
 echo "bus_cm_error_mv = $&bus_cm_error_mv"
 echo "bus_offset_mv = $&bus_offset_mv"
 * time constants of the BUSP and BUSP - BUSN errors, 0.5 to 1.5 us after the plates join
-if error_late > 1e-6
+if error_late > 1e-6 & error_early > error_late
   let reset_tau_us = 1 / ln(error_early / error_late)
   echo "reset_tau_us = $&reset_tau_us"
 else
-  echo "BUSP error under 1 uV 1.5 us after the step, no time constant reported"
+  echo "BUSP error under 1 uV or not decaying 1.5 us after the step, no time constant reported"
 end
-if diff_error_late > 1e-6
+if diff_error_late > 1e-6 & diff_error_early > diff_error_late
   let reset_tau_diff_us = 1 / ln(diff_error_early / diff_error_late)
   echo "reset_tau_diff_us = $&reset_tau_diff_us"
 else
-  echo "bus difference error under 1 uV 1.5 us after the step, no time constant reported"
+  echo "bus difference error under 1 uV or not decaying 1.5 us after the step, no time constant reported"
 end
 .endc
 
