@@ -76,11 +76,17 @@ VCMS_STEP = "vcms_buffer, bias, ota, cmfb, sc_array"
 
 FIGURES = [
     Figure("ota_ac", "ota", "dc_gain_db", "dB", low=70, source=OTA_TABLE),
+    Figure("ota_ac", "ota", "dc_gain_fs_db", "dB"),
     Figure("ota_ac", "ota", "ugf_mhz", "MHz", low=2, source=OTA_TABLE),
     Figure("ota_ac", "ota", "phase_margin_deg", "deg", low=60, source=OTA_TABLE),
     Figure("ota_ac", "ota", "tail_vsd_v", "V", low=0.25, source=OTA_TABLE),
     Figure("ota_ac", "ota", "sat_margin_v", "V"),
+    Figure("ota_ac", "ota", "sat_margin_fs_v", "V"),
+    Figure("ota_ac", "ota", "gm_pair_us", "uS"),
+    Figure("ota_ac", "ota", "gm_sinks_us", "uS"),
     Figure("cmfb_startup", "cmfb", "out_cm_error_mv", "mV"),
+    Figure("cmfb_startup", "cmfb", "out_cm_error_10_low_mv", "mV"),
+    Figure("cmfb_startup", "cmfb", "out_cm_error_10_high_mv", "mV"),
     Figure("column_path", COLUMN_PATH, "dark_err_mv", "mV"),
     Figure("column_path", COLUMN_PATH, "full_err_mv", "mV"),
     Figure("vcms_step", VCMS_STEP, "vcm_start_mv", "mV", high=0.1, source=VCMS_TARGET),
