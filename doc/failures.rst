@@ -5,7 +5,8 @@ Each failure met while the slice was built, with its cause and its fix. Figures
 come from schematic simulations at the corner named, and block bench runs are
 marked as such. The second table holds the failures of the offset-compensated
 reset (second cut), the third those of the drawn array, whose figures come from the
-extracted layout, and the fourth the power of the sequencer logic.
+extracted layout, and the fourth the power of the sequencer logic. The last section holds
+the failures of the third cut, which cut the power and noise.
 
 .. list-table::
    :header-rows: 1
@@ -428,3 +429,278 @@ power report puts 1.9 uW in the sequential group, 2.1 uW in the combinational on
 0.37 and 0.16 ns for hold at the slow and fast corners, with no routing violation. The
 cosimulation block bench (benches/blocks/sequencer_cosim.sp) gives the same 57 measures
 as with the registers clocked at every clock.
+
+Third cut
+---------
+
+The third cut spends the slice's current where it buys settling, slew or noise, and
+takes the sequencer logic into the power figure. Its failures are grouped by part.
+Slice figures come from ``signoff sim`` runs on the extracted array, block figures
+from the block benches named in each row.
+
+Amplifier and bias generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Figures come from the block benches under benches/blocks at the corner named, or
+from `signoff sim` runs of the named bench on the extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Row or block
+     - Failure
+     - Cause
+     - Fix
+   * - reset loop (3-sigma offset)
+     - With folding sinks of W 1 L 10, the BUSP - BUSN residue of the
+       VCMS-to-bus step at the SHS_BUS edge was 0.36 mV at ss_cold with a
+       9 mV offset, against 0.05 mV (reset_loop block bench), and the bus
+       common mode sat 19 mV from VCM.
+     - The long sinks doubled the gate load on the CMFB node (0.65 pF) and
+       cut the sink gm by 40 %, so the common-mode loop with 8.3 pF of top
+       plates on a bus settled three times slower, and the asymmetric bus
+       load couples it into the difference.
+     - Sinks of W 0.74 L 6 (W/L 0.12, gm 17.2 uS against 18.1 uS for the
+       pair at tt) with about the second cut's gate area. 0.027 mV.
+   * - cmfb (refresh capacitors)
+     - Sense and refresh capacitors of 9 and 15 um squares, tried to speed
+       the common-mode loop, left the bus common mode 310 mV from VCM at
+       ss_cold in the reset-loop bench.
+     - Every phase a draws the refresh charge from VCM, which at four times
+       the divider resistance sags by the average refresh current times
+       1.4 MOhm while the outputs are far from VCM.
+     - Sense and refresh capacitors kept at 6 and 10 um squares.
+   * - noise at 70 C
+     - VBP from one stack and VBN behind 1 MOhm gave 433 uV at ff_hot (noise
+       bench, schematic of the slice), 340 uV of it in the sampling phase.
+     - The unfiltered VBP stack carried 26 % of the sampled noise and the
+       four VBN filter resistors 18 % (noise contributions of the sampling
+       .noise at ff_hot).
+     - VBP behind its own RC filter, and both filters at 250 kOhm and 4 pF,
+       which leaves less resistor noise at the same time constant. 381 uV.
+   * - startup
+     - 40.7 % at tt (startup bench): the amplifier stayed off for 10 us after
+       the supply ramp.
+     - The VBP filter capacitor went to VDD, so the 0.25 uA stack had to pull
+       1.4 pC out of it through 4 MOhm before the tail conducted.
+     - Filter capacitor to VSS, charged by the diode, and 1 us time constants
+       on VBN and VBP. 1.17 %.
+   * - startup
+     - 1.17 % at tt from the high rail (startup bench), the bus common mode
+       40 mV under VCM at the signal sampling edge.
+     - While the outputs are far from VCM after power-up, every phase a
+       draws refresh charge from VCM and VBCM. VCM at four times the second
+       cut's divider resistance and VBCM from a leg of an eighth of the unit
+       current sag under it, and the CMFB converges to their sagged levels.
+     - VBCM leg at half a sink unit: 0.96 %. VCM divider also at three times
+       the second cut's resistance: 0.72 %, with 64 fF less refresh
+       capacitance: 0.88 %. At 2.5 times: 0.63 %, and 0.71 % once the VBCM
+       leg was trimmed to put the output common mode on VCM, which the
+       reset-loop residue needs (0.076 mV before the trim at ss_cold). With
+       44 fF more refresh capacitance: 0.74 %. VCM divider at twice the
+       resistance (0.62 uA): 0.64 %, also on the final tree. The bias then
+       takes 5.4 uW at tt against the 4.5 uW target.
+   * - reset loop (time constant)
+     - The BUSP - BUSN error after the Csig plates join BUSP decays with
+       0.69 to 0.70 us at ss_cold with a 9 mV offset, against the 0.58 us
+       target, although the pair keeps its 18.8 uS (reset_loop block bench).
+     - The step lands on BUSP alone, so the difference settles partly
+       through the common-mode loop, which is slower with sinks no stronger
+       than the pair. The second cut's sinks gave 0.57 us.
+     - Not fixed. The residue that the target protects is met (0.033 mV at
+       ss_cold, 0.016 to 0.027 mV at ff_hot and tt, against 0.05 mV), so the
+       tail keeps its 2.19 uA.
+
+Column load, VCMS follower and bench light
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failures met while the column load was cut to a quarter of its current and the VCMS
+follower was made to start one clock ahead of the line. Slice figures come from
+``signoff sim`` on the extracted array, block figures from the block benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Row or block
+     - Failure
+     - Cause
+     - Fix
+   * - vcms_buffer (start)
+     - Started one clock before the line, the follower kicked VCM by 18 mV at tt (a
+       deck of the bias block and the follower into 2 pF). A keeper of about 30 nA on the
+       tail (four W=0.42 L=8 PMOS in series on VBP), which held the tail at 1.05 V
+       instead of 0.80 V, still left 8.6 mV.
+     - The input pair's well sat on the tail, which rises by about 0.45 V at the start,
+       and the whole gate-to-well capacitance coupled that step into VCM. The tail's
+       level follows the pair current, so no keeper short of the full tail current holds
+       it.
+     - Wells on VDD, a W=4 L=1 pair and no keeper: a kick of 0.9 to 1.9 mV, and VCM and
+       VCMS within 0.003 mV of a follower started 15 us ahead by the SHS_TOP edge
+       (benches/blocks/vcms_step.sp at tt, ss_cold and ff_hot).
+   * - vcms_buffer (start)
+     - On a VCM divider of 1.4 MOhm, VCM was still 0.06 mV off 3 us after the start and
+       VCMS 0.15 mV off at the SHS_TOP edge (the same deck, and vcms_step at tt).
+     - The NMOS switch that holds the line at VCM while the follower is off puts its
+       channel and gate charge into VCM as it opens.
+     - The hold is a transmission gate: VCM 0.014 mV off 3 us after the start on that
+       divider, and 0.018 mV (VCMS 0.083 mV) at the SHS_TOP edge in vcms_step at tt.
+   * - readout (bench light)
+     - With the column load at a quarter of its current, row 1 read 313 to 328 mV at tt
+       against its 280 to 300 mV window. A 25 mV taper on the light gave 310 to 327 mV at
+       tt and 299 to 335 mV at ss_cold, rising from column 0 to column 15.
+     - The light stopped on the column. At 0.25 uA the column lags its photodiode by tens
+       of millivolts while it falls, and a uniform row drags VCMS down by 60 mV or more,
+       which reaches each column by a different share in the drawn array.
+     - The stop is judged on the photodiode, from its level at the end of the flush.
+       Row 1 reads 273.3 mV at ss_cold (full-scale drop 0.265), 290.6 to 290.8 mV at tt
+       and 297.7 to 298.0 mV at ff_hot (0.275), flat over the columns.
+   * - readout, saturation (column move)
+     - A refusal of any column that moves more than 0.1 mV between the SHS_TOP and SHS_BUS
+       edges refused every run: dark columns move 1.5 to 2.3 mV at tt and ff_hot, and
+       saturated columns 6.5 mV at ss_cold.
+     - Photodiode leakage, the bus settling that reaches the columns through Csig at a
+       quarter of the column current, and a saturated column that creeps toward 0 V
+       through the load's triode region (time constant about 0.75 us at ss_cold).
+     - The refusal judges the move at 10 mV, which a light running into the window
+       exceeds many times over, and prints the largest move with its column.
+
+Sequencer and next-stage load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Sequencer figures are the power_uw of one flow run (flow/run.py) on the routed
+sequencer at tt_025C_1v80 and 4 MHz with the activity of one gate-level frame, and
+the slack of the same run at the slow and fast Liberty corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Row or block
+     - Failure
+     - Cause
+     - Fix
+   * - sequencer (reset from power-up)
+     - In the cosimulation block bench (benches/blocks/sequencer_cosim.sp) the
+       sequencer gave one PHB edge after RST_N rose and then none, and 30 of its
+       measures failed. The self-checking Icarus bench passed.
+     - RST_N is low from the start of a slice run, so no falling edge of RST_N
+       reaches the asynchronous resets. The tick registers were reset at the
+       first clock, which made every bank enable a known 0, and the gated banks
+       never saw a clock edge to take their reset. In the Icarus bench the
+       enables were still unknown at the first edge, so the gated clocks pulsed.
+     - Every bank enable is forced high while RST_N is low. The block bench
+       measures every edge again (XFER0 at 21.25 and 24.75 us, SMP open 0.02 ns
+       after XFER0 falls, 124.7 ns between SMP and SMP_RST at either edge).
+   * - sequencer (falling-edge register)
+     - -0.715 ns of setup slack at the slow corner, a recovery check from RST_N
+       to the falling-edge register of the load reset.
+     - The port budget takes RST_N as arriving half a period after the rising
+       edge, which is the falling edge that register is timed against.
+     - The register's input holds its reset level for the whole wake time after
+       RST_N rises, so its recovery is not timed (flow/constraint.sdc). Its
+       clock is the column bank's gated clock, which runs in every clock after
+       a change of the load reset.
+   * - sequencer (power)
+     - 5.907 uW with the windows decoded from one register a bank (31
+       registers, three clock gates and a falling-edge register on the free
+       clock), against 5.405 uW for the second cut and a target of 2.8 uW.
+     - The free-running tick, its increment cells, the three clock gates and
+       the root tree take power at every clock whatever the banks do: about
+       0.9 uW in the two low tick registers, 0.7 uW in the gates, 0.55 uW in
+       three clkbuf_1 and 0.4 uW in half adders.
+     - Upper tick bits moved into the state bank (clocked after tick[1:0] = 3),
+       the enables narrowed to the clocks before a change, and the falling-edge
+       register taken from the column gate: 5.180 uW. With the reset enables
+       above, 5.450 uW. The low tick increment written bit by bit: 5.274 uW
+       (flow run inside the power bench) and 5.373 uW in the flow bench on the final RTL. The 2.8 uW target is not met.
+
+Sequencer power and reset release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each power figure below is the power_uw of one run of flow/run.py on the routed
+sequencer (nominal extraction, tt_025C_1v80, 4 MHz, activity of one gate-level frame),
+run by hand into build/explore. From the second attempt on, the clock port drives its
+sinks without a buffer, and the figure includes the charge of that net (C V^2 f, about
+0.27 uW at 20 fF), which the power report gives to no cell. The starting point was
+5.373 uW against the target of 2.8 uW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Row or block
+     - Failure
+     - Cause
+     - Fix
+   * - sequencer (recovery of RST_N)
+     - The recovery check from RST_N to the falling-edge register of the load
+       reset failed by 0.715 ns at the slow corner and was hidden by a false path.
+     - RST_N, budgeted at half a period, reached the asynchronous reset of every
+       register.
+     - RST_N is released through two registers, which advance only on edges that
+       sample HOLD low, and every other register is reset from the second one.
+       The count starts at clock 2 of the wake time, so every output keeps its
+       clock from the rise of RST_N. The false path is removed. The reset test
+       releases RST_N at nine offsets in the clock, with HOLD high in the
+       synchroniser's clocks and after them.
+   * - sequencer (power, first attempt)
+     - 5.106 uW with the synchroniser, the low tick bits as a Johnson count and
+       the slot, row and mode moved from the quarter-rate bank to the row bank.
+     - The two low tick registers took 0.63 uW, the three clkbuf_1 of the root
+       tree 0.56 uW, the three gates 0.65 uW, and hold buffers on the low tick
+       nets 0.28 uW. Half adders on the low tick bits took another 0.2 uW.
+     - See the next attempts.
+   * - sequencer (power, second attempt)
+     - 4.975 uW (4.698 uW in the report and 0.278 uW on the 21 fF root net)
+       with the tree buffers removed after the tree is built (flow/post_cts.tcl).
+     - Timing-driven placement then put ten buf_2 on the every-clock nets
+       (0.47 uW).
+     - Timing-driven placement off and the buffers of synthesis removed: 4.976
+       uW, with half adders on the low tick nets at 0.54 uW. Without port
+       buffers as well, 5.023 uW, because the outputs then took hold buffers.
+   * - sequencer (power, third attempt)
+     - 5.021 uW with every comparison written on {slot, tick[4:2]} and the
+       Johnson pair, which took the half adders from 0.54 to 0.16 uW.
+     - Four hold buffers landed on the low tick nets (0.44 uW). The gated banks
+       take their clock about 0.3 ns after the free one, so a path from a free
+       register through two gates to a bank falls short of the 0.1 ns margin.
+     - The low tick registers take a fourth clock gate, enabled by HOLD low,
+       which also removes their HOLD multiplexers: 4.932 uW.
+   * - sequencer (power, fourth attempt)
+     - The row bank (23 registers) was clocked at every clock of the wake time
+       and the flush, and the column bank at every other clock of the held
+       phase b.
+     - The enables of the earlier design were kept.
+     - Row bank clocked only at the slot ends and the window changes of the wake
+       time and the flush, column bank only where the cmfb phases change: 5.104
+       uW. The registers fell by 0.18 uW, but five hold buffers (0.44 uW) were
+       back on the low tick nets, because the row gate (dlclkp_1 with 23
+       registers) delivered its clock 0.4 ns after the tick gate.
+   * - sequencer (power, fifth attempt)
+     - 4.383 uW (4.102 uW in the report and 0.281 uW on the 21.7 fF root
+       net), with dlclkp_2 for the row and column gates and no hold buffer left.
+       Setup slack 73.5 and 74.4 ns, hold slack 0.42 and 0.09 ns at the slow
+       and fast corners, no routing violation.
+     - The 2.8 uW target is not met. Half adders that synthesis builds from
+       the comparisons on the low tick bits still take 0.52 uW, and every
+       clock pays for the four gates and the two low tick registers.
+     - Two variants were tried and not kept: without the adder map
+       (ADDER_MAP_FILE empty) 5.116 uW, and without port buffers 4.356 uW, a
+       gain within the spread between runs that leaves the outputs driven by
+       the decode gates.
+
+The flow bench on the final RTL, which differs from the fifth attempt only in the
+names and order of its helpers, gives 4.333 uW, setup slack 73.42 and 74.34 ns, hold
+slack 0.47 and 0.11 ns and no routing violation (signoff sim signoff/nipcast.toml
+flow). The per-instance figures below come from the fifth attempt.
+
+With the fifth attempt, the power report splits the 4.10 uW into 1.60 uW of
+registers, 0.84 uW in the four clock gates and 1.67 uW of combinational cells. Per
+instance, the two low tick registers take 0.61 uW, the three upper tick bits 0.24
+uW, the eight column bank registers 0.42 uW, the 21 registers of the row bank 0.31
+uW and the two synchroniser registers 0.03 uW. The gates take 0.24 (tick), 0.22
+(column), 0.20 (row) and 0.18 uW (upper tick bits), mostly the 26 fJ that the clock
+pin of a dlclkp takes at every clock. The half adders take 0.52 uW, the 42 port
+buffers 0.19 uW, and the clock port net 0.28 uW on top.
