@@ -22,18 +22,18 @@ XM1D2 NR1D IREF NR2D VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58
 XM1D3 NR2D IREF NR3D VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM1D4 NR3D IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vbn filter, about 250 kOhm and 4 pF
-* The reference stacks and their resistor carried a quarter of the sampling-phase noise
-* through VBN. A time constant of 1 us lets the biases settle before the first line after
-* power-up, and at that time constant a larger capacitor leaves less resistor noise in
-* the band that the two top-plate samples see.
-XR1 IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=250
-XC1 VBN VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45
+* vbn
+* No filter on VBN. Behind 250 kOhm and 4 pF the sixteen column loads kicked it by 6 mV
+* when the pixels reset, and through the VBP stack the amplifier's output common mode
+* drifted by 4.5 mV between the two sampling edges with the cmfb held (2.1 % in the
+* saturation bench at ss_cold). At a quarter of the column current VBN's noise no longer
+* counts in the sampled noise.
+XR1 IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * vbp diode, one stack of four units at a quarter of the unit current
 * A series stack of four units behaves as one unit at a quarter of the current, so VBP
 * is the gate voltage of a single W=1 L=2 device at the unit current. The stack is
-* filtered like VBN, because with the amplifier in reset its noise reaches the buses as
+* filtered, because with the amplifier in reset its noise reaches the buses as
 * common mode, which the two top-plate samples take 8 us apart. The filter capacitor goes
 * to VSS, so that VBP starts low and the diode, not the 0.25 uA stack, charges it at
 * power-up. Tied to VDD it held the amplifier off for 10 us after the supply ramp.
