@@ -20,9 +20,10 @@ SETTLING_WAIT = 10e-6
 
 # A column still falling when the top plates leave VCMS hands its charge to the amplifier's
 # output branches instead of the VCMS follower. A still column drifts too: photodiode leakage
-# and the bus settling move a dark column by about 2 mV over the bus window at tt, and a
-# saturated column creeps toward 0 V through the load's triode region by up to 7 mV at
-# ss_cold. A light that runs into the window moves its column by 100 mV or more.
+# and the bus settling move a dark column by about 2 mV over the bus window at tt. A light
+# that runs into the window moves its column by 100 mV or more. Only judged columns can
+# refuse a run, because a saturated column creeps toward 0 V through the load's triode
+# region after its light has faded (up to 10 mV at tt), which no bench light can avoid.
 COLUMN_MOVE_V = 10e-3
 
 
@@ -42,10 +43,13 @@ def common_offset_mv(differences, outputs, kept):
     return 1e3 * sum(outputs[k] - figures.NOMINAL_GAIN * differences[k] for k in kept) / len(kept)
 
 
-def check_column_moves(table, lines):
-    """Print the largest column moves of the lines and refuse a run in which one is still falling."""
+def check_column_moves(table, judged):
+    """Print the largest column moves and refuse a run in which a judged column is still falling.
+
+    judged maps each line to the columns whose outputs the bench judges.
+    """
     moves = [(line, column, raw, late)
-             for line in lines
+             for line in judged
              for column, (raw, late) in enumerate(zip(*figures.column_moves(table, line)))]
     raw_line, raw_column, raw = max(moves, key=lambda entry: abs(entry[2]))[:3]
     late_line, late_column, _, late = max(moves, key=lambda entry: abs(entry[3]))
@@ -53,15 +57,18 @@ def check_column_moves(table, lines):
     print(f"column_move_mv = {1e3 * abs(raw):.4f}")
     print(f"largest late settling: row {late_line} column {late_column}")
     print(f"column_settling_mv = {1e3 * abs(late):.4f}")
-    if abs(raw) > COLUMN_MOVE_V:
-        raise ValueError(f"row {raw_line} column {raw_column} moves {1e3 * abs(raw):.2f} mV after"
+    kept = [entry for entry in moves if entry[1] in judged[entry[0]]]
+    line, column, move = max(kept, key=lambda entry: abs(entry[2]))[:3]
+    print(f"judged_column_move_mv = {1e3 * abs(move):.4f}")
+    if abs(move) > COLUMN_MOVE_V:
+        raise ValueError(f"row {line} column {column} moves {1e3 * abs(move):.2f} mV after"
                          " the top plates leave VCMS: its light ends later than it can settle")
 
 
 def readout(folder):
     edges.check(folder, "readout.txt")
     table = figures.read_table(os.path.join(folder, "readout.txt"))
-    judged, gain_x, gain_y = [], [], []
+    judged, gain_x, gain_y, kept_columns = [], [], [], {}
     for line in (0, 1):
         signal, reset, outputs = figures.line_samples(table, line)
         show_line(f"row{line}", signal, reset, outputs)
@@ -80,8 +87,9 @@ def readout(folder):
             gain_x = [differences[k] for k in kept]
             gain_y = [outputs[k] for k in kept]
         judged += [(line, k, errors[k]) for k in kept]
+        kept_columns[line] = kept
         print(f"row{line}_offset_mv = {common_offset_mv(differences, outputs, kept):.4f}")
-    check_column_moves(table, (0, 1))
+    check_column_moves(table, kept_columns)
     index, error = figures.worst([entry[2] for entry in judged])
     line, column = judged[index][:2]
     print(f"worst column: row {line} column {column}, {error:.3f} % of full scale")
@@ -112,9 +120,9 @@ def saturation(folder):
     table = figures.read_table(os.path.join(folder, "saturation.txt"))
     signal, reset, outputs = figures.line_samples(table, 0)
     show_line("row0", signal, reset, outputs)
-    check_column_moves(table, (0,))
     differences = figures.column_differences(signal, reset)
     kept = figures.in_scale(differences)
+    check_column_moves(table, {0: kept})
     print(f"columns_judged = {len(kept)}")
     if tuple(kept) != SATURATION_COLUMNS:
         raise ValueError(f"in-scale columns {kept}, not {list(SATURATION_COLUMNS)}:"

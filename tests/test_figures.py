@@ -398,12 +398,12 @@ def late_light_folder(tmp_path, bench, late_column):
     return str(tmp_path)
 
 
-@pytest.mark.parametrize("bench", ["readout", "saturation"])
-def test_late_light_refuses_the_run(tmp_path, capsys, bench):
+@pytest.mark.parametrize("bench, column", [("readout", 3), ("saturation", 5)])
+def test_late_light_refuses_the_run(tmp_path, capsys, bench, column):
     with pytest.raises(ValueError):
-        bench_figures.main([bench, late_light_folder(tmp_path, bench, 3)])
+        bench_figures.main([bench, late_light_folder(tmp_path, bench, column)])
     out = capsys.readouterr().out
-    assert "row 0 column 3" in out
+    assert f"row 0 column {column}" in out
     assert "column_move_mv = 20.0000" in out
     assert "column_settling_mv = 20.0000" in out
 
@@ -417,7 +417,7 @@ def test_largest_move_is_found_in_either_order(tmp_path, capsys, late, still):
             if t < 3.1e-6:
                 column_line[index] += size
     with pytest.raises(ValueError):
-        bench_figures.check_column_moves(table, (0,))
+        bench_figures.check_column_moves(table, {0: range(16)})
     out = capsys.readouterr().out
     assert f"row 0 column {late}" in out
     assert "column_move_mv = 30.0000" in out
@@ -426,18 +426,29 @@ def test_largest_move_is_found_in_either_order(tmp_path, capsys, late, still):
 def test_slow_drift_is_printed_and_passes(capsys):
     table = synthetic_lines([[0.0] * 16], [[0.0] * 16])
     table["col7"] = [value - 2e-3 * 1e6 * t for value, t in zip(table["col7"], table["time"])]
-    bench_figures.check_column_moves(table, (0,))
+    bench_figures.check_column_moves(table, {0: range(16)})
     out = capsys.readouterr().out
     # 2 mV/us over the 3.25 us from 2.865 to 6.115 us, less 10 ns at each edge
     assert "column_move_mv = 6.5000" in out
     assert "column_settling_mv = 0.0000" in out
 
 
+def test_saturated_column_creep_does_not_refuse_the_run(capsys):
+    table = synthetic_lines([[0.0] * 16], [[0.0] * 16])
+    table["col4"] = [value - 4e-3 * 1e6 * t for value, t in zip(table["col4"], table["time"])]
+    judged = [column for column in range(16) if column != 4]
+    bench_figures.check_column_moves(table, {0: judged})
+    out = capsys.readouterr().out
+    assert "row 0 column 4" in out
+    assert "column_move_mv = 13.0000" in out
+    assert "judged_column_move_mv = 0.0000" in out
+
+
 def test_falling_column_through_the_window_refuses_the_run():
     table = synthetic_lines([[0.0] * 16], [[0.0] * 16])
     table["col7"] = [value - 4e-3 * 1e6 * t for value, t in zip(table["col7"], table["time"])]
     with pytest.raises(ValueError):
-        bench_figures.check_column_moves(table, (0,))
+        bench_figures.check_column_moves(table, {0: range(16)})
 
 
 PIXEL = "onoise.m.xpixel.xm3.msky130_fd_pr__nfet_01v8_lvt"
