@@ -12,19 +12,30 @@ XC2 CMFB OUTN sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 XC3 RBP RTP sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC4 RBN RTN sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
+* phase inverters for the pmos halves
+XM9 PHA_N PHA VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM10 PHA_N PHA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM11 PHB_N PHB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM12 PHB_N PHB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * phase a, charge to vcm and vbcm
+* The bottom-plate switches are transmission gates. After a start with the CMFB charge at
+* the high rail, the refresh plates sit above 1.5 V, where an nfet alone stays off at ss and
+* 0 C, and the stored charge never came down before the first line.
 XM1 RTP PHA VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2 RBP PHA VBCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2P RBP PHA_N VBCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3 RTN PHA VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4 RBN PHA VBCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4P RBN PHA_N VBCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * phase b, parallel with sense caps
-* XM6 and XM8 leave their channel charge on CMFB when phase b falls, so the output
-* common mode sits about 8 mV high until the next phase b restores it.
 XM5 RTP PHB OUTP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM6 RBP PHB CMFB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6P RBP PHB_N CMFB VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM7 RTN PHB OUTN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM8 RBN PHB CMFB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM8P RBN PHB_N CMFB VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wiring estimates
 Cw1 CMFB VSS 3f

@@ -4,11 +4,16 @@
 XM1 enable_n EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2 enable_n EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* tail, three unit sources
+* tail, five unit sources
+* A saturated row pulls about 6.5 pC through the top plates at ff_hot while its columns
+* fall at the quarter-current load's rate. With three units VCMS was still 47 mV low when
+* the signal plates left it, and the recovery pushed the lit columns by 12 mV.
 XM3 tail_top VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4 tail_top VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM5 tail_top VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6 tail enable_n tail_top VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5B tail_top VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5C tail_top VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6 tail enable_n tail_top VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, output fed back to the right gate
 * The wells sit on VDD, not on the tail. The tail rises by about 0.4 V when the follower
