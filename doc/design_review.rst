@@ -118,7 +118,7 @@ so and stands in signoff/pending.
      - settling bench at ss_cold, project row hold_keeps_transfer; the
        sequencer's own testbench (row sequencer_bench), which raises HOLD in
        clock 18 of every column of a line and checks that no output moves
-       (0 failures over 4093 clocks in the CI run of this revision)
+       (0 failures over 4093 clocks in the sequencer bench of this revision)
 
 Second cut: offset-compensated reset
 ------------------------------------
@@ -192,7 +192,7 @@ found in the review of the first cut's runs follow them.
        way and between FB and AMP_RST, FB held 250 ns past the sampling edge;
        the sequencer's own testbench (row sequencer_bench), which checks one
        clock between CFR and FB and between AMP_RST and FB in every column
-       slot of a frame (0 failures in the CI run of this revision)
+       slot of a frame (0 failures in the sequencer bench of this revision)
    * - R1
      - In the settling bench at ss_cold the output still moved 0.31 mV between
        3.5 us and 12 us after XFER15 rose, with the output common mode drifting
@@ -234,3 +234,105 @@ found in the review of the first cut's runs follow them.
      - readout and dark benches on the extracted array (rows readout and
        dark_error in the CI run of the drawn array)
 
+Third cut: power and noise
+--------------------------
+
+The third cut spends less current where it bought nothing and judges the power of the
+whole slice with its logic. It was reviewed against the specification and the plan in
+the same way, and its cases are numbered from 18. Three repairs found in the runs of the
+cut follow them. Slice figures come from ``signoff sim`` runs on the extracted array
+(this revision unless a row names the revision before), block figures from the block
+benches on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - A tail cut by a quarter at ss, 0 C and 1.7 V slows the reset loop into
+       8.3 pF of top plates a bus, so the 3 us bus window leaves 7.8 % of the
+       VCMS-to-bus step instead of 3.3 %. The step differs between BUSP and
+       BUSN by the amplifier offset, and a 3-sigma offset (9 mV) leaves about
+       1.3 mV common to the row at the output.
+     - Readout margin, 1 % limit at 3 sigma
+     - The tail keeps its 2.19 uA. The folding sinks are four W=0.74 L=6 units
+       a side, with a gm of 17.2 uS against 18.1 uS for the pair at tt, and
+       about the second cut's gate area on the CMFB node.
+     - reset_loop block bench with amp_offset=0.009 at tt / ss_cold / ff_hot:
+       BUSP - BUSN residue 0.021 / 0.026 / 0.011 mV (0.05 mV target, met),
+       time constant 0.61 / 0.70 / 0.59 us (0.58 us target, missed, in
+       signoff/pending); row dark_error, 0.361 % worst of 5 samples
+   * - 19
+     - A next-stage load connected only from clock 5 is off when AMP_RST
+       opens, so the outputs hold less capacitance in the column reset and its
+       noise rises by 1.21 to 1.37 times.
+     - Noise target and stretch margin
+     - SMP connects each output's 0.5 pF from the middle of clock 0 to the
+       sampling edge, and SMP_RST joins the two capacitors in the second half
+       of clock 19. The column-reset .noise runs with the load connected.
+     - switched load in every slice bench; noise bench column reset 165 / 148
+       / 185 uV, total 321 / 294 / 350 uV (rows noise and noise_stretch); the
+       sequencer's own testbench checks SMP and SMP_RST in both halves of
+       every clock (0 failures over 4093 clocks)
+   * - 20
+     - At a quarter of the current the column falls at about 0.5 V/us, so a
+       light pulse that ends just before SHS_TOP leaves charge for the top
+       plates after they leave VCMS, which the output branches slew until
+       well into the bus window.
+     - Breaks readout on a bench that follows the plan
+     - The bench light runs from 0.25 to 1.7 us into the line and stops on the
+       photodiode. The readout and saturation benches refuse a run in which a
+       judged column moves more than 10 mV between SHS_TOP and SHS_BUS. The
+       0.1 mV of the plan refused every run, because dark columns move 1 to
+       2.3 mV from photodiode leakage and the bus kick.
+     - readout bench, largest judged move 1.1 / 1.2 / 2.1 mV; saturation
+       bench 4.6 / 2.6 / 9.9 mV, so the ff_hot run lies 0.1 mV from refusal
+   * - 21
+     - VCMS_EN rising three clocks before the line falls inside column 15's
+       transfer, two clocks before its sampling edge, and the sequencer's
+       outputs then cannot equal the second cut's at every clock.
+     - Minor, an unbenched kick on column 15
+     - VCMS_EN rises in clock 19 of slot 19 of the line before, after column
+       15's sampling edge. The follower starts without a keeper: its input
+       wells are on VDD, its pair is W=4 L=1, and a transmission gate holds
+       the line at VCM while it is off.
+     - sequencer testbench, every output at every clock (0 failures); edge
+       comparison in every slice bench; readout bench, column 15 of row 1 at
+       full scale 0.156 / 0.129 / 0.085 %; vcms_step at the corner crossings
+       (``make crossings``): VCM and VCMS within 0.1 mV of a follower started
+       15 us ahead but at ff, 70 C, 1.9 V with rc high, 0.10 and 0.22 mV
+       (target missed, in signoff/pending)
+   * - R5
+     - With VBN behind 250 kOhm and 4 pF, the saturation row read 2.08 % at
+       ss_cold, and readout 0.86 to 0.88 % at every corner with row 1 3.3 to
+       3.7 mV high (runs of the revision before).
+     - Saturation limit at ss_cold, readout margin
+     - The sixteen column loads kicked the filtered VBN by 6 mV at the pixel
+       reset, which moved the output common mode between the two sampling
+       edges. VBN has no filter. At a quarter of the column current its noise
+       no longer counts in the sampled noise.
+     - saturation 0.544 / 0.264 / 0.803 %, readout 0.285 / 0.254 / 0.471 %
+   * - R6
+     - After a start with the CMFB charge at the high rail, the start-up row
+       read 3.17 % at ss_cold with the VBN filter and 4.54 % without it (runs
+       of the two revisions before).
+     - Start-up limit at ss_cold
+     - The refresh plates sat above 1.5 V, where the nfet bottom-plate
+       switches stay off at ss and 0 C. The four switches are transmission
+       gates with local phase inverters.
+     - startup bench from either rail, 0.255 / 0.055 / 0.485 %
+   * - R7
+     - With a VCMS follower tail of three units, a saturated row at ff_hot left
+       VCMS 47 mV low when the signal plates left it, and the recovery moved a
+       lit column by 12.3 mV, so the saturation bench refused the run at
+       ff_hot (run of the revision before).
+     - No saturation figure at ff_hot
+     - The tail is five unit sources. The follower then takes 1.82 uW
+       against its 1.1 uW target.
+     - saturation bench at ff_hot, 0.803 % (1 % limit met, 0.7 % target of
+       the cut missed, in signoff/pending); power bench
