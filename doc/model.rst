@@ -53,8 +53,9 @@ output or far plate) are solved with it.
 
 The charge of a top-plate bus switch, of AMP_RST, of CFR and of the FB gate is the same on
 both sides, so it cancels in OUTP - OUTN up to the Cf mismatch. The couplings do not
-cancel. At every corner the largest term is XFER[k], which couples 0.43 fF into BUSP and
-0.59 fF into BUSN in the drawn array, -0.8 to -1.2 mV at the output.
+cancel. The largest term is XFER[k], which couples 0.43 fF into BUSP and 0.59 fF into
+BUSN in the drawn array (-0.8 to -1.2 mV at the output with the parameter files of the
+second cut, whose array is the same).
 
 Noise
 -----
@@ -107,26 +108,27 @@ bus_cap_p, bus_cap_n             F       extracted sc_array with the ota inputs,
 couplings                        F       capacitors of sc_array in $SIGNOFF_NETLIST
 ================================ ======= =================================================
 
-Values of the runs named under Agreement (the block simulations of the earlier clean-copy
-run gave the same file at each corner):
+Values of the runs named under Agreement (model bench of this revision, block
+simulations on the schematics, bus capacitance and couplings from the extracted array).
+ota_white is taken at the corner's own temperature:
 
 =========================== ========== ========== ==========
 Parameter                   tt         ss_cold    ff_hot
 =========================== ========== ========== ==========
-ota_gain (dB)               76.9       76.7       76.0
-ota_ugf (MHz)               2.81       2.70       3.03
-ota_white (nV/rtHz)         87.9       81.0       97.9
-ota_flicker (1e-10 V2)      2.28       2.27       2.25
-vcms_offset (mV)            -1.29      0.52       -3.67
-cm_error (mV)               1.57       1.84       0.82
+ota_gain (dB)               77.0       77.1       76.9
+ota_ugf (MHz)               2.78       2.70       3.01
+ota_white (nV/rtHz)         71.8       65.8       81.1
+ota_flicker (1e-10 V2)      1.09       1.08       1.11
+vcms_offset (mV)            -0.12      1.27       -2.08
+cm_error (mV)               -1.30      1.40       -4.56
 unit_cap (fF)               123.2      140.8      107.0
 Csig of column 0 (fF)       518.8      588.9      454.0
 Cf, P side (fF)             259.5      294.5      227.1
-Cpb, P and N side (fF)      151.6,     152.3,     151.2,
-                            144.8      145.5      144.3
+Cpb, P and N side (fF)      151.6,     152.4,     151.3,
+                            144.8      145.6      144.4
 charge_top (fC)             -0.241     -0.200     -0.285
 charge_reset (fC)           -1.34      -1.14      -1.55
-column_noise at 70 C (uV)   262        250        275
+column_noise at 70 C (uV)   185        175        197
 =========================== ========== ========== ==========
 
 Agreement
@@ -135,35 +137,25 @@ Agreement
 The bench reads line 0 of the slice on transistors, with the light of each pixel drawn
 from a fixed seed (seed 4, 0 to 0.9 of the full-scale drop), and feeds the column levels
 10 ns ahead of the SHS_BUS and SHR_BUS edges to the model. agreement_mv is the rms over
-the 16 columns of model minus transistors. Figures of the model bench in the CI run of
-this revision (``signoff run signoff/nipcast.toml``, extracted array):
+the 16 columns of model minus transistors. Figures of the model bench in ``signoff sim``
+runs of this revision (extracted array, every other block from its schematic):
 
 =========== ============== ===================================
-Corner      agreement_mv   ngspice analysis time of the bench
+Corner      agreement_mv   ngspice analysis time of the row
 =========== ============== ===================================
-tt          0.961          264 s
-ss_cold     1.028          237 s
-ff_hot      0.973          232 s
+tt          1.032          427 s
+ss_cold     1.898          426 s
+ff_hot      0.304          419 s
 =========== ============== ===================================
 
-The limit is 3.0 mV. The row takes all but a few seconds of the time. The model reads
-every column 0.75 to 1.41 mV higher than the transistors, so the residue is a common
-offset: the transistors read the columns 2.4 to 3.6 mV low against 2 (Vrst - Vsig), and
-the model explains the larger part of it (plates and bus, -1.5 to -2.4 mV). Two causes
-of the rest are known. The signal pair of column 5 falls by 22 mV between SHS opening
-and the reset edge on transistors (tt, the bench's row deck run again outside sign-off with
-the plates saved), where the model
-gives 15 mV, so the bottom switch leaves more charge on its plate in the slice than in
-its block simulation. The column lines drift by about 29 mV between the column reset and
-the output edge of a slot (tt, after LOAD_EN has fallen), which the model takes as still.
-Their couplings into BUSP (6.1 fF over 16 columns) and BUSN (2.3 fF) would move the
-model about 0.4 mV the other way.
-
-The first version of the model followed a floating pair only through its bottom switch
-charge, its reset top plate and its column line, and left out the control lines coupled
-to it (SHS, SHR, SHR_TOP). It agreed within 1.319, 1.324 and 1.388 mV at tt, ss_cold and
-ff_hot (model bench in the clean-copy run of ``signoff run signoff/nipcast.toml --only
-faults``), with the model 1.1 to 1.8 mV high on every column.
+The limit is 3.0 mV. The row takes all but a few seconds of the bench, and the three
+corners ran at once beside other benches. The residue is mostly an offset common to the
+row: the model reads every column 0.69 to 1.46 mV lower than the transistors at tt, 1.54
+to 2.34 mV at ss_cold and 0.05 to 0.62 mV at ff_hot. Its plate and bus term is -2.1 to
+-2.4, -1.6 to -1.9 and -2.7 to -3.1 mV at the three corners. In the second cut the model
+read 0.75 to 1.41 mV higher than the transistors. The causes named then, more bottom-switch
+charge in the slice than in its block simulation and the drift of the column lines during
+the transfer, which the model takes as still, were not measured again on this revision.
 
 Records
 -------
@@ -171,51 +163,52 @@ Records
 ``make model-transfer`` and ``make model-noise`` read every parameters.json under
 build/signoff/nipcast/spec/model and build/model (the folders of the last sign-off run and
 of ``make model-bench CORNER=...``), or under MODEL_PARAMETERS. The figures below come
-from the model with the parameter files of the runs named under Agreement.
+from the model with the parameter files of the runs named under Agreement, given in MODEL_PARAMETERS.
 
 Transfer over 64 uniform rows, column difference 0 to 300 mV (``make model-transfer``):
 
 =========== ================== ======== =============================== ===============
 Corner      Gain (V/V)         NL (%)   Worst error (% of 600 mV)       Where
 =========== ================== ======== =============================== ===============
-tt          1.99807 to 1.99823  0.0000  0.426                           300 mV, column 0
-ss_cold     1.99798 to 1.99816  0.0000  0.387                           300 mV, column 0
-ff_hot      1.99799 to 1.99814  0.0000  0.486                           300 mV, column 0
+tt          1.99808 to 1.99824  0.0000  0.479                           300 mV, column 0
+ss_cold     1.99802 to 1.99820  0.0000  0.395                           300 mV, column 0
+ff_hot      1.99810 to 1.99825  0.0000  0.592                           300 mV, column 0
 =========== ================== ======== =============================== ===============
 
 The model is linear in the column levels: its capacitors are linear, and the bottom
 switch charge is taken as a straight line of the column level. Its nonlinearity is
-therefore zero and says nothing about the slice, whose readout bench gives 0.056 to
-0.071 % on transistors.
+therefore zero and says nothing about the slice, whose readout bench gives 0.037 to
+0.057 % on transistors.
 
 Noise at 70 C, referred to the column line (``make model-noise``), uV rms. The columns
 are kT/C of Csig and Crst, pixel follower and column load, OTA thermal and 1/f in the
-transfer, amplifier reset, Cf far plates, the total, and the noise bench's total in the CI
-run named under Agreement (transistors, extracted array):
+transfer, amplifier reset, Cf far plates, the total, and the noise bench's total in
+``signoff sim`` runs of this revision (transistors, extracted array):
 
 =========== ======== ======== ======== ====== ======= ====== ======= ===========
 Corner      kT/C     Pixel    OTA      OTA    Reset   Cf     Total   Bench
 =========== ======== ======== ======== ====== ======= ====== ======= ===========
-tt          135.1    262.1    192.1    29.0   157.1   91.7   397.2   403
-ss_cold     126.8    249.8    184.4    28.4   147.7   86.5   377.6   365
-ff_hot      144.4    275.4    203.9    29.8   169.1   97.5   421.0   437
+tt          135.1    185.1    157.2    20.1   145.8   91.7   327.6   321
+ss_cold     126.8    174.6    150.9    19.8   136.4   86.5   309.5   294
+ff_hot      144.4    196.5    168.3    20.9   158.1   97.5   350.4   350
 =========== ======== ======== ======== ====== ======= ====== ======= ===========
 
-Every total meets the 600 uV limit. The 400 uV stretch row is met at tt and ss_cold and
-missed at ff_hot. The model leaves out the common-mode noise that the amplifier in reset
+Every total meets the 600 uV limit and the 400 uV stretch row. The model leaves out the common-mode noise that the amplifier in reset
 puts on the buses and the bias noise of the OTA's current sources, both of which the
 noise bench holds in its sampling term.
 
 Planted fault
 -------------
 
-tests/faults/column_load_minimum_sink.patch leaves the column load's unit sink at the
-kit's minimum size (W=0.42 L=0.15). It moves the model's column noise at ff_hot from 275
-to 608 uV and its total from 421 to 687 uV (block simulations of the model bench on the
-patched netlist, outside sign-off), and the noise bench catches it:
-``signoff run signoff/nipcast.toml --only faults`` gives 505 to 666 uV, over the limit
-at ff_hot. These slips were tried first and left the noise bench under its limit, so they
-were not taken (signoff sim noise on a patched copy, uV at tt, ss_cold and ff_hot):
+tests/faults/column_load_minimum_sink.patch replaces the column load's stack with one
+device at the kit's minimum size (W=0.42 L=0.15). The figures of this section come from
+the second cut, whose load was one unit sink, and were not run again on this revision.
+There the fault moved the model's column noise at ff_hot from 275 to 608 uV and its total
+from 421 to 687 uV (block simulations of the model bench on the patched netlist, outside
+sign-off), and ``signoff run signoff/nipcast.toml --only faults`` gave 505 to 666 uV on
+the noise bench, over the limit at ff_hot. These slips were tried first and left the
+noise bench under its limit, so they were not taken (signoff sim noise on a patched copy,
+uV at tt, ss_cold and ff_hot):
 
 ================================================= =========================================
 Slip                                              Noise bench
