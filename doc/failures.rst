@@ -704,3 +704,52 @@ uW and the two synchroniser registers 0.03 uW. The gates take 0.24 (tick), 0.22
 (column), 0.20 (row) and 0.18 uW (upper tick bits), mostly the 26 fJ that the clock
 pin of a dlclkp takes at every clock. The half adders take 0.52 uW, the 42 port
 buffers 0.19 uW, and the clock port net 0.28 uW on top.
+Slice with every part of the cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each part above was run against the second cut's other blocks. Put together, the slice
+met the readout row but missed three others. Figures come from ``signoff sim`` runs on
+the extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Row or block
+     - Failure
+     - Cause
+     - Fix
+   * - saturation, readout
+     - The saturation bench read 2.08 % at ss_cold (a common offset of -12.3 mV at
+       the output) and the readout 0.86 to 0.88 % at every corner, with row 1 3.4 to
+       3.7 mV high.
+     - The bus common mode moved by 4.5 to 5.5 mV between the two sampling edges with
+       the cmfb held in phase b. The pixel reset kicked the filtered VBN (250 kOhm and
+       4 pF) by 6.3 mV through the sixteen column loads, VBP followed through its stack
+       by 4 mV over the next 5 us, and the amplifier's top sources moved the output
+       common mode with it. A wider VCMS follower pair (1.98 %) and the second cut's top
+       sources (1.95 %) did not help.
+     - VBN without its filter, as in the second cut: saturation 0.42 % at ss_cold,
+       readout 0.26 to 0.46 %. Noise at ff_hot is 350.4 uV either way, because the
+       quarter-current load takes little of VBN's noise to the column.
+   * - startup
+     - 3.17 % at ss_cold from the high rail (4.54 % once VBN was unfiltered), with
+       the output common mode 167 mV under VCM at the first sample. The low-rail start
+       read 0.80 %.
+     - With the CMFB charge at the high rail the refresh plates sat at 1.3 to 2.3 V.
+       The nfet switches to VBCM and to the CMFB node then had their source near 0.9 V
+       or higher and stayed off at ss and 0 C, so the first refreshes moved no charge,
+       and the CMFB node came down only from 9 us on.
+     - The four bottom-plate switches are transmission gates, with the phase inverters
+       in the cmfb block: 0.082 % at ss_cold, 0.25 % at tt and 0.48 % at ff_hot. The
+       model bench at ss_cold went from 3.07 mV (row missed) to 1.90 mV with it.
+   * - saturation (column move)
+     - With the judged columns alone able to refuse a run, the saturation bench at
+       ff_hot still refused one: a 0.9 full-scale column moved 12.3 mV after SHS_TOP
+       opened, and the error read 0.90 %.
+     - With three unit sources the follower slewed the 6.5 pC of a saturated row for
+       most of the light, and VCMS was still 47 mV low when the signal plates left it.
+       Its recovery and the plates' step onto the bus pushed the lit columns.
+     - Five unit sources (1.82 uW at tt, against 1.09 uW with three): VCMS 33 mV low at
+       the edge, the column moves 9.92 mV and the error reads 0.80 %. Four units left
+       10.75 mV. The 0.7 % target of the cut is missed at ff_hot.
