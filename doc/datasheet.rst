@@ -21,9 +21,10 @@ Conditions
 
 Every figure below names the run that made it and whether it comes from the model, the
 schematic or the extracted layout. Unless a table says otherwise, figures come from
-`signoff run signoff/nipcast.toml` in the CI run of this revision, at transistor level,
+``signoff sim`` runs of each bench at its corners on this revision, at transistor level,
 with sc_array extracted from its layout (Magic, wiring capacitance only) and every other
-block simulated from its schematic with estimated wire loads.
+block simulated from its schematic with estimated wire loads. ``signoff run`` was not
+made on this revision for this page.
 
 .. list-table::
    :header-rows: 1
@@ -64,76 +65,82 @@ Key parameters
      - Source
    * - Readout error, worst in-scale column (% of 600 mV)
      - 1.0 max
-     - 0.567
-     - 0.587
-     - 0.627
+     - 0.285
+     - 0.254
+     - 0.471
      - readout, extracted
    * - Gain (V/V)
      - 1.92 to 2.08
-     - 1.9982
-     - 1.9977
-     - 1.9977
+     - 2.0013
+     - 2.0013
+     - 2.0001
      - readout, extracted
    * - Nonlinearity, 0 to 300 mV (% of 600 mV)
      - 0.5 max
-     - 0.056
-     - 0.063
-     - 0.071
+     - 0.037
+     - 0.053
+     - 0.057
      - readout, extracted
    * - Dark column FPN, worst of 5 mismatch samples (mV rms at the column)
      - 1.5 max
-     - 0.107
+     - 0.098
      -
      -
      - dark, extracted
    * - Readout noise at 70 C (uV rms at the column)
      - 600 max, 400 stretch
-     - 403
-     - 365
-     - 437
+     - 321
+     - 294
+     - 350
      - noise, extracted (estimate)
-   * - Average power at 200 kpixel/s, analog (uW)
+   * - Average power at 200 kpixel/s, slice with its logic (uW)
      - 35 max, 20 stretch
-     - 27.13
+     - 21.35
      -
      -
-     - readout, extracted
-   * - Average power with the sequencer logic (uW)
-     - 35 max
-     - 33.89
-     -
-     -
-     - readout and flow
+     - power, extracted array and routed sequencer
    * - Model against transistors, rms over one row (mV)
      - 3.0 max
-     - 0.961
-     - 1.028
-     - 0.973
-     - model bench
+     - 1.032
+     - 1.898
+     - 0.304
+     - model bench, extracted
    * - Start-up error, CMFB charge at either rail (%)
      - 1.0 max
-     - 0.540
-     - 0.592
-     - 0.598
+     - 0.255
+     - 0.055
+     - 0.485
      - startup, extracted
+   * - Four full-scale columns among 12 saturated ones (%)
+     - 1.0 max
+     - 0.544
+     - 0.264
+     - 0.803
+     - saturation, extracted
    * - Settling, distance from final value at the sampling edge (mV)
      - 1.0 max
      -
-     - 0.006
+     - 0.0075
      -
      - settling, extracted
    * - Phase margin, differential / CMFB (deg)
      - 55 min
-     - 89.7 / 86.0
-     - 90.6 / 86.4
-     - 89.3 / 85.3
+     - 89.1 / 86.1
+     - 90.0 / 86.3
+     - 88.7 / 85.9
      - stability, extracted
    * - Image lag, dark frame after a full-scale one (% of 600 mV)
      - none
-     - 26.4
-     - 16.9
-     - 50.9
+     - 27.2
+     - 17.8
+     - 53.2
      - image-lag, schematic
+
+The power stretch row is missed. So are these targets of the third cut: 17.8 uW for
+the slice, 2.8 uW for the sequencer (4.333 uW), 0.7 % for the saturation error at ff_hot,
+0.58 us for the reset loop's time constant, and 0.1 mV for VCM and VCMS at the SHS_TOP
+edge after the follower's start at one corner crossing (see Power, FPN and offset, and
+Sequencer below). They stand in signoff/pending.
 
 Interface
 ---------
@@ -161,7 +168,8 @@ Interface
    * - RST_N
      - input
      - digital
-     - asynchronous reset, active low
+     - reset, active low, asserted asynchronously and released through a two-register
+       synchroniser
    * - HOLD
      - input
      - digital
@@ -176,24 +184,41 @@ Interface
      - analog
      - differential output, 2 (Vrst - Vsig), common mode at VCM (7/16 of the supply);
        valid at the falling edge of XFER[k], the end of clock 18 of slot 4 + k
+   * - SMP
+     - output
+     - digital
+     - next-stage sampling switch, high while each output's 0.5 pF is connected
+   * - SMP_RST
+     - output
+     - digital
+     - next-stage load reset, high while the two 0.5 pF capacitors are joined
 
-The outputs are specified into 0.5 pF each (the next stage's sampling capacitors).
+The outputs are specified into 0.5 pF each, the sampling capacitors of the next stage,
+switched by SMP and SMP_RST. Every slice bench holds that load with kit switches
+(transmission gates of nfet 1/0.15 and pfet 2/0.15) driven from a supply of their own.
 
 Timing
 ------
 
 A line is 20 slots of 5 us (400 clocks at 4 MHz). Slots 0 to 3 sample the row and slots
 4 to 19 transfer columns 0 to 15, so a pixel is read every 5 us and a row every 100 us.
-After RST_N rises the sequencer waits 32 clocks, flushes the array (all four rows reset
-for 1 us, then the plates charged with row 0 selected), and reads rows 0 to 3 in turn.
+RST_N is released through two registers, which advance only on edges that sample HOLD
+low. The count starts at clock 2 of the wake time, so every output keeps its clock from
+the rise of RST_N. After RST_N rises the sequencer waits 32 clocks, flushes the array
+(all four rows reset for 1 us, then the plates charged with row 0 selected), and reads
+rows 0 to 3 in turn.
 
 .. list-table::
    :header-rows: 1
 
    * - Line event
      - Time (us)
+   * - VCMS_EN on, last clock of the line before, after column 15's sampling edge
+     - -0.25
    * - ROW_SEL and LOAD_EN on, SHS_TOP, SHR_TOP and SHS close
      - 0
+   * - CMFB held in phase b
+     - 2.0 to 14.25
    * - SHS_TOP opens, SHS_BUS closes
      - 2.75, 3.0
    * - SHS_BUS opens (signal sampled), then SHS
@@ -216,16 +241,24 @@ for 1 us, then the plates charged with row 0 selected), and reads rows 0 to 3 in
      - Clocks
    * - FB open
      - 0
+   * - SMP high (load connected)
+     - middle of 0 to end of 18
    * - AMP_RST, CFR and CMFB phase b (Cf stores the offset)
      - 1 to 3
    * - non-overlap
      - 4
    * - XFER[k], FB and CMFB phase a (transfer)
      - 5 to 18
-   * - output sampling edge (XFER[k] opens)
+   * - output sampling edge (XFER[k] and SMP open)
      - end of 18
    * - FB closed, output held
      - 19
+   * - SMP_RST high (load capacitors joined)
+     - second half of 19
+
+SMP and SMP_RST are each a gate of one rising-edge and one falling-edge register, so a
+half clock separates them at either end. The load is also reset in clock 19 of slot 3,
+before column 0, and stays connected through the flush and the row sampling.
 
 Transfer and error
 ------------------
@@ -233,18 +266,19 @@ Transfer and error
 The readout bench reads row 0 at sixteen levels from dark to just above 300 mV (column 8
 is driven over range and is not judged) and then row 1 at uniform full scale. Gain and
 nonlinearity are a straight-line fit of the output against 2 (Vrst - Vsig) over the
-in-scale columns. The plots come from the readout tables of the CI run (``make plots``).
+in-scale columns. The bench light runs from 0.25 to 1.7 us into each line and stops on the
+photodiode. The plots come from the readout tables of this revision's runs
+(doc/plot_readout.py).
 
 .. image:: readout_transfer.png
 
 .. image:: readout_error.png
 
-Every row reads slightly low at the output, 1.6 to 3.0 mV in the readout runs and 1.4 to
-3.2 mV on the five dark samples, and the end columns 0 and 15 are the worst. In the model
-bench's row the transistors read 2.4 to 3.6 mV low, and the readout model puts 1.5 to
-2.4 mV of it on the couplings of the drawn array (XFER[k] into the buses is the largest,
--0.8 to -1.2 mV). Of the rest it names more bottom-switch charge in the slice than in its
-block simulation and the drift of the column lines during the transfer (doc/model.rst).
+The row offsets of the readout bench lie between -2.5 and +0.2 mV at the output, largest
+in row 0 at ff_hot, which reads 0.39 to 0.47 % low on every column. The worst column is
+column 8 of row 1 at tt and ss_cold (0.285 and 0.254 %) and column 15 of row 0 at
+ff_hot (-0.471 %). Column 15 of row 1, read at full scale while the VCMS follower turns on
+for the next line, reads 0.156 / 0.129 / 0.085 %.
 
 .. image:: readout_waveform.png
 
@@ -252,82 +286,87 @@ Noise
 -----
 
 The noise is referred to the column line and taken at 70 C, where it is largest. ngspice
-has no periodic noise analysis, so both columns below are estimates: the noise bench
-runs .noise with the switches held in each phase and adds the charge that the opening
-switches freeze, and the model adds its terms as independent ones (doc/model.rst). The
-model rows are ``make model-noise`` on the parameter files that the model bench wrote in
-the CI run, and the noise bench rows come from the same CI run.
+has no periodic noise analysis, so both parts below are estimates. The noise bench runs
+.noise on the slice with the switches held in each phase, with the next-stage load
+connected in the column reset, and adds the charge that the opening switches freeze. The
+model adds its terms as independent ones (doc/model.rst).
 
-.. list-table::
+.. list-table:: Noise bench, per phase (uV rms at the column)
    :header-rows: 1
-   :widths: 34 12 12 12 30
+   :widths: 40 12 12 12
 
-   * - Contribution (uV rms)
+   * - Phase
      - tt
      - ss_cold
      - ff_hot
-     - Source
+   * - sampling (both samples, pixel, load, bias, kT/C)
+     - 195
+     - 179
+     - 209
+   * - transfer
+     - 195
+     - 180
+     - 212
+   * - column reset
+     - 165
+     - 148
+     - 185
+   * - total (limit 600, stretch 400)
+     - 321
+     - 294
+     - 350
+
+The reset gain (Cf + Cp)/Cf of the bench is 1.78 / 1.69 / 1.89. The bench lists the three
+largest devices of each phase. The pixel follower leads the sampling phase with 44 to
+47 %, followed by units of the column load's stack at about 5 % each (at ss_cold the
+SHS_BUS switch of column 0 comes second with 9 %). In the transfer the two input devices
+and one folding sink unit take about 9 to 10 % each, and in the column reset the two
+AMP_RST devices and the CFR switch of the extracted array take 7 to 12 % each.
+
+.. list-table:: Readout model, per contribution (uV rms at the column)
+   :header-rows: 1
+   :widths: 40 12 12 12
+
+   * - Contribution
+     - tt
+     - ss_cold
+     - ff_hot
    * - kT/C of Csig and Crst
      - 135
      - 127
      - 144
-     - model
    * - pixel follower and column load, sampled twice
-     - 262
-     - 250
-     - 275
-     - model (.noise of pixel3t and column_load)
+     - 185
+     - 175
+     - 197
    * - OTA thermal in the transfer
-     - 192
-     - 184
-     - 204
-     - model
-   * - OTA 1/f in the transfer
-     - 29
-     - 28
-     - 30
-     - model
-   * - amplifier reset
      - 157
-     - 148
-     - 169
-     - model
+     - 151
+     - 168
+   * - OTA 1/f in the transfer
+     - 20
+     - 20
+     - 21
+   * - amplifier reset
+     - 146
+     - 136
+     - 158
    * - Cf far plates at CFR
      - 92
      - 87
      - 98
-     - model
    * - total
-     - 397
-     - 378
-     - 421
-     - model
-   * - sampling phase (both samples, pixel, load, kT/C)
-     - 261
-     - 233
-     - 279
-     - noise bench
-   * - transfer phase
-     - 241
-     - 224
-     - 260
-     - noise bench
-   * - column reset
-     - 191
-     - 171
-     - 213
-     - noise bench
-   * - total (limit 600, stretch 400)
-     - 403
-     - 365
-     - 437
-     - noise bench
+     - 328
+     - 310
+     - 350
 
-The model and the bench agree within 16 uV. Both meet the 600 uV limit at every corner.
-The 400 uV stretch row is met at ss_cold and missed at tt and ff_hot by the bench, and
-missed at ff_hot alone by the model. The pixel follower and its column load are the
-largest term, ahead of the OTA in the transfer. The bench also holds the common-mode noise
-that the amplifier in reset puts on the buses, which the model leaves out.
+The model rows are ``make model-noise`` on the parameter files that this revision's
+model bench runs wrote (model, block simulations on the schematics and capacitances of
+the extracted array). The model and the bench agree within 16 uV, and both meet the
+limit and the stretch row at every corner. The pixel follower and its load remain the
+largest term, now ahead of the OTA in the transfer by about 30 uV. The bench also holds
+the common-mode noise that the amplifier in reset puts on the buses and the bias noise,
+which the model leaves out.
 
 .. image:: noise_contributions.png
 
@@ -335,43 +374,73 @@ FPN and offset
 --------------
 
 Column FPN rests on capacitor ratios and switch charge. The rows fpn and dark_error judge
-one dark line on five mismatch samples at tt in every CI run, and ``make fpn-samples``
-runs the same line on 30 samples with fixed seeds (extracted array, run of this revision).
-FPN is the rms over the 16 columns at the column line. The row offset is the mean output
-error of the line, and the worst error is in % of full scale.
+one dark line on five mismatch samples at tt (dark bench, extracted array), and ``make
+fpn-samples`` runs the same line on 30 samples with fixed seeds. FPN is the rms over the
+16 columns at the column line. The row offset is the mean output error of the line, and
+the worst error is in % of full scale.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
-     - 5 samples (CI), worst
-     - 30 samples, mean
-     - 30 samples, sigma
-     - 30 samples, worst
+     - 5 samples, least
+     - 5 samples, greatest
+     - 5 samples, sigma
    * - dark FPN (mV rms)
      - 1.5
-     - 0.107
-     - 0.080
-     - 0.017
-     - 0.117
+     - 0.072
+     - 0.098
+     - 0.010
    * - row offset at the output (mV)
      -
-     -
-     - -2.47
-     - 0.63
-     - -3.74
+     - -1.96
+     - 0.26
+     - 0.94
    * - worst column error of the dark line (%)
      - 1.0
-     - 0.527
-     - 0.459
-     - 0.101
-     - 0.669
+     - 0.058
+     - 0.361
+     - 0.126
 
-The FPN stays below a twelfth of its limit on every sample. The row offset is common to the 16
-columns, so it is no column FPN. It stays within the 1 % readout limit (6 mV at the
-output) on every sample, with 0.33 % of full scale left on the worst. The amplifier
-offset itself is stored by the offset-compensated reset and leaves only Vos/A0.
+The FPN stays below a fifteenth of its limit on every sample. The row offset is common to
+the 16 columns, so it is no column FPN, and it stays well within the 1 % readout limit
+(6 mV at the output).
+
+The amplifier offset itself is stored by the offset-compensated reset and leaves only
+Vos/A0. What the stored offset depends on is the bus settling in the 3 us bus window: the
+VCMS-to-bus step differs between BUSP and BUSN by the offset, and a residue of that step
+reaches every column of the row. The reset_loop block bench (schematic, run with a
+3-sigma offset of 9 mV, ``ngspice -D amp_offset=0.009 -b benches/blocks/reset_loop.sp``
+with each corner's models) gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 12 12 12
+
+   * - Figure
+     - Target
+     - tt
+     - ss_cold
+     - ff_hot
+   * - BUSP - BUSN residue at the SHS_BUS edge (mV)
+     - 0.05 max
+     - 0.021
+     - 0.026
+     - 0.011
+   * - time constant of BUSP - BUSN (us)
+     - 0.58 max
+     - 0.61
+     - 0.70
+     - 0.59
+
+The residue is met at every corner, and the time constant is missed at every corner.
+The step lands on BUSP alone, so the difference settles partly through the common-mode
+loop, which is slower with folding sinks no stronger than the input pair. The tail
+therefore keeps its 2.19 uA. VCM and VCMS at the SHS_TOP edge, after the follower starts
+one clock ahead of the line, lie within 0.1 mV of a follower started 15 us ahead at
+every corner crossing but ff, 70 C, 1.9 V with rc high, where they are 0.10 and 0.22 mV
+off (vcms_step block bench, ``make crossings`` on this revision, doc/crossings.rst).
 
 Gain
 ----
@@ -389,69 +458,110 @@ Gain
      - 2.0015
      - 2.0013
      - 2.0017
-     - array_ratio, extracted
+     - array_ratio, extracted, CI run of the second cut (layout unchanged)
    * - Crst/Cf, extracted, mean of the 16 columns
      - 2.0049
      - 2.0043
      - 2.0056
-     - array_ratio, extracted
+     - array_ratio, as above
    * - OTA DC gain A0 (dB)
+     - 77.0
+     - 77.1
      - 76.9
-     - 76.7
-     - 76.0
-     - model bench in the CI run, OTA block simulation
+     - model bench, OTA block simulation (schematic)
    * - finite gain, 1/(1 + N/A0) with N = (Cf + Cs + Cpb)/Cf (%)
      - -0.051
-     - -0.051
-     - -0.058
-     - model, parameter files of the CI run
+     - -0.049
+     - -0.053
+     - model, parameter files of this revision
    * - gain of the model, 64 uniform rows, over the 16 columns
      - 1.9981 to 1.9982
      - 1.9980 to 1.9982
-     - 1.9980 to 1.9981
-     - model, parameter files of the CI run
+     - 1.9981 to 1.9983
+     - model (``make model-transfer``), parameter files of this revision
    * - measured gain
-     - 1.9982
-     - 1.9977
-     - 1.9977
+     - 2.0013
+     - 2.0013
+     - 2.0001
      - readout, extracted
 
 The drawn ratios lie above 2, Csig/Cf by 0.07 to 0.09 % and Crst/Cf by 0.22 to 0.28 %, and
-the gain on the difference follows about their mean, 0.14 to 0.18 % above 2. The measured
-gain lies 0.09 to 0.12 % below 2: the finite gain takes about 0.05 %, and the plate and
-bus couplings of the array take the remaining 0.2 to 0.25 %. The model's gain matches
-the measured one within 0.0005, against a limit of 4 % either side of 2.
+the gain on the difference follows about their mean, 0.14 to 0.18 % above 2, less the
+finite gain of about 0.05 %. The measured gain lies 0.01 to 0.07 % above 2. The model's
+gain lies 0.0018 to 0.0033 below the measured one, against a limit of 4 % either side of
+2.
 
 Power
 -----
 
 Average power is the supply energy of a whole 100 us line divided by the 80 us of its 16
-pixels (200 kpixel/s), so every continuous current counts 1.25 times. The readout bench
-measures the analog slice with its kit switch drivers at tt, 1.8 V and 27 C. The sequencer
-logic runs in Icarus there, so its power comes from the flow (report_power at
-tt_025C_1v80 on the routed netlist, with the activity of one frame of the gate-level
-netlist).
+pixels (200 kpixel/s), so every continuous current counts 1.25 times. The power bench
+runs one dark line of the whole slice at tt, 1.8 V and 27 C with each block's supply
+probed (extracted array, other blocks from their schematics). It takes the sequencer's
+power from its routed netlist as the flow bench does (report_power at tt_025C_1v80, with
+the activity of one gate-level frame) and counts it 1.25 times as well.
 
 .. list-table::
    :header-rows: 1
+   :widths: 40 12 12 14
 
    * - Part
      - uW
-     - Source
-   * - analog slice with switch drivers
-     - 27.13
-     - readout bench, extracted array
-   * - sequencer logic at 4 MHz, 5.405 uW continuous, times 1.25
-     - 6.76
-     - flow, routed netlist
-   * - total (limit 35, stretch 20)
-     - 33.89
+     - Share of the analog part (%)
+     - Third cut target (uW)
+   * - OTA
+     - 7.251
+     - 45.5
+     - 7.0
+   * - bias
+     - 3.094
+     - 19.4
+     - 4.5 with IREF
+   * - reference current and rest
+     - 2.275
+     - 14.3
      -
+   * - VCMS follower
+     - 1.815
+     - 11.4
+     - 1.1
+   * - pixels and column loads
+     - 1.335
+     - 8.4
+     - 1.6
+   * - switch drivers
+     - 0.166
+     - 1.0
+     - 0.1
+   * - cmfb
+     - 0.002
+     - 0.0
+     -
+   * - sc_array
+     - 0.000
+     - 0.0
+     -
+   * - analog slice
+     - 15.937
+     - 100
+     -
+   * - sequencer logic, 4.333 uW at 4 MHz times 1.25
+     - 5.416
+     -
+     - 3.5
+   * - total (limit 35, stretch 20)
+     - 21.354
+     -
+     - 17.8
 
-The total meets the 35 uW limit and misses the 20 uW stretch row, which the analog part
-alone misses. The logic's registers sit behind four clock gates, each enabled only when a
-register of its bank will change, and its clock tree is built of three clkbuf_1. Without
-them the logic took 19.96 uW and the total would have been 52 uW (doc/failures.rst).
+The total meets the 35 uW limit and misses both the 20 uW stretch row and the third
+cut's 17.8 uW. The bias with IREF takes 5.37 uW against 4.5 uW, because the VCM divider
+stays at twice the second cut's resistance for the start-up from the high rail. The VCMS
+follower takes 1.82 uW against 1.1 uW with its tail of five units. The sequencer takes
+4.333 uW against 2.8 uW, because its free-running low tick, the four clock gates and the
+clock port net take power at every clock (doc/failures.rst). The readout bench's own
+figure for the analog slice, over its line 0, is 15.90 / 14.57 / 17.19 uW at
+tt / ss_cold / ff_hot.
 
 Image lag
 ---------
@@ -459,10 +569,11 @@ Image lag
 The pixel resets softly: the reset transistor's gate goes to the supply, so the photodiode
 approaches VDD - Vth in subthreshold and never settles within the 1 us pulse. A pixel that
 starts its reset from far below ends lower than one that was already near its reset level.
-``make image-lag`` runs one pixel with its column load and capacitor array (schematic,
-block bench benches/blocks/image_lag.sp, run of this revision) through two frames of the same row, 400 us
-apart, once dark in both and once lit to full scale in the first frame. Column levels are
-read 10 ns ahead of the sampling edges.
+``make image-lag`` runs one pixel with its column load, the capacitor array, the amplifier,
+the CMFB, the VCMS follower and the bias block (schematic, block bench
+benches/blocks/image_lag.sp, run on this revision) through two frames of the same row,
+400 us apart, once dark in both and once lit to full scale in the first frame. Column
+levels are read 10 ns ahead of the sampling edges.
 
 .. list-table::
    :header-rows: 1
@@ -473,41 +584,41 @@ read 10 ns ahead of the sampling edges.
      - ss_cold
      - ff_hot
    * - full-scale frame, column difference read
-     - 296.7
-     - 277.2
-     - 317.5
+     - 285.3
+     - 268.6
+     - 303.2
    * - reset level after full scale, below the one after dark
-     - 119.5
-     - 74.3
-     - 182.8
+     - 127.3
+     - 80.4
+     - 194.4
    * - the same at the photodiode
-     - 136.3
-     - 85.8
-     - 208.4
-   * - next frame, dark, difference read after a dark frame
-     - 13.1
-     - 16.2
-     - 59.7
-   * - next frame, dark, difference read after a full-scale frame
+     - 144.6
      - 92.3
-     - 66.9
-     - 212.4
+     - 219.8
+   * - next frame, dark, difference read after a dark frame
+     - 10.7
+     - 13.8
+     - 53.2
+   * - next frame, dark, difference read after a full-scale frame
+     - 92.2
+     - 67.1
+     - 212.6
    * - ghost in the next frame, at the output
-     - 158.3
-     - 101.4
-     - 305.5
+     - 163.0
+     - 106.7
+     - 318.9
    * - ghost in the next frame, % of 600 mV
-     - 26.4
-     - 16.9
-     - 50.9
+     - 27.2
+     - 17.8
+     - 53.2
 
-The reset level after a full-scale pixel lies 74 to 183 mV below the one after a dark
-pixel, about 120 mV at tt. Because the signal is sampled before the reset, delta double
+The reset level after a full-scale pixel lies 80 to 194 mV below the one after a dark
+pixel, about 127 mV at tt. Because the signal is sampled before the reset, delta double
 sampling takes the difference to the new, lower reset level, so a full-scale pixel reads
 its drop less this lag. In the next frame the pixel integrates from the low level and the
 following soft reset lifts it back, so a dark frame after a full-scale one reads a ghost
-of 17 to 51 % of full scale, and decays over the frames after it. A pixel that stays dark
-also reads a difference of its own in the next frame (13 mV at tt, 60 mV at ff_hot), from
+of 18 to 53 % of full scale, and decays over the frames after it. A pixel that stays dark
+also reads a difference of its own in the next frame (11 mV at tt, 53 mV at ff_hot), from
 its reset level creeping up at each soft reset and from the photodiode's leakage at 70 C.
 The slice does not correct either. A hard reset (the reset gate driven above the
 supply) or a flushed reset (the reset drain taken low before the soft reset) removes most
@@ -519,10 +630,10 @@ Readout model
 The Python model (model/nipcast, doc/model.rst) predicts OUTP - OUTN of every column from
 its two sampled column levels and one parameter file, which the model bench writes from
 block simulations at the same corner and from the capacitances of the extracted array.
-Against one transistor row at seeded levels it agrees within 0.961 / 1.028 /
-0.973 mV rms at tt / ss_cold / ff_hot (limit 3.0 mV). It reads every column 0.75 to
-1.41 mV higher than the transistors. ``make model-transfer`` and ``make model-noise`` print
-the longer records from its parameter files.
+Against one transistor row at seeded levels it agrees within 1.032 / 1.898 / 0.304 mV rms
+at tt / ss_cold / ff_hot (limit 3.0 mV, model bench of this revision). It reads every
+column 0.05 to 2.3 mV lower than the transistors. ``make model-transfer`` and ``make
+model-noise`` print the longer records from its parameter files.
 
 Sequencer
 ---------
@@ -531,7 +642,8 @@ The sequencer is synthesised to sky130_fd_sc_hd and placed and routed by the sto
 OpenROAD-flow-scripts flow (``make flow``). The flow repairs timing at ss_100C_1v60 and
 ff_n40C_1v95, beyond the slice's own 1.7 to 1.9 V and 0 to 70 C, and the routed layout is
 extracted again and timed with one corner loaded at a time, a 250 ns clock and a 5 %
-derate, early and late. The figures come from the flow bench of the CI run.
+derate, early and late. The figures come from ``signoff sim`` of the flow bench on the
+RTL of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -540,44 +652,55 @@ derate, early and late. The figures come from the flow bench of the CI run.
      - Value
      - Limit
    * - setup slack, slow corner (ns)
-     - 121.436
+     - 73.424
      - 0 min
    * - hold slack, slow corner (ns)
-     - 0.371
+     - 0.472
      - 0 min
    * - setup slack, fast corner (ns)
-     - 123.468
+     - 74.340
      - 0 min
    * - hold slack, fast corner (ns)
-     - 0.157
+     - 0.113
      - 0 min
    * - routing violations
      - 0
      - 0 max
    * - power at 4 MHz, tt_025C_1v80 (uW)
-     - 5.405
-     -
-   * - standard cells (without fill, tap and decap), of which registers
-     - 463, 52 and 4 clock gates
+     - 4.333
+     - 2.8 target, missed
+   * - standard cells without fill and tap cells
+     - 300, of which 34 registers and 4 clock gates
      -
    * - die
-     - 102.9 by 102.9 um
+     - 85.2 by 85.2 um
      -
+
+The windows are decoded from one register a bank, each bank is clocked through the kit's
+integrated clock gate only after the events that can change it, the two low tick bits
+count in a Johnson code, and the clock port drives the four gates without a tree. Of the
+4.06 uW in the power report, registers take 1.60 uW, combinational cells 1.61 uW and the
+clock gates 0.85 uW, and the clock port net adds about 0.28 uW that the report gives to no
+cell.
 
 The self-checking testbench runs the RTL in Icarus through a whole frame (wake, flush,
 four rows of sixteen columns), a reset during a transfer and one more frame, compares
-every output at every clock with a reference model of the timing tables, and checks the
-non-overlap, plate-order and HOLD rules on their own. It counted 0 failures over
-4093 clocks, and the reset test found 0 unknown output bits.
+every output at every clock, SMP and SMP_RST in both halves of it, with a reference model
+of the timing tables, and checks the non-overlap, plate-order and HOLD rules on their
+own. It counted 0 failures over 4093 clocks, and the reset test, which releases RST_N at
+nine offsets in the clock with and without HOLD, found 0 unknown output bits in 3755
+samples (``signoff sim`` of the sequencer bench). Every slice bench also compares each
+sequencer edge of its run with a standalone Icarus run of the RTL (model/nipcast/edges.py)
+and refuses the run on a difference.
 
 Layout
 ------
 
 sc_array is drawn (``make layout``) and passes DRC and LVS in ``signoff run
-signoff/sc_array.toml``. It is 195.5 by 134 um. Each column cell holds Csig and Crst as
-four 7.7 um units each in the order S R R S S R R S, so both have their centroid at the
-middle, and the Cf column and a ring of dummy units sit at the ends. The spread of Csig/Cf
-and Crst/Cf over the 16 columns is 0.043 / 0.038 / 0.050 % at tt /
-ss_cold / ff_hot (limit 0.1 %).
+signoff/sc_array.toml`` (CI run of the second cut, layout unchanged since). It is 195.5 by
+134 um. Each column cell holds Csig and Crst as four 7.7 um units each in the order S R R
+S S R R S, so both have their centroid at the middle, and the Cf column and a ring of
+dummy units sit at the ends. The spread of Csig/Cf and Crst/Cf over the 16 columns is
+0.043 / 0.038 / 0.050 % at tt / ss_cold / ff_hot (limit 0.1 %).
 
 .. image:: sc_array_layout.png
