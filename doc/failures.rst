@@ -753,3 +753,17 @@ the extracted array.
      - Five unit sources (1.82 uW at tt, against 1.09 uW with three): VCMS 33 mV low at
        the edge, the column moves 9.92 mV and the error reads 0.80 %. Four units left
        10.75 mV. The 0.7 % target of the cut is missed at ff_hot.
+   * - power_stretch (20 uW)
+     - The whole slice takes 21.35 uW at tt (power bench: 15.94 uW analog, 5.42 uW of
+       logic counted 1.25 times), against the stretch row and the cut's 17.8 uW
+       target. The second cut took 32.86 uW by the same bench.
+     - Three attempts. First, the analog cuts of the parts above brought the analog
+       slice from 26.14 to 15.2 uW, but the bias keeps its VCM divider at twice the
+       second cut's resistance (1.4 uW) for the start-up, the amplifier takes 7.25 uW
+       and the follower grew to five units (1.82 uW) for the saturated row. Second, the
+       sequencer went from 5.37 to 4.33 uW (its own rows above), against 2.8 uW. Third,
+       the VCM divider at four times the second cut's resistance, now that the cmfb
+       starts from either rail: start-up 0.43 / 0.33 / 0.59 % at tt / ss_cold /
+       ff_hot, but the saturation bench at ff_hot refused its run (a judged column
+       moved 10.03 mV), and it would have saved only 0.7 uW.
+     - Not met. The row stands in signoff/pending with its best figure, 21.35 uW.
