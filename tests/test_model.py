@@ -47,8 +47,8 @@ def test_sampling_ktc_of_two_capacitors():
 
 
 def test_ideal_gain_is_the_capacitor_ratio():
-    assert readout.ideal_gain(0.5e-12, 0.25e-12) == pytest.approx(2.0)
-    assert readout.ideal_gain(0.5e-12, 0.3125e-12) == pytest.approx(1.6)
+    assert readout.ideal_gain(0.5e-12, 0.25e-12) == pytest.approx(2.0, rel=1e-9)
+    assert readout.ideal_gain(0.5e-12, 0.3125e-12) == pytest.approx(1.6, rel=1e-9)
 
 
 def test_four_units_over_two_give_a_gain_of_two():
@@ -72,7 +72,7 @@ def test_finite_gain_of_the_loop():
     # Cf 0.25 pF, Cs 0.5 pF, bus 0.15 pF: 1 / beta = 3.6
     model = readout.Readout(values)
     assert uniform_row(model, 0.1)[0] == pytest.approx(0.2 / (1 + 3.6 / 1000), rel=1e-9)
-    assert readout.finite_gain(2.0, 0.25, 1000) == pytest.approx(2 / 1.004)
+    assert readout.finite_gain(2.0, 0.25, 1000) == pytest.approx(2 / 1.004, rel=1e-9)
 
 
 def test_swapped_samples_flip_the_output():
@@ -123,7 +123,7 @@ def test_worst_column_of_the_transfer(column):
     differences = [0.1, 0.2, 0.3]
     found = model_records.transfer_figures(gain_error_model(column), differences, 0.7)
     assert found["worst_column"] == column
-    assert found["worst_difference_v"] == pytest.approx(0.3)
+    assert found["worst_difference_v"] == pytest.approx(0.3, rel=1e-9)
     # the crowbar puts the two capacitors in series, so the column's gain is 2 x 2.02 / 2.01
     assert found["max_error_pct"] == pytest.approx(100 * (2.02 / 2.01 - 1), rel=1e-6)
 
@@ -183,7 +183,7 @@ def test_records_refuse_a_garbled_file():
 
 def test_couplings_of_the_array_are_summed_per_pair():
     found = parameters.netlist_couplings(os.path.join(CASES, "sc_array_couplings.spice"))
-    assert found == [["BUSN", "BUSP", pytest.approx(26.5e-15)], ["BUSP", "far_p", pytest.approx(12e-15)]]
+    assert found == [["BUSN", "BUSP", pytest.approx(26.5e-15, rel=1e-9)], ["BUSP", "far_p", pytest.approx(12e-15, rel=1e-9)]]
 
 
 def test_netlist_without_the_array_fails(tmp_path):
@@ -196,7 +196,7 @@ def test_netlist_without_the_array_fails(tmp_path):
 def test_noise_density_splits_into_white_and_flicker():
     white, flicker = 1e-14, 2e-10
     found = {"density_1k": (white + flicker / 1e3) ** 0.5, "density_1meg": (white + flicker / 1e6) ** 0.5}
-    assert model_bench.split_density(found) == pytest.approx((white, flicker))
+    assert model_bench.split_density(found) == pytest.approx((white, flicker), rel=1e-9)
 
 
 def test_model_bench_reads_only_numbers(tmp_path):
