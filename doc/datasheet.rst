@@ -384,28 +384,34 @@ the worst error is in % of full scale.
 
    * - Figure
      - Limit
-     - 5 samples, least
-     - 5 samples, greatest
-     - 5 samples, sigma
+     - 5 samples, worst
+     - 30 samples, mean
+     - 30 samples, sigma
+     - 30 samples, worst
    * - dark FPN (mV rms)
      - 1.5
-     - 0.072
      - 0.098
-     - 0.010
+     - 0.082
+     - 0.013
+     - 0.108
    * - row offset at the output (mV)
      -
      - -1.96
-     - 0.26
-     - 0.94
+     - -1.00
+     - 0.81
+     - -2.21
    * - worst column error of the dark line (%)
      - 1.0
-     - 0.058
      - 0.361
-     - 0.126
+     - 0.227
+     - 0.113
+     - 0.401
 
-The FPN stays below a fifteenth of its limit on every sample. The row offset is common to
-the 16 columns, so it is no column FPN, and it stays well within the 1 % readout limit
-(6 mV at the output).
+The 5 samples are the dark bench's own (rows fpn and dark_error), and the 30 come from
+``make fpn-samples`` on this revision. The FPN stays below a thirteenth of its limit on
+every sample. The row offset is common to the 16 columns, so it is no column FPN, and it
+stays within the 1 % readout limit (6 mV at the output) on every sample. The worst
+column of the worst sample reads 0.40 % of full scale.
 
 The amplifier offset itself is stored by the offset-compensated reset and leaves only
 Vos/A0. What the stored offset depends on is the bus settling in the 3 us bus window: the
