@@ -138,7 +138,7 @@ Key parameters
 
 The power stretch row is missed. So are these targets of the third cut: 17.8 uW for
 the slice, 2.8 uW for the sequencer (4.333 uW), 0.7 % for the saturation error at ff_hot,
-0.58 us for the reset loop's time constant, and 0.1 mV for VCM and VCMS at the SHS_TOP
+0.58 us for the reset loop's time constant at ss_cold (0.70 us), and 0.1 mV for VCM and VCMS at the SHS_TOP
 edge after the follower's start at one corner crossing (see Power, FPN and offset, and
 Sequencer below). They stand in signoff/pending.
 
@@ -435,13 +435,13 @@ with each corner's models) gives:
      - 0.026
      - 0.011
    * - time constant of BUSP - BUSN (us)
-     - 0.58 max
+     - 0.58 max at ss_cold
      - 0.61
      - 0.70
      - 0.59
 
-The residue is met at every corner, and the time constant is missed at every corner.
-The step lands on BUSP alone, so the difference settles partly through the common-mode
+The residue is met at every corner. The time constant misses its target, which is set at
+ss_cold, and lies above 0.58 us at tt and ff_hot as well. The step lands on BUSP alone, so the difference settles partly through the common-mode
 loop, which is slower with folding sinks no stronger than the input pair. The tail
 therefore keeps its 2.19 uA. VCM and VCMS at the SHS_TOP edge, after the follower starts
 one clock ahead of the line, lie within 0.1 mV of a follower started 15 us ahead at

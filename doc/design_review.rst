@@ -265,8 +265,9 @@ benches on the schematic.
        about the second cut's gate area on the CMFB node.
      - reset_loop block bench with amp_offset=0.009 at tt / ss_cold / ff_hot:
        BUSP - BUSN residue 0.021 / 0.026 / 0.011 mV (0.05 mV target, met),
-       time constant 0.61 / 0.70 / 0.59 us (0.58 us target, missed, in
-       signoff/pending); row dark_error, 0.361 % worst of 5 samples
+       time constant 0.61 / 0.70 / 0.59 us (0.58 us target at ss_cold,
+       missed, in signoff/pending); row dark_error, 0.361 % worst of 5
+       samples, 0.401 % worst of 30 (``make fpn-samples``)
    * - 19
      - A next-stage load connected only from clock 5 is off when AMP_RST
        opens, so the outputs hold less capacitance in the column reset and its

@@ -91,7 +91,7 @@ missed and stand in `signoff/pending`:
 | Power target of the third cut (uW, tt) | 17.8 | 21.35 | power bench, extracted array |
 | Sequencer power at 4 MHz (uW) | 2.8 target | 4.333 | flow bench, routed sequencer |
 | Saturation error at ff_hot (%) | 0.7 target | 0.803 | saturation bench, extracted array |
-| Reset-loop time constant, tt / ss_cold / ff_hot (us) | 0.58 target | 0.61 / 0.70 / 0.59 | reset_loop block bench, schematic |
+| Reset-loop time constant at ss_cold (us) | 0.58 target | 0.70 (0.61 at tt, 0.59 at ff_hot) | reset_loop block bench, schematic |
 | VCM and VCMS at the SHS_TOP edge after the follower's start, ff, 70 C, 1.9 V, rc high (mV) | 0.1 target | 0.10 and 0.22 | vcms_step block bench, `make crossings`, schematic |
 
 The power row is the power bench's total: the supply energy of one dark line of the whole
