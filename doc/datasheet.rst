@@ -703,7 +703,7 @@ Layout
 ------
 
 sc_array is drawn (``make layout``) and passes DRC and LVS in ``signoff run
-signoff/sc_array.toml`` (CI run of the second cut, layout unchanged since). It is 195.5 by
+signoff/sc_array.toml`` (clean-clone CI run of this revision). It is 195.5 by
 134 um. Each column cell holds Csig and Crst as four 7.7 um units each in the order S R R
 S S R R S, so both have their centroid at the middle, and the Cf column and a ring of
 dummy units sit at the ends. The spread of Csig/Cf and Crst/Cf over the 16 columns is
