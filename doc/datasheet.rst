@@ -464,7 +464,7 @@ Gain
      - 2.0015
      - 2.0013
      - 2.0017
-     - array_ratio, extracted, CI run of the second cut (layout unchanged)
+     - array_ratio, extracted, clean-clone CI run of this revision
    * - Crst/Cf, extracted, mean of the 16 columns
      - 2.0049
      - 2.0043
