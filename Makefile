@@ -41,11 +41,11 @@ image-lag:
 # mismatch runs at typical outside CI, fixed seeds
 readout-samples: $(SEQUENCER) $(ARRAY)
 	signoff sim $(CONFIG) readout --corner tt --samples 5 --out build/readout-samples
-	python3 model/sample_summary.py build/readout-samples readout max_error_pct row0_offset_mv row1_offset_mv row1_columns_judged
+	python3 measure/sample_summary.py build/readout-samples readout max_error_pct row0_offset_mv row1_offset_mv row1_columns_judged
 
 fpn-samples: $(SEQUENCER) $(ARRAY)
 	signoff sim $(CONFIG) dark --corner tt --samples 30 --out build/fpn-samples
-	python3 model/sample_summary.py build/fpn-samples dark fpn_mv offset_mv max_error_pct
+	python3 measure/sample_summary.py build/fpn-samples dark fpn_mv offset_mv max_error_pct
 
 # model records outside CI, from the parameter files of the model bench (the last sign-off
 # run, or make model-bench CORNER=... for one corner)
@@ -55,15 +55,15 @@ model-bench: $(SEQUENCER) $(ARRAY)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 
 model-transfer:
-	python3 model/model_records.py transfer $(MODEL_PARAMETERS)
+	python3 measure/model_records.py transfer $(MODEL_PARAMETERS)
 
 model-noise:
-	python3 model/model_records.py noise $(MODEL_PARAMETERS)
+	python3 measure/model_records.py noise $(MODEL_PARAMETERS)
 
 # datasheet plots from the last sign-off run, needs matplotlib
 plots:
-	python3 doc/plot_readout.py
-	python3 doc/plot_noise.py
+	python3 measure/plot_readout.py
+	python3 measure/plot_noise.py
 
 # layout picture, needs the klayout module
 layout-plot: $(ARRAY)

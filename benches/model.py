@@ -8,13 +8,16 @@ import math
 import os
 import random
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
 
-from nipcast import edges, figures, parameters, readout  # noqa: E402
+import edges  # noqa: E402
+import figures  # noqa: E402
+import ngspice  # noqa: E402
+from nipcast import parameters, readout  # noqa: E402
 from slice_deck import head, std_cells  # noqa: E402
 
 NOISE_TEMP_C = 70
@@ -346,27 +349,10 @@ def write(folder, name, text):
 
 def run_deck(folder, deck):
     """Run one deck and return the figures it echoed as 'name = number'."""
-    log_path = os.path.splitext(deck)[0] + ".log"
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SystemExit(f"ngspice failed on {deck} (exit {result.returncode}), see {log_path}")
-    with open(log_path, errors="replace") as handle:
-        text = handle.read()
-    # a failed measure or a missing vector leaves an empty or stale echo
-    for marker in ("Error", "error:", "no such vector", "failed"):
-        if marker in text:
-            raise SystemExit(f"{deck}: '{marker}' in its log {log_path}")
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SystemExit(f"{log_path}: {match.group(1)} is not a number: {match.group(2)}")
-    return found
+    try:
+        return ngspice.printed(ngspice.run(deck, folder), deck)
+    except (ngspice.RunError, ValueError) as error:
+        raise SystemExit(str(error))
 
 
 def require(found, names, deck):

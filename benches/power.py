@@ -15,11 +15,12 @@ import sys
 from pathlib import Path
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 
 import run as sequencer_flow  # noqa: E402
-from nipcast import edges, figures  # noqa: E402
+import edges  # noqa: E402
+import figures  # noqa: E402
 from slice_deck import head  # noqa: E402
 
 # a whole line of 100 us over the 80 us of its 16 pixels

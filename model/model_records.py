@@ -8,8 +8,10 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "measure"))
 
-from nipcast import figures, parameters, readout  # noqa: E402
+import figures  # noqa: E402
+from nipcast import parameters, readout  # noqa: E402
 
 LEVELS = 64
 NOISE_TEMP_K = 343.15

@@ -3,9 +3,9 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "measure"))
 
-from nipcast import edges  # noqa: E402
+import edges  # noqa: E402
 
 VDD = 1.8
 RELEASE = 3.0e-6

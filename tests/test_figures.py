@@ -4,11 +4,12 @@ import sys
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "model"))
+sys.path.insert(0, os.path.join(HERE, "..", "measure"))
 
 import bench_figures  # noqa: E402
+import figures  # noqa: E402
+import ngspice  # noqa: E402
 import noise_devices  # noqa: E402
-from nipcast import figures  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 
@@ -323,14 +324,14 @@ def test_sample_statistics_needs_two_samples():
 def test_printed_figures_are_read(tmp_path):
     log = tmp_path / "post.log"
     log.write_text("dark: column  signal_v\nfpn_mv = 0.0715\noffset_mv = -0.2076\n")
-    assert figures.read_printed(str(log)) == {"fpn_mv": 0.0715, "offset_mv": -0.2076}
+    assert ngspice.read_printed(str(log)) == {"fpn_mv": 0.0715, "offset_mv": -0.2076}
 
 
 def test_garbled_printed_figure_fails(tmp_path):
     log = tmp_path / "post.log"
     log.write_text("fpn_mv = 0.07.15\n")
     with pytest.raises(ValueError):
-        figures.read_printed(str(log))
+        ngspice.read_printed(str(log))
 
 
 def moving_line(columns):

@@ -7,10 +7,12 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+sys.path.insert(0, os.path.join(HERE, "..", "measure"))
 
 import model as model_bench  # noqa: E402
 import model_records  # noqa: E402
-from nipcast import figures, parameters, readout  # noqa: E402
+import figures  # noqa: E402
+from nipcast import parameters, readout  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 

@@ -1,4 +1,4 @@
-"""Table of the figures of a mismatch run: python3 model/sample_summary.py FOLDER BENCH FIGURE...
+"""Table of the figures of a mismatch run: python3 measure/sample_summary.py FOLDER BENCH FIGURE...
 
 FOLDER is the --out folder of `signoff sim ... --samples N`. Each sample's figures are read
 from the post.log of its run, or from run.log for figures that the deck prints itself.
@@ -11,7 +11,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from nipcast import figures  # noqa: E402
+import figures  # noqa: E402
+import ngspice  # noqa: E402
 
 
 def sample_runs(folder, bench):
@@ -36,7 +37,7 @@ def main(arguments):
         for log in ("run.log", "post.log"):
             path = os.path.join(run, log)
             if os.path.exists(path):
-                printed.update(figures.read_printed(path))
+                printed.update(ngspice.read_printed(path))
         missing = [name for name in names if name not in printed]
         if missing:
             raise SystemExit(f"sample {number}: {', '.join(missing)} not printed in {run}")

@@ -1,6 +1,6 @@
 """Draw the readout plots of the datasheet from a sign-off run's readout tables.
 
-python3 doc/plot_readout.py [RUN_FOLDER] writes doc/readout_transfer.png,
+python3 measure/plot_readout.py [RUN_FOLDER] writes doc/readout_transfer.png,
 doc/readout_error.png and doc/readout_waveform.png. RUN_FOLDER holds one folder a
 corner with its readout.txt (default build/signoff/nipcast/spec/readout).
 """
@@ -14,9 +14,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "model"))
+ROOT = os.path.dirname(HERE)
+DOC = os.path.join(ROOT, "doc")
+sys.path.insert(0, os.path.join(ROOT, "model"))
 
-from nipcast import figures  # noqa: E402
+import figures  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -82,9 +84,9 @@ def waveform(lines, path):
 def main(arguments):
     folder = arguments[0] if arguments else "build/signoff/nipcast/spec/readout"
     lines = load(folder)
-    transfer(lines, os.path.join(HERE, "readout_transfer.png"))
-    error(lines, os.path.join(HERE, "readout_error.png"))
-    waveform(lines, os.path.join(HERE, "readout_waveform.png"))
+    transfer(lines, os.path.join(DOC, "readout_transfer.png"))
+    error(lines, os.path.join(DOC, "readout_error.png"))
+    waveform(lines, os.path.join(DOC, "readout_waveform.png"))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 """Print the figures of a Nipcast bench from the tables that its deck wrote.
 
-Run by the sign-off tool after each run of a deck: python3 model/bench_figures.py BENCH
+Run by the sign-off tool after each run of a deck: python3 measure/bench_figures.py BENCH
 reads the tables in $SIGNOFF_DIR (or the folder given as a second argument).
 """
 
@@ -9,7 +9,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from nipcast import edges, figures  # noqa: E402
+import edges  # noqa: E402
+import figures  # noqa: E402
 
 ROW1_LIGHT_V = (0.280, 0.300)
 SATURATION_COLUMNS = (0, 5, 10, 15)

@@ -10,9 +10,9 @@ import re
 import subprocess
 import tempfile
 
-from . import figures
+import figures
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ["rtl/sequencer.sv", "rtl/sequencer_cosim.sv", "benches/sequencer/edges_tb.sv"]
 
 # sequencer lines in the order of the cosimulation's output vector

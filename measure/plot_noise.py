@@ -1,6 +1,6 @@
 """Draw the noise by contribution from the model bench's parameter files of a sign-off run.
 
-python3 doc/plot_noise.py [RUN_FOLDER] writes doc/noise_contributions.png. RUN_FOLDER is
+python3 measure/plot_noise.py [RUN_FOLDER] writes doc/noise_contributions.png. RUN_FOLDER is
 the spec folder of a sign-off run (default build/signoff/nipcast/spec), which holds
 model/CORNER/parameters.json and values.csv with the noise bench's totals.
 """
@@ -15,7 +15,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "model"))
+ROOT = os.path.dirname(HERE)
+DOC = os.path.join(ROOT, "doc")
+sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import model_records  # noqa: E402
 from nipcast import parameters, readout  # noqa: E402
@@ -40,7 +42,7 @@ def bench_totals(folder):
 
 
 def main(arguments):
-    folder = arguments[0] if arguments else os.path.join(HERE, "..", "build", "signoff",
+    folder = arguments[0] if arguments else os.path.join(ROOT, "build", "signoff",
                                                           "nipcast", "spec")
     parts = {}
     for corner in CORNERS:
@@ -66,7 +68,7 @@ def main(arguments):
     ax.legend(fontsize=7, ncol=5, loc="upper left")
     ax.grid(axis="y", alpha=0.3)
     fig.tight_layout()
-    path = os.path.join(HERE, "noise_contributions.png")
+    path = os.path.join(DOC, "noise_contributions.png")
     fig.savefig(path, dpi=90)
     print(f"wrote {os.path.relpath(path)}")
 

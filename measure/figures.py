@@ -240,20 +240,6 @@ def average_power(table, start, line_time=100e-6, pixel_time=80e-6):
     return energy / pixel_time
 
 
-def read_printed(path):
-    """Figures printed as 'name = number' in a bench log, in order of appearance."""
-    found = {}
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) == 3 and words[1] == "=":
-                try:
-                    found[words[0]] = float(words[2])
-                except ValueError:
-                    raise ValueError(f"{path}: {words[0]} is not a number") from None
-    return found
-
-
 def sample_statistics(values):
     """Mean, standard deviation (n - 1) and the value of largest magnitude."""
     if len(values) < 2:

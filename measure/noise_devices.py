@@ -1,6 +1,6 @@
 """Largest noise sources of each phase of the noise bench, from its per-device .noise tables.
 
-Run by the sign-off tool after the noise deck: python3 model/noise_devices.py reads
+Run by the sign-off tool after the noise deck: python3 measure/noise_devices.py reads
 noise_sampling.txt, noise_reset.txt and noise_transfer.txt in $SIGNOFF_DIR (or the folder
 given as the argument) and prints each phase's three largest devices.
 """
