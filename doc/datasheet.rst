@@ -200,65 +200,174 @@ switched by SMP and SMP_RST. Every slice bench holds that load with kit switches
 Timing
 ------
 
-A line is 20 slots of 5 us (400 clocks at 4 MHz). Slots 0 to 3 sample the row and slots
-4 to 19 transfer columns 0 to 15, so a pixel is read every 5 us and a row every 100 us.
-RST_N is released through two registers, which advance only on edges that sample HOLD
-low. The count starts at clock 2 of the wake time, so every output keeps its clock from
-the rise of RST_N. After RST_N rises the sequencer waits 32 clocks, flushes the array
-(all four rows reset for 1 us, then the plates charged with row 0 selected), and reads
-rows 0 to 3 in turn.
+The sequencer runs from CLK at 4 MHz, so a clock is 0.25 us. A line is 20 slots of 20
+clocks (100 us). Slots 0 to 3 sample the row and slot 4 + k transfers column k, so a
+pixel is read every 5 us. After the release of RST_N the sequencer waits 32 clocks with
+the amplifier in reset, flushes the array once (all four rows reset, then the plates
+charged with row 0 selected) and then reads line after line, line l reading row l mod 4.
 
-.. list-table::
+Every time below is counted in clocks from the release of RST_N, from the CLK pin alone.
+Clock 0 is the part of a clock in which RST_N rises. Clock n (n of 1 or more) starts at
+the n-th rising CLK edge after that rise which samples HOLD low. An edge that samples HOLD
+high changes no register and no output, and it is not counted. RST_N is released through
+two registers, and a rise within 5 ns of a rising CLK edge may be counted at that edge or
+at the next, which moves the whole frame by one clock. Outside that window the count is
+exact.
+
+.. list-table:: Frame
    :header-rows: 1
 
-   * - Line event
-     - Time (us)
-   * - VCMS_EN on, last clock of the line before, after column 15's sampling edge
-     - -0.25
-   * - ROW_SEL and LOAD_EN on, SHS_TOP, SHR_TOP and SHS close
-     - 0
-   * - CMFB held in phase b
-     - 2.0 to 14.25
-   * - SHS_TOP opens, SHS_BUS closes
-     - 2.75, 3.0
-   * - SHS_BUS opens (signal sampled), then SHS
-     - 6.0, 6.25
-   * - ROW_RST pulse
-     - 6.5 to 7.5
-   * - SHR closes
-     - 7.75
-   * - SHR_TOP opens, SHR_BUS closes
-     - 10.75, 11.0
-   * - SHR_BUS opens (reset sampled), then SHR
-     - 14.0, 14.25
-   * - LOAD_EN, ROW_SEL and VCMS_EN off
-     - 14.5
-
-.. list-table::
-   :header-rows: 1
-
-   * - Column slot k (starts at 20 + 5k us)
+   * - Phase
+     - First clock
      - Clocks
-   * - FB open
+   * - wake
      - 0
-   * - SMP high (load connected)
-     - middle of 0 to end of 18
-   * - AMP_RST, CFR and CMFB phase b (Cf stores the offset)
-     - 1 to 3
-   * - non-overlap
-     - 4
-   * - XFER[k], FB and CMFB phase a (transfer)
-     - 5 to 18
-   * - output sampling edge (XFER[k] and SMP open)
-     - end of 18
-   * - FB closed, output held
-     - 19
-   * - SMP_RST high (load capacitors joined)
-     - second half of 19
+     - 32
+   * - flush
+     - 32
+     - 20
+   * - line l, row l mod 4
+     - 52 + 400 l
+     - 400
+   * - slot s of a line
+     - 20 s
+     - 20
 
-SMP and SMP_RST are each a gate of one rising-edge and one falling-edge register, so a
-half clock separates them at either end. The load is also reset in clock 19 of slot 3,
-before column 0, and stays connected through the flush and the row sampling.
+The tables below give every output as the edges between which it is high, in clocks from
+the start of its phase. Edge n is the rising CLK edge that starts clock n of the phase,
+and n.5 the falling CLK edge in the middle of that clock. An edge past the end of a phase
+lies in the phase that follows. Outside these windows every output is low. Under reset
+(RST_N low) every output is at its level in clock 0 of the wake, set asynchronously.
+
+.. list-table:: Wake and flush
+   :header-rows: 1
+
+   * - Output
+     - Wake
+     - Flush
+   * - ROW_SEL[0]
+     -
+     - 0 to 19
+   * - ROW_SEL[3:1]
+     -
+     -
+   * - ROW_RST[3:0]
+     -
+     - 0 to 4
+   * - LOAD_EN
+     -
+     - 0 to 19
+   * - VCMS_EN
+     - 0 to 32
+     - 0 to 20
+   * - SHS_TOP, SHR_TOP
+     -
+     - 5 to 16
+   * - SHS, SHR
+     -
+     - 5 to 17
+   * - SHS_BUS, SHR_BUS
+     -
+     -
+   * - XFER[15:0]
+     -
+     -
+   * - AMP_RST, FB
+     - 0 to 32
+     - 0 to 20
+   * - FB_N, CFR
+     -
+     -
+   * - PHA
+     - 0 to 3, 8 to 11, 16 to 19, 24 to 27
+     - 0 to 3, 8 to 11, 16 to 19
+   * - PHB
+     - 4 to 7, 12 to 15, 20 to 23, 28 to 31
+     - 4 to 7, 12 to 15
+   * - SMP
+     - 0 to 32
+     - 0 to 20.5
+   * - SMP_RST
+     -
+     -
+
+The next-stage load is not reset before line 0, so SMP stays high into the first half of
+its clock 0.
+
+.. list-table:: Line l
+   :header-rows: 1
+
+   * - Output
+     - Line clocks
+   * - ROW_SEL[r] (r = l mod 4)
+     - 0 to 58
+   * - ROW_RST[r] (r = l mod 4)
+     - 26 to 30
+   * - LOAD_EN
+     - 0 to 58
+   * - VCMS_EN
+     - 0 to 58, 399 to 400
+   * - SHS_TOP
+     - 0 to 11
+   * - SHS_BUS
+     - 12 to 24
+   * - SHS
+     - 0 to 25
+   * - SHR_TOP
+     - 0 to 43
+   * - SHR_BUS
+     - 44 to 56
+   * - SHR
+     - 31 to 57
+   * - AMP_RST, FB
+     - 0 to 80
+   * - PHA
+     - 0 to 3, 64 to 67, 72 to 75
+   * - PHB
+     - 4 to 7, 8 to 57, 60 to 63, 68 to 71, 76 to 79
+   * - SMP
+     - 0.5 to 79
+
+.. list-table:: Slot s of a line
+   :header-rows: 1
+
+   * - Output
+     - Slots
+     - Slot clocks
+   * - AMP_RST, CFR, PHB
+     - 4 to 19
+     - 1 to 4
+   * - FB
+     - 4 to 19
+     - 5 to 20
+   * - FB_N
+     - 4 to 19
+     - 0 to 5
+   * - PHA
+     - 4 to 19
+     - 5 to 19
+   * - XFER[k]
+     - 4 + k
+     - 5 to 19
+   * - SMP
+     - 4 to 19
+     - 0.5 to 19
+   * - SMP_RST
+     - 3 to 19
+     - 19.5 to 20
+
+In microseconds from the start of a line, SHS_TOP opens at 2.75 us and SHS_BUS samples the
+signal at 6.0 us, ROW_RST is high from 6.5 to 7.5 us, SHR_TOP opens at 10.75 us and SHR_BUS
+samples the reset level at 14.0 us. The CMFB is held in phase b from 2.0 to 14.25 us, so
+both sampling edges see one stored common mode, and VCMS_EN rises after column 15's
+sampling edge in the line before.
+
+OUTP and OUTN of column k in line l are sampled at the rising CLK edge that ends slot clock
+18 of slot 4 + k, which is edge 151 + 400 l + 20 k counted from the release of RST_N. XFER[k]
+and SMP open at that edge. FB stays closed for one more clock, so the output is held
+through it, and SMP_RST joins the two load capacitors in the second half of slot clock 19.
+SMP and SMP_RST are each a gate of one rising-edge and one falling-edge register, so half
+a clock separates them at either end.
 
 Transfer and error
 ------------------

@@ -19,8 +19,11 @@ Vsupply supply 0 PWL(0 0 2u {vdd})
 Rsupply supply vdd 0.5
 Vss vss 0 0
 
-* clock, rising edges at 125 ns + k * 250 ns
+* clock, rising edges at 125 ns + k * 250 ns, and its level through a buffer like the outputs
 Aclock 0 clk_d clock
+Aclock_level [clk_d] [clk_a] seq_out
+Xbuf_clk clk_a vss vss vdd vdd clk sky130_fd_sc_hd__buf_1
+Cw_clk clk vss 10f
 .model clock d_osc cntl_array=[-1 1] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-10 fall_delay=1e-10
 
@@ -187,91 +190,16 @@ Cgate_smp_rst smp_rst vss 4f
 * control
 .control
 set num_threads=1
-save v(row_sel0) v(row_rst0) v(load_en) v(shs_top) v(shs_bus) v(shs) v(shr_top) v(shr_bus)
-+ v(shr) v(amp_rst) v(fb) v(fb_n) v(cfr) v(xfer0) v(xfer1) v(smp) v(smp_rst)
-
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
 tran 10n 56u
-let mid = vdd/2
-let low = vdd/10
-let high = 0.9*vdd
-* the flush selects row 0 first, so line 0 starts at the second rise
-meas tran line_start when v(row_sel0)=$&mid rise=2
-meas tran t_shs_top_fall when v(shs_top)=$&mid fall=1 td=$&line_start
-meas tran t_shs_bus_rise when v(shs_bus)=$&mid rise=1 td=$&line_start
-meas tran t_shs_bus_fall when v(shs_bus)=$&mid fall=1 td=$&line_start
-meas tran t_shs_fall when v(shs)=$&mid fall=1 td=$&line_start
-meas tran t_row_rst0_rise when v(row_rst0)=$&mid rise=1 td=$&line_start
-meas tran t_row_rst0_fall when v(row_rst0)=$&mid fall=1 td=$&line_start
-meas tran t_shr_top_fall when v(shr_top)=$&mid fall=1 td=$&line_start
-meas tran t_shr_bus_fall when v(shr_bus)=$&mid fall=1 td=$&line_start
-meas tran t_load_en_fall when v(load_en)=$&mid fall=1 td=$&line_start
-meas tran t_xfer0_rise when v(xfer0)=$&mid rise=1 td=$&line_start
-meas tran t_xfer0_fall when v(xfer0)=$&mid fall=1 td=$&line_start
-meas tran xfer0_rise trig v(xfer0) val=$&low rise=1 targ v(xfer0) val=$&high rise=1
-meas tran xfer0_fall trig v(xfer0) val=$&high fall=1 targ v(xfer0) val=$&low fall=1
-
-* flush: row 0 selected with every plate switch closed
-meas tran flush_row_sel0 find v(row_sel0) at=14.5u
-meas tran flush_shs_top find v(shs_top) at=14.5u
-meas tran flush_shr_top find v(shr_top) at=14.5u
-meas tran flush_shs find v(shs) at=14.5u
-meas tran flush_shr find v(shr) at=14.5u
-
-* top plates never on vcms and a bus at once
-meas tran t_shs_top_off when v(shs_top)=$&low fall=1 td=$&line_start
-meas tran t_shs_bus_on when v(shs_bus)=$&low rise=1 td=$&line_start
-
-* end of the column 0 slot: fb and cfr apart, output held past the sampling edge
-let slot0 = line_start + 24u
-meas tran t_fb_off when v(fb)=$&low fall=1 td=$&slot0
-meas tran t_cfr_on when v(cfr)=$&low rise=1 td=$&slot0
-meas tran t_cfr_off when v(cfr)=$&low fall=1 td=$&slot0
-meas tran t_fb_on when v(fb)=$&low rise=1 td=$&slot0
-meas tran t_amp_rst_on when v(amp_rst)=$&low rise=1 td=$&slot0
-meas tran t_amp_rst_off when v(amp_rst)=$&mid fall=1 td=$&slot0
-meas tran t_fb_fall_after when v(fb)=$&high fall=1 td=$&t_xfer0_fall
-meas tran t_fb_n_rise when v(fb_n)=$&mid rise=1 td=$&slot0
-meas tran t_fb_fall when v(fb)=$&mid fall=1 td=$&slot0
-
-* next-stage load: opens at the sampling edge, reset half a clock from either edge
-meas tran t_smp_fall when v(smp)=$&mid fall=1 td=$&slot0
-meas tran t_smp_off when v(smp)=$&low fall=1 td=$&slot0
-meas tran t_smp_rst_on when v(smp_rst)=$&low rise=1 td=$&slot0
-meas tran t_smp_rst_off when v(smp_rst)=$&low fall=1 td=$&slot0
-meas tran t_smp_on when v(smp)=$&low rise=1 td=$&slot0
-
-let line_start_us = line_start*1e6
-let shs_top_fall_us = (t_shs_top_fall - line_start)*1e6
-let shs_bus_rise_us = (t_shs_bus_rise - line_start)*1e6
-let shs_bus_fall_us = (t_shs_bus_fall - line_start)*1e6
-let shs_fall_us = (t_shs_fall - line_start)*1e6
-let row_rst0_rise_us = (t_row_rst0_rise - line_start)*1e6
-let row_rst0_fall_us = (t_row_rst0_fall - line_start)*1e6
-let shr_top_fall_us = (t_shr_top_fall - line_start)*1e6
-let shr_bus_fall_us = (t_shr_bus_fall - line_start)*1e6
-let load_en_fall_us = (t_load_en_fall - line_start)*1e6
-let xfer0_rise_us = (t_xfer0_rise - line_start)*1e6
-let xfer0_fall_us = (t_xfer0_fall - line_start)*1e6
-let xfer0_rise_ns = xfer0_rise*1e9
-let xfer0_fall_ns = xfer0_fall*1e9
-let vcms_to_bus_gap_ns = (t_shs_bus_on - t_shs_top_off)*1e9
-let fb_to_cfr_gap_ns = (t_cfr_on - t_fb_off)*1e9
-let cfr_to_fb_gap_ns = (t_fb_on - t_cfr_off)*1e9
-let fb_to_amp_rst_gap_ns = (t_amp_rst_on - t_fb_off)*1e9
-let fb_held_after_edge_ns = (t_fb_fall_after - t_xfer0_fall)*1e9
-let fb_n_skew_ns = (t_fb_n_rise - t_fb_fall)*1e9
-print line_start_us shs_top_fall_us shs_bus_rise_us shs_bus_fall_us shs_fall_us
-print row_rst0_rise_us row_rst0_fall_us shr_top_fall_us shr_bus_fall_us load_en_fall_us
-print xfer0_rise_us xfer0_fall_us xfer0_rise_ns xfer0_fall_ns
-print flush_row_sel0 flush_shs_top flush_shr_top flush_shs flush_shr
-print vcms_to_bus_gap_ns fb_to_cfr_gap_ns cfr_to_fb_gap_ns fb_to_amp_rst_gap_ns
-let smp_after_edge_ns = (t_smp_fall - t_xfer0_fall)*1e9
-let smp_to_reset_gap_ns = (t_smp_rst_on - t_smp_off)*1e9
-let reset_to_smp_gap_ns = (t_smp_on - t_smp_rst_off)*1e9
-print fb_held_after_edge_ns fb_n_skew_ns
-print smp_after_edge_ns smp_to_reset_gap_ns reset_to_smp_gap_ns
-meas tran hold_xfer1 find v(xfer1) at=55.625u
-print hold_xfer1
+wrdata sequencer_cosim.txt v(vdd) v(clk) v(rst_n_a) v(hold_a)
++ v(row_sel0) v(row_sel1) v(row_sel2) v(row_sel3) v(row_rst0) v(row_rst1) v(row_rst2) v(row_rst3)
++ v(load_en) v(vcms_en) v(shs_top) v(shs_bus) v(shs) v(shr_top) v(shr_bus) v(shr)
++ v(xfer0) v(xfer1) v(xfer2) v(xfer3) v(xfer4) v(xfer5) v(xfer6) v(xfer7)
++ v(xfer8) v(xfer9) v(xfer10) v(xfer11) v(xfer12) v(xfer13) v(xfer14) v(xfer15)
++ v(amp_rst) v(fb) v(fb_n) v(cfr) v(pha) v(phb) v(smp) v(smp_rst)
 .endc
 
 .end

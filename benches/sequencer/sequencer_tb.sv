@@ -2,16 +2,8 @@
 
 module sequencer_tb;
 
-    localparam int WAKE_CLOCKS  = 32;
-    localparam int FLUSH_CLOCKS = 20;
-    localparam int LINE_CLOCKS  = 400;
-    localparam int ROWS         = 4;
-    localparam int SAMPLING     = 80;
-    localparam int SLOT_CLOCKS  = 20;
-    localparam int FIRST_LINE   = WAKE_CLOCKS + FLUSH_CLOCKS;
-    localparam int FRAME_END    = FIRST_LINE + ROWS * LINE_CLOCKS;
-    localparam int SHOWN        = 12;
-    localparam int SEED         = 1009;
+    localparam int SHOWN = 12;
+    localparam int SEED  = 1009;
 
     typedef struct packed {
         logic [3:0]  row_sel;
@@ -31,150 +23,52 @@ module sequencer_tb;
         logic        cfr;
         logic        pha;
         logic        phb;
+        logic        smp;
+        logic        smp_rst;
     } levels_t;
 
-    // device under test
-    logic        clk = 1'b0;
-    logic        rst_n;
-    logic        hold = 1'b0;
-    logic [3:0]  row_sel, row_rst;
-    logic        load_en, vcms_en, shs_top, shs_bus, shs, shr_top, shr_bus, shr;
-    logic [15:0] xfer;
-    logic        amp_rst, fb, fb_n, cfr, pha, phb;
-    logic        smp, smp_rst;
-    levels_t     seen;
+`include "timing_table.svh"
 
-    sequencer dut (.*);
-
-    assign seen = {row_sel, row_rst, load_en, vcms_en, shs_top, shs_bus, shs, shr_top, shr_bus,
-                   shr, xfer, amp_rst, fb, fb_n, cfr, pha, phb};
+    levels_t seen;
+    assign seen = outputs;
 
     // bench state
     int      position = 0;
     int      clocks = 0;
     int      failures = 0;
-    int      clock_18_holds = 0;
+    int      sampling_holds = 0;
     int      hold_left = 0;
     int      planned_at = -1;
     int      seed = SEED;
+    int      first_column_slot = -1;
+    int      last_slot = 0;
     logic    holds_on = 1'b0;
     logic    held = 1'b0;
     logic    have_previous = 1'b0;
     levels_t previous;
-    int      previous_position = 0;
-    logic    load_before = 1'b1;
-    logic    load_reset_before = 1'b0;
-
-    // position in the frame
-    function automatic logic in_range(int value, int first, int last);
-        return value >= first && value <= last;
-    endfunction
-
-    function automatic int line_clock(int at);
-        return (at - FIRST_LINE) % LINE_CLOCKS;
-    endfunction
-
-    function automatic int line_row(int at);
-        return (at - FIRST_LINE) / LINE_CLOCKS % ROWS;
-    endfunction
 
     function automatic logic in_column(int at);
-        return at >= FIRST_LINE && line_clock(at) >= SAMPLING;
-    endfunction
-
-    function automatic int column_tick(int at);
-        return (line_clock(at) - SAMPLING) % SLOT_CLOCKS;
+        return place_line[at] >= 0 && place_slot[at] >= first_column_slot;
     endfunction
 
     function automatic string place(int at);
-        if (at < WAKE_CLOCKS)
-            return $sformatf("wake clock %0d", at);
-        if (at < FIRST_LINE)
-            return $sformatf("flush clock %0d", at - WAKE_CLOCKS);
-        if (!in_column(at))
-            return $sformatf("row %0d line clock %0d", line_row(at), line_clock(at));
-        return $sformatf("row %0d column %0d clock %0d", line_row(at),
-                         (line_clock(at) - SAMPLING) / SLOT_CLOCKS, column_tick(at));
+        if (at >= expected_first.size())
+            return $sformatf("clock %0d, past the table", at);
+        if (place_line[at] == -2)
+            return $sformatf("wake clock %0d", place_clock[at]);
+        if (place_line[at] == -1)
+            return $sformatf("flush clock %0d", place_clock[at]);
+        return $sformatf("line %0d clock %0d (slot %0d clock %0d)", place_line[at], place_clock[at],
+                         place_slot[at], place_tick[at]);
     endfunction
 
-    // reference model
-    // Outside the held windows the cmfb takes phase a in clocks 0 to 2 and phase b in
-    // clocks 4 to 6 of every 8, counted from the start of the wake time, of the flush
-    // and of each line.
-    function automatic levels_t amplifier_reset(int clock);
-        levels_t levels = '0;
-        levels.vcms_en = 1'b1;
-        levels.amp_rst = 1'b1;
-        levels.fb      = 1'b1;
-        levels.pha     = in_range(clock % 8, 0, 2);
-        levels.phb     = in_range(clock % 8, 4, 6);
-        return levels;
-    endfunction
-
-    function automatic levels_t expected(int at);
-        levels_t levels;
-        int      clock, row, column, tick;
-
-        if (at < WAKE_CLOCKS) begin
-            levels = amplifier_reset(at);
-
-        end else if (at < FIRST_LINE) begin
-            clock = at - WAKE_CLOCKS;
-            levels = amplifier_reset(clock);
-            levels.row_rst    = in_range(clock, 0, 3) ? 4'b1111 : 4'b0000;
-            levels.row_sel    = {3'b000, in_range(clock, 0, 18)};
-            levels.load_en    = in_range(clock, 0, 18);
-            levels.shs_top    = in_range(clock, 5, 15);
-            levels.shr_top    = in_range(clock, 5, 15);
-            levels.shs        = in_range(clock, 5, 16);
-            levels.shr        = in_range(clock, 5, 16);
-
-        end else begin
-            clock = line_clock(at);
-            row = line_row(at);
-            levels = amplifier_reset(clock);
-            // the follower turns on in the last clock of the line before
-            levels.vcms_en = in_range(clock, 0, 57) || clock == LINE_CLOCKS - 1;
-
-            if (clock < SAMPLING) begin
-                levels.row_sel      = in_range(clock, 0, 57) ? 4'b0001 << row : 4'b0000;
-                levels.load_en      = in_range(clock, 0, 57);
-                levels.shs_top      = in_range(clock, 0, 10);
-                levels.shs_bus      = in_range(clock, 12, 23);
-                levels.shs          = in_range(clock, 0, 24);
-                levels.row_rst      = in_range(clock, 26, 29) ? 4'b0001 << row : 4'b0000;
-                levels.shr_top      = in_range(clock, 0, 42);
-                levels.shr_bus      = in_range(clock, 44, 55);
-                levels.shr          = in_range(clock, 31, 56);
-                if (in_range(clock, 8, 56)) begin
-                    levels.pha = 1'b0;
-                    levels.phb = 1'b1;
-                end
-                // the two clocks of phase a that would follow the held phase b are left out
-                if (in_range(clock, 57, 58))
-                    levels.pha = 1'b0;
-            end else begin
-                column = (clock - SAMPLING) / SLOT_CLOCKS;
-                tick = (clock - SAMPLING) % SLOT_CLOCKS;
-                levels.amp_rst      = in_range(tick, 1, 3);
-                levels.cfr          = in_range(tick, 1, 3);
-                levels.phb          = in_range(tick, 1, 3);
-                levels.fb           = in_range(tick, 5, 19);
-                levels.pha          = in_range(tick, 5, 18);
-                levels.xfer         = in_range(tick, 5, 18) ? 16'b1 << column : 16'b0;
-            end
-        end
-
-        levels.fb_n = !levels.fb;
-        return levels;
-    endfunction
-
-    // The next-stage load is reset in clock 19 of every slot before a transfer. The load
-    // opens at the rising edge that starts that clock, the reset is closed from its
-    // falling edge to its end, and the load closes at the falling edge of the next clock.
-    function automatic logic load_reset_clock(int at);
-        return at >= FIRST_LINE && line_clock(at) >= SAMPLING - 1
-            && (line_clock(at) - (SAMPLING - 1)) % SLOT_CLOCKS == 0;
+    // the first clock at which the table reaches a place
+    function automatic int clock_of(int line, int slot, int tick);
+        for (int at = 0; at < place_line.size(); at++)
+            if (place_line[at] == line && place_slot[at] == slot && place_tick[at] == tick)
+                return at;
+        $fatal(1, "the table does not reach line %0d slot %0d clock %0d", line, slot, tick);
+        return 0;
     endfunction
 
     // checks
@@ -184,30 +78,26 @@ module sequencer_tb;
             $display("fail at check %0d, %s: %s", clocks, place(position), text);
     endtask
 
+    // A clock that starts at an edge that sampled HOLD high keeps the levels of the second
+    // half of the clock before it, in both halves.
+    function automatic logic [39:0] expected_half(logic second);
+        if (position >= expected_first.size())
+            return 'x;
+        return second || held ? expected_second[position] : expected_first[position];
+    endfunction
+
+    task automatic compare(input string half);
+        logic [39:0] want = expected_half(half == "second");
+        if (position >= expected_first.size())
+            fail("the run outlasts the timing table");
+        else if (outputs !== want)
+            fail($sformatf("%s half:%s", half, differences(outputs, want)));
+    endtask
+
     // neither asserted in the same clock nor in neighbouring clocks
     function automatic logic apart(logic a_before, logic a, logic b_before, logic b);
         return !(a && b) && !(a_before && b) && !(a && b_before);
     endfunction
-
-    task automatic compare(input levels_t want);
-        if (seen.row_sel !== want.row_sel) fail($sformatf("ROW_SEL is %b, expected %b", seen.row_sel, want.row_sel));
-        if (seen.row_rst !== want.row_rst) fail($sformatf("ROW_RST is %b, expected %b", seen.row_rst, want.row_rst));
-        if (seen.load_en !== want.load_en) fail($sformatf("LOAD_EN is %b, expected %b", seen.load_en, want.load_en));
-        if (seen.vcms_en !== want.vcms_en) fail($sformatf("VCMS_EN is %b, expected %b", seen.vcms_en, want.vcms_en));
-        if (seen.shs_top !== want.shs_top) fail($sformatf("SHS_TOP is %b, expected %b", seen.shs_top, want.shs_top));
-        if (seen.shs_bus !== want.shs_bus) fail($sformatf("SHS_BUS is %b, expected %b", seen.shs_bus, want.shs_bus));
-        if (seen.shs !== want.shs) fail($sformatf("SHS is %b, expected %b", seen.shs, want.shs));
-        if (seen.shr_top !== want.shr_top) fail($sformatf("SHR_TOP is %b, expected %b", seen.shr_top, want.shr_top));
-        if (seen.shr_bus !== want.shr_bus) fail($sformatf("SHR_BUS is %b, expected %b", seen.shr_bus, want.shr_bus));
-        if (seen.shr !== want.shr) fail($sformatf("SHR is %b, expected %b", seen.shr, want.shr));
-        if (seen.xfer !== want.xfer) fail($sformatf("XFER is %b, expected %b", seen.xfer, want.xfer));
-        if (seen.amp_rst !== want.amp_rst) fail($sformatf("AMP_RST is %b, expected %b", seen.amp_rst, want.amp_rst));
-        if (seen.fb !== want.fb) fail($sformatf("FB is %b, expected %b", seen.fb, want.fb));
-        if (seen.fb_n !== want.fb_n) fail($sformatf("FB_N is %b, expected %b", seen.fb_n, want.fb_n));
-        if (seen.cfr !== want.cfr) fail($sformatf("CFR is %b, expected %b", seen.cfr, want.cfr));
-        if (seen.pha !== want.pha) fail($sformatf("PHA is %b, expected %b", seen.pha, want.pha));
-        if (seen.phb !== want.phb) fail($sformatf("PHB is %b, expected %b", seen.phb, want.phb));
-    endtask
 
     // The rules compare each clock with the one before. The first clock after a reset
     // is compared with itself, because an asynchronous reset moves every output at once.
@@ -222,7 +112,8 @@ module sequencer_tb;
             fail("XFER and CFR without a clock between them");
         if (!apart(last.cfr, now.cfr, last.fb, now.fb))
             fail("CFR and FB without a clock between them");
-        if (in_column(position) && !apart(last.amp_rst, now.amp_rst, last.fb, now.fb))
+        if (position < place_line.size() && in_column(position)
+                && !apart(last.amp_rst, now.amp_rst, last.fb, now.fb))
             fail("AMP_RST and FB without a clock between them in a column slot");
         if ((|last.xfer || |now.xfer) && now.fb !== 1'b1)
             fail("FB open while XFER is asserted or in the clock after");
@@ -248,14 +139,15 @@ module sequencer_tb;
             fail("ROW_RST and SHR without a clock between them");
         if (!last.vcms_en && now.vcms_en && |now.xfer)
             fail("VCMS_EN rose inside a transfer");
+        if (|now.xfer && now.smp !== 1'b1)
+            fail("next-stage load open during a transfer");
     endtask
 
-    // one half clock of the load lines, against the rules and the half before
-    task automatic check_load_half(input logic want_load, input logic want_reset, input string half);
-        if (smp !== want_load)
-            fail($sformatf("SMP is %b in the %s half, expected %b", smp, half, want_load));
-        if (smp_rst !== want_reset)
-            fail($sformatf("SMP_RST is %b in the %s half, expected %b", smp_rst, half, want_reset));
+    // the load lines, half a clock apart from each other
+    logic load_before = 1'b1;
+    logic load_reset_before = 1'b0;
+
+    task automatic check_load_half(input string half);
         if (smp === 1'b1 && smp_rst === 1'b1)
             fail($sformatf("SMP and SMP_RST closed together in the %s half", half));
         if ((smp === 1'b1 && load_reset_before) || (smp_rst === 1'b1 && load_before))
@@ -264,48 +156,36 @@ module sequencer_tb;
         load_reset_before = smp_rst;
     endtask
 
-    task automatic check_load_first_half;
-        logic now_reset, last_reset;
-        now_reset = load_reset_clock(position);
-        last_reset = load_reset_clock(previous_position);
-        check_load_half(!(now_reset || last_reset), now_reset && last_reset, "first");
-    endtask
-
-    task automatic check_load_second_half;
-        check_load_half(!load_reset_clock(position), load_reset_clock(position), "second");
-        if (|seen.xfer && smp !== 1'b1)
-            fail("next-stage load open during a transfer");
-    endtask
-
     task automatic check_clock;
         levels_t last;
         last = have_previous ? previous : seen;
         clocks++;
-        compare(expected(position));
+        compare("second");
         check_rules(last, seen);
-        check_load_second_half();
-        if (held && in_column(position) && column_tick(position) == 18 && |last.xfer)
-            clock_18_holds++;
+        check_load_half("second");
+        if (held && position < place_line.size() && |last.xfer && !any_transfer(expected_second[position + 1]))
+            sampling_holds++;
         previous = seen;
         have_previous = 1'b1;
     endtask
 
     // hold plan
-    // Line 1 holds clock 18 of every column, the last one for 10 us as in the settling
-    // bench. The others hold the phase boundaries and the sampling edges.
+    // Line 1 holds the last transfer clock of every column, the last one for 10 us as in
+    // the settling bench. Line 0 holds the sampling edges, line 2 the edges of the column
+    // reset and line 3 the end of the line.
     function automatic int planned_holds(int at);
         int clock, tick;
-        if (at == 0 || at == WAKE_CLOCKS - 1 || at == FIRST_LINE - 1)
-            return 2;
-        if (at < FIRST_LINE || at >= FRAME_END)
+        if (at >= place_line.size())
             return 0;
-        clock = line_clock(at);
-        tick = column_tick(at);
-        case (line_row(at))
-            0: if (clock == 23 || clock == 55 || clock == 56 || clock == SAMPLING - 1) return 1;
-            1: if (in_column(at) && tick == 18) return clock >= LINE_CLOCKS - SLOT_CLOCKS ? 40 : 1 + clock % 3;
+        if (place_line[at] < 0)
+            return place_clock[at] == 0 || place_line[at + 1] != place_line[at] ? 2 : 0;
+        clock = place_clock[at];
+        tick = place_tick[at];
+        case (place_line[at])
+            0: if (clock == 23 || clock == 55 || clock == 56 || clock == 79) return 1;
+            1: if (in_column(at) && tick == 18) return place_slot[at] == last_slot ? 40 : 1 + clock % 3;
             2: if (in_column(at) && (tick == 0 || tick == 3 || tick == 4 || tick == 19)) return 1;
-            3: if (clock == LINE_CLOCKS - 1) return 3;
+            3: if (place_line[at + 1] != 3) return 3;
             default: return 0;
         endcase
         return 0;
@@ -329,15 +209,15 @@ module sequencer_tb;
         end
     endtask
 
-    // one clock: the rising edge, the load lines in the first half, the falling edge,
+    // one clock: the rising edge, every output in the first half, the falling edge,
     // then every output in the second half
     task automatic cycle;
         #63 clk = 1'b1;
         held = rst_n && hold;
-        previous_position = position;
         if (rst_n && !hold)
             position++;
-        #62 check_load_first_half();
+        #62 compare("first");
+        check_load_half("first");
         #63 clk = 1'b0;
         #62 check_clock();
         plan_hold();
@@ -346,7 +226,6 @@ module sequencer_tb;
     task automatic reset(input int edges);
         rst_n = 1'b0;
         position = 0;
-        previous_position = 0;
         held = 1'b0;
         have_previous = 1'b0;
         load_before = 1'b1;
@@ -364,18 +243,25 @@ module sequencer_tb;
 
     // frame with holds, then an asynchronous reset in a transfer and a frame without
     initial begin
+        read_table();
+        for (int at = 0; at < expected_second.size(); at++) begin
+            if (first_column_slot < 0 && any_transfer(expected_second[at]))
+                first_column_slot = place_slot[at];
+            last_slot = place_slot[at] > last_slot ? place_slot[at] : last_slot;
+        end
+
         #10 holds_on = 1'b1;
         reset(3);
-        run_to(FRAME_END + SAMPLING + SLOT_CLOCKS + 7);
+        run_to(clock_of(4, first_column_slot, 7));
 
         hold = 1'b0;
         holds_on = 1'b0;
         hold_left = 0;
         reset(3);
-        run_to(FRAME_END + LINE_CLOCKS);
+        run_to(clock_of(5, last_slot, 19));
 
-        if (clock_18_holds < 16)
-            fail($sformatf("HOLD sampled in clock 18 of a transfer %0d times, 16 wanted", clock_18_holds));
+        if (sampling_holds < 16)
+            fail($sformatf("HOLD sampled at %0d output sampling edges, 16 wanted", sampling_holds));
         $display("sequencer bench: clocks = %0d, failures = %0d", clocks, failures);
         $finish;
     end
