@@ -20,7 +20,8 @@ TABLE_CLOCKS = 3400
 RUNS = [
     ("sequencer_tb", r"sequencer bench: clocks = (\d+), failures = (\d+)", ["failures"]),
     ("sequencer_reset_tb",
-     r"sequencer reset test: samples = (\d+), releases = \d+, unknown_outputs = (\d+), failures = (\d+)",
+     r"sequencer reset test: samples = (\d+), releases = \d+, counted at the other edge = \d+,"
+     r" unknown_outputs = (\d+), failures = (\d+)",
      ["unknown_outputs", "failures"]),
 ]
 

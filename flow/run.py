@@ -8,6 +8,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import sequencer as sequencer_bench  # noqa: E402
+
 FLOW = ROOT / "flow"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A"
 LIBRARY = KIT / "libs.ref/sky130_fd_sc_hd/lib"
@@ -130,12 +133,36 @@ def route_violations(out):
     return entries
 
 
+# the routed netlist over the kit's functional cell models, one time unit a cell
+GATE_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+
+
+def gate_netlist(out):
+    return [str(CELL_MODELS / "primitives.v"), str(CELL_MODELS / "sky130_fd_sc_hd.v"),
+            str(out / "orfs/results/sky130hd/sequencer/base/6_final.v")]
+
+
+def gate_failures(out):
+    """The sequencer bench's testbench and reset test on the routed netlist.
+
+    Failures and unknown output bits of both add up, so an output that the netlist
+    leaves unknown counts as well.
+    """
+    try:
+        sequencer_bench.write_table(str(out))
+        total = 0
+        for top, summary, _ in sequencer_bench.RUNS:
+            total += sum(sequencer_bench.simulate(str(out), top, summary, gate_netlist(out), GATE_DEFINES,
+                                                  log_prefix="gate_"))
+    except (sequencer_bench.BenchError, sequencer_bench.timing_table.TableError) as error:
+        raise StepFailed(f"gate-level bench: {error}") from None
+    return total
+
+
 def frame(out):
-    netlist = out / "orfs/results/sky130hd/sequencer/base/6_final.v"
     simulation = out / "frame.vvp"
-    run("frame build", ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "frame_tb",
-                        "-o", str(simulation), str(CELL_MODELS / "primitives.v"),
-                        str(CELL_MODELS / "sky130_fd_sc_hd.v"), str(netlist), str(FLOW / "frame_tb.sv")],
+    run("frame build", ["iverilog", "-g2012", *GATE_DEFINES, "-s", "frame_tb", "-o", str(simulation),
+                        *gate_netlist(out), str(FLOW / "frame_tb.sv")],
         out / "frame_build.log")
     text = run("frame", ["vvp", "-n", str(simulation)], out / "frame.log", cwd=out)
     only("frame", r"^frame: (\d+) clocks$", text)
@@ -185,6 +212,7 @@ def main():
             figures[f"hold_slack_{corner}_ns"] = number(corner, only(corner, r"^worst slack min (\S+)$", text))
 
         figures["route_violations"] = route_violations(out)
+        figures["gate_failures"] = gate_failures(out)
 
         figures["power_uw"] = power_uw(out)
     except (StepFailed, OSError) as error:
@@ -192,7 +220,7 @@ def main():
         return 1
 
     for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
-                 "hold_slack_fast_ns", "route_violations", "power_uw"):
+                 "hold_slack_fast_ns", "route_violations", "gate_failures", "power_uw"):
         value = figures[name]
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
     return 0

@@ -8,6 +8,10 @@ module sequencer_reset_tb;
     // A release this close to a rising CLK edge may be counted at that edge or at the next.
     localparam real WINDOW = 5.0;
 
+    // Outputs are read this long after an edge or a reset, so that the routed netlist, one
+    // time unit a cell, has settled.
+    localparam real SETTLE = 60.0;
+
 `include "timing_table.svh"
 
     logic running = 1'b0;
@@ -18,6 +22,7 @@ module sequencer_reset_tb;
     int failures = 0;
     int shown = 0;
     int releases = 0;
+    int moved = 0;
 
     task automatic count_unknown;
         int bits = 0;
@@ -76,7 +81,7 @@ module sequencer_reset_tb;
         hold = 1'b0;
         @(negedge clk);
         #40 rst_n = 1'b0;
-        #1 count_unknown();
+        #(SETTLE) count_unknown();
         if (outputs !== reset_levels)
             fail($sformatf("under reset:%s", differences(outputs, reset_levels)));
 
@@ -94,7 +99,7 @@ module sequencer_reset_tb;
         other_misses = 0;
         while (counted < stop_clock) begin
             @(negedge clk);
-            #1;
+            #(SETTLE);
             if ($realtime > release_time) begin
                 count_unknown();
 
@@ -111,12 +116,14 @@ module sequencer_reset_tb;
             end else if (outputs !== reset_levels)
                 fail($sformatf("outputs left their reset levels before the release:%s",
                                differences(outputs, reset_levels)));
-            hold = release_time < $realtime + PERIOD / 2 - 1.0 ? held_at(edges_after + 1, held_edges, held_every) : 1'b0;
+            hold = release_time < $realtime + PERIOD / 2 - SETTLE ? held_at(edges_after + 1, held_edges, held_every) : 1'b0;
         end
         hold = 1'b0;
         counting = 1'b0;
         releases++;
 
+        if (exact_misses > 0 && near && other_misses == 0)
+            moved++;
         if (exact_misses > 0 && !(near && other_misses == 0))
             fail($sformatf("release %0.3f ns from an edge, held edges %b: %0d clocks off the table, first at %s",
                            offset, held_edges, exact_misses, first_miss));
@@ -134,7 +141,7 @@ module sequencer_reset_tb;
 
         // reset with the clock stopped: the outputs must become known without an edge
         #10 rst_n = 1'b0;
-        #1 count_unknown();
+        #(SETTLE) count_unknown();
         if (outputs !== expected_second[0])
             fail($sformatf("under reset, clock stopped:%s", differences(outputs, expected_second[0])));
 
@@ -143,7 +150,7 @@ module sequencer_reset_tb;
         for (int clock = 0; clock < 8; clock++) begin
             @(negedge clk);
             hold = clock[0];
-            #1 count_unknown();
+            #(SETTLE) count_unknown();
         end
         release_at(-100.0, 8'b0, 7, expected_second.size() - 2);
 
@@ -157,8 +164,8 @@ module sequencer_reset_tb;
             release_at(offsets[index], 8'b0001_1000, 0, column_end);
         end
 
-        $display("sequencer reset test: samples = %0d, releases = %0d, unknown_outputs = %0d, failures = %0d",
-                 samples, releases, unknown, failures);
+        $display("sequencer reset test: samples = %0d, releases = %0d, counted at the other edge = %0d, unknown_outputs = %0d, failures = %0d",
+                 samples, releases, moved, unknown, failures);
         $finish;
     end
 

@@ -230,7 +230,7 @@ module sequencer_tb;
         have_previous = 1'b0;
         load_before = 1'b1;
         load_reset_before = 1'b0;
-        #1 check_clock();
+        #20 check_clock();
         repeat (edges) cycle();
         rst_n = 1'b1;
         plan_hold();
