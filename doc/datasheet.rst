@@ -799,14 +799,47 @@ clock gates 0.85 uW, and the clock port net adds about 0.28 uW that the report g
 cell.
 
 The self-checking testbench runs the RTL in Icarus through a whole frame (wake, flush,
-four rows of sixteen columns), a reset during a transfer and one more frame, compares
-every output at every clock, SMP and SMP_RST in both halves of it, with a reference model
-of the timing tables, and checks the non-overlap, plate-order and HOLD rules on their
-own. It counted 0 failures over 4093 clocks, and the reset test, which releases RST_N at
-nine offsets in the clock with and without HOLD, found 0 unknown output bits in 3755
-samples (``signoff sim`` of the sequencer bench). Every slice bench also compares each
-sequencer edge of its run with a standalone Icarus run of the RTL (model/nipcast/edges.py)
-and refuses the run on a difference.
+four rows of sixteen columns), a reset during a transfer and one more frame. It compares
+every output in both halves of every clock with the levels that
+benches/sequencer/timing_table.py reads from the timing tables of this page, and takes no
+number from the RTL, so an edge moved in either the RTL or a table is a failure. The
+non-overlap, plate-order and HOLD rules are checked on their own. The reset test asserts
+RST_N with the clock stopped and toggles HOLD under reset. It then releases RST_N at
+thirteen offsets from a rising CLK edge (0.1, 1, 4.9 and 6 ns before and after it, and
+four across the clock), each with four patterns of HOLD in the synchroniser's clocks, and
+compares every output with the tables from the release through column 0's sampling edge.
+Inside the 5 ns window it accepts a frame counted from either edge. Both testbenches run
+again in the flow bench on the routed netlist over the kit's functional cell models, one
+time unit a cell. The co-simulation deck (benches/blocks/sequencer_cosim.sp, tt, 1.8 V)
+drives 40 kit buffers through d_cosim until HOLD stops it at column 1's sampling edge,
+and every edge of every buffered output must lie within 5 ns of its CLK edge in the
+tables. Every slice bench also compares each sequencer edge of its run with a standalone
+Icarus run of the RTL and refuses the run on a difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Limit
+   * - testbench failures, RTL, 4469 clocks
+     - 0
+     - 0 max
+   * - reset test, unknown output bits in 12028 samples over 53 releases, RTL
+     - 0
+     - 0 max
+   * - reset test failures, RTL
+     - 0
+     - 0 max
+   * - testbench and reset test failures and unknown bits, routed netlist
+     - 0
+     - 0 max
+   * - co-simulated edges off the tables (115 edges), worst distance 1.28 ns
+     - 0
+     - 0 max
+
+The RTL and co-simulation figures come from ``signoff sim`` of the sequencer bench and the
+routed-netlist figure from ``signoff sim`` of the flow bench, both on this revision.
 
 Layout
 ------
