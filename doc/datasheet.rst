@@ -16,15 +16,77 @@ modelling of noise and design of readout circuits in CMOS active pixel image sen
 (doctoral thesis, 2000), chapter IV, with bottom-plate sampling, a crowbar transfer and
 the offset-compensated reset added.
 
-Conditions
-----------
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Note
+   * - supply VDD
+     - 1.7
+     - 1.8
+     - 1.9
+     - V
+   * - temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - reference current IREF
+     -
+     - 1.0
+     -
+     - uA, simulated at 1 uA only
+   * - clock CLK
+     -
+     - 4
+     -
+     - MHz, analog timing simulated at 4 MHz only
+   * - load on OUTP and on OUTN
+     -
+     - 0.5
+     -
+     - pF, switched by SMP and SMP_RST
+   * - column reset level (pixel photodiode 0.35 V below VDD)
+     - 0.690
+     - 0.827
+     - 0.973
+     - V, at ss_cold / tt / ff_hot
+   * - column signal swing below the reset level, Vrst - Vsig
+     - 0
+     -
+     - 300
+     - mV, full scale
+   * - output OUTP - OUTN, 2 (Vrst - Vsig)
+     - 0
+     -
+     - 600
+     - mV, full scale
+   * - output common mode VCM (7/16 of VDD)
+     - 0.744
+     - 0.787
+     - 0.831
+     - V, at 1.7 / 1.8 / 1.9 V
+
+The column reset levels are the model bench's column deck at each corner (schematic, CI
+run of this revision). Each output moves by half the differential output about VCM, so a
+full-scale row takes OUTP and OUTN to VCM + 300 mV and VCM - 300 mV. The OTA keeps 74.2 dB
+of DC gain and 87 mV of saturation margin on every device at +/-600 mV of differential
+output (ota_ac block bench at tt, schematic), and doc/crossings.rst gives the same figures
+at the corner crossings.
 
 Every figure below names the run that made it and whether it comes from the model, the
-schematic or the extracted layout. Unless a table says otherwise, figures come from
-``signoff sim`` runs of each bench at its corners on this revision, at transistor level,
-with sc_array extracted from its layout (Magic, wiring capacitance only) and every other
-block simulated from its schematic with estimated wire loads. ``signoff run`` was not
-made on this revision for this page.
+schematic or the extracted layout. Unless a table says otherwise, figures come from the
+``signoff run`` of signoff/nipcast.toml in the clean-clone CI run of this revision, at
+transistor level, with sc_array extracted from its layout (Magic, wiring capacitance
+only) and every other block simulated from its schematic with estimated wire loads. Its
+corners are these.
 
 .. list-table::
    :header-rows: 1
@@ -49,6 +111,29 @@ made on this revision for this page.
      - 1.9 V
      - 70 C
      - low
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - View
+     - Where
+   * - schematic
+     - circuits/, one SPICE subcircuit a block and the levels pixel_array and nipcast
+   * - extracted array
+     - layout/sc_array.tcl draws sc_array (``make layout``), and ``signoff run
+       signoff/sc_array.toml`` extracts it with wiring capacitance
+   * - readout model
+     - model/nipcast (doc/model.rst), with the parameter files of the model bench
+   * - RTL
+     - rtl/sequencer.sv, SystemVerilog, and rtl/sequencer_cosim.sv for d_cosim
+   * - routed sequencer
+     - flow/run.py places and routes the sequencer on sky130_fd_sc_hd (``make flow``)
+
+No GDS, DEF or extracted netlist is committed, each is built from these sources.
 
 Key parameters
 --------------
@@ -268,7 +353,7 @@ is driven over range and is not judged) and then row 1 at uniform full scale. Ga
 nonlinearity are a straight-line fit of the output against 2 (Vrst - Vsig) over the
 in-scale columns. The bench light runs from 0.25 to 1.7 us into each line and stops on the
 photodiode. The plots come from the readout tables of this revision's runs
-(doc/plot_readout.py).
+(measure/plot_readout.py).
 
 .. image:: readout_transfer.png
 
@@ -281,6 +366,54 @@ ff_hot (-0.471 %). Column 15 of row 1, read at full scale while the VCMS followe
 for the next line, reads 0.156 / 0.129 / 0.085 %.
 
 .. image:: readout_waveform.png
+
+Every slice bench refuses a run whose sequencer edges differ from a standalone Icarus run
+of the RTL. The readout and saturation benches also refuse a run in which a judged column
+moves more than 10 mV between the SHS_TOP and SHS_BUS edges. Dark columns move 1 to
+2.3 mV there from photodiode leakage and the bus kick, and saturated columns creep after
+their light has faded. The largest judged move is 1.1 / 1.2 / 2.1 mV in the readout bench
+and 4.6 / 2.6 / 9.9 mV in the saturation bench, so the saturation run at ff_hot lies
+0.1 mV from refusal.
+
+``make readout-samples`` reads rows 0 and 1 on five mismatch samples at tt (extracted
+array, run of this revision). A row offset is the mean output error of the row's judged
+columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Worst error (%)
+     - Row 0 offset (mV)
+     - Row 1 offset (mV)
+     - Row 1 columns judged
+   * - 1
+     - 0.608
+     - 0.25
+     - 1.80
+     - 16
+   * - 2
+     - 0.574
+     - -0.07
+     - 1.54
+     - 16
+   * - 3
+     - 0.504
+     - -2.02
+     - -1.00
+     - 16
+   * - 4
+     - 0.346
+     - -0.75
+     - 0.52
+     - 16
+   * - 5
+     - 0.413
+     - -1.65
+     - -0.17
+     - 16
+
+Every sample meets the 1 % limit, with 0.39 % of full scale left on the worst.
 
 Noise
 -----
@@ -569,6 +702,28 @@ clock port net take power at every clock (doc/failures.rst). The readout bench's
 figure for the analog slice, over its line 0, is 15.90 / 14.57 / 17.19 uW at
 tt / ss_cold / ff_hot.
 
+.. list-table:: Average supply current over a line (uA)
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - analog slice, IREF included
+     - 7.07
+     - 6.86
+     - 7.24
+     - readout bench, line energy over 100 us and VDD
+   * - sequencer logic
+     - 2.41
+     -
+     -
+     - flow bench, 4.333 uW at tt_025C_1v80
+
+The current is the line's energy over its 100 us and the supply, so it carries no 1.25
+weight. IREF is drawn from VDD in every bench and counts in the analog current.
+
 Image lag
 ---------
 
@@ -702,11 +857,78 @@ and refuses the run on a difference.
 Layout
 ------
 
-sc_array is drawn (``make layout``) and passes DRC and LVS in ``signoff run
-signoff/sc_array.toml`` (clean-clone CI run of this revision). It is 195.5 by
-134 um. Each column cell holds Csig and Crst as four 7.7 um units each in the order S R R
-S S R R S, so both have their centroid at the middle, and the Cf column and a ring of
-dummy units sit at the ends. The spread of Csig/Cf and Crst/Cf over the 16 columns is
-0.043 / 0.038 / 0.050 % at tt / ss_cold / ff_hot (limit 0.1 %).
+sc_array is the one drawn block. ``make layout`` runs layout/sc_array.tcl in Magic, which
+draws the column cell from layout/column.tcl with the kit's device generators and writes
+build/layout/sc_array.gds. ``signoff run signoff/sc_array.toml`` judges it: DRC in the
+kit's KLayout deck and Magic's full rules, LVS against circuits/sc_array.spice, extraction
+with wiring capacitance, and the capacitor ratio of every column from
+benches/array_ratio.sp, which reads each Csig, Crst and Cf of the extracted array as AC
+charge into the held buses. It passes DRC and LVS in the CI run of this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (mm2)
+     - View
+   * - sc_array
+     - 195.5 by 134
+     - 0.026
+     - drawn, Magic
+   * - sequencer
+     - 85.2 by 85.2
+     - 0.0073
+     - placed and routed, OpenROAD
+   * - pixel array, column loads, ota, cmfb, vcms_buffer, bias
+     -
+     -
+     - not drawn, no area given
+
+The column cell is drawn once and placed 16 times, unflipped, at a 10 um pitch. Each
+column holds its eight 7.7 um units on 10 um sites in the order Csig, Crst, Crst, Csig,
+Csig, Crst, Crst, Csig from the bottom, so both capacitors have their centroid at the
+middle of the column. The top plates are joined by two 2 um metal5 straps (sig_top and
+rst_top) and the bottom plates come down on metal2. The nine switches sit below the
+units, the signal half mirrored into the reset half, and below them ten metal3 tracks
+(VCMS, SHS, SHR, SHS_TOP, SHR_TOP, SHS_BUS, SHR_BUS, VSS, BUSP, BUSN, from the bottom edge
+up) run across the array and are joined by abutment. COLk and XFERk enter each column on
+metal2 at the bottom edge. The four Cf units sit in a column of their own next to column
+0, in the order dummy, dummy, P, N, N, P, dummy, dummy, with AMP_RST, the two FB
+transmission gates and CFR below them. A ring of dummy units with both plates on VSS and
+a substrate tap ring close the block.
+
+The extraction does not show the symmetry that the drawing aims at, and these
+couplings (Magic, wiring capacitance, summed per net pair, CI run of this revision)
+remain:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 42
+
+   * - Coupling
+     - fF
+     - Note
+   * - BUSP to VSS, BUSN to VSS
+     - 35.76, 27.08
+     - the VSS track under BUSP and the tap strip over BUSN are not alike neighbours
+   * - XFERk to BUSP, XFERk to BUSN, every column
+     - 0.432, 0.585
+     - COLk runs between XFERk and the BUSP tap, so XFERk on the column's axis does
+       not couple alike into both taps
+   * - column 0, bottom plates to BUSN, more than an inner column
+     - 0.22
+     - the cause of column 0's Crst/Cf outlier
+   * - column 0, sig_top to BUSN (next to the Cf column)
+     - 3.35
+     - sig_top sits on BUSP in the transfer, so removing this capacitor moves column
+       0's Crst/Cf from 2.00573 to 2.00574 only (array_ratio at tt, extracted netlist
+       edited, run outside CI)
+   * - sig_top to rst_top in a column, and to rst_top of the next column
+     - 15.81, 4.71
+     - metal5 straps over the other capacitor's plates and side by side
+
+The spread of Csig/Cf and Crst/Cf over the 16 columns is 0.043 / 0.038 / 0.050 % at
+tt / ss_cold / ff_hot (limit 0.1 %).
 
 .. image:: sc_array_layout.png

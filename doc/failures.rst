@@ -8,6 +8,51 @@ reset (second cut), the third those of the drawn array, whose figures come from 
 extracted layout, and the fourth the power of the sequencer logic. The last section holds
 the failures of the third cut, which cut the power and noise.
 
+History
+-------
+
+The first cut reset the amplifier without storing its offset, so the offset reached every
+column, and row 1 read up to 6.4 % off on mismatch samples. The second cut made the amplifier reset
+offset-compensated (the top plates and both Cf store the offset), added SHS_BUS, SHR_BUS,
+FB, CFR and VCMS_EN to the sequencer, and drew sc_array, whose extracted couplings set the
+row offsets that remain. The third cut spent the current where it buys settling, slew or
+noise, and took the sequencer logic into the power figure (32.86 uW before it, 21.35 uW
+after it, power bench at tt). The design departs from the plan in these places, each
+with its failure note below.
+
+- The column load is a stack of four W=1 L=2 units at 0.25 uA, a quarter of a unit's
+  current and gm. The bench light runs from 0.25 to 1.7 us into the line and stops on the
+  photodiode. A judged column may move 10 mV, not 0.1 mV, between SHS_TOP and SHS_BUS,
+  because dark columns move 1 to 2.3 mV from photodiode leakage and the bus kick.
+- The OTA keeps its 2.19 uA tail. The top sources are two VBP units in series (0.51 uA
+  each) and the folding sinks four W=0.74 L=6 units a side (gm 17.2 uS against 18.1 uS
+  for the pair at tt). The reset loop's time constant misses its 0.58 us target, while
+  the residue that the target protects is met.
+- VBNC and VBPC come from cascode replicas on long triode devices at an eighth of the unit
+  current, and VBP from one stack behind 250 kOhm and 4 pF. VBN has no filter, because
+  behind one the column loads kicked it by 6 mV at the pixel reset. The VCM divider has
+  twice the second cut's resistance (0.62 uA), not four times, for the start-up.
+- The four bottom-plate refresh switches of the CMFB are transmission gates with local
+  phase inverters. After a start with the CMFB charge at the high rail, nfet switches
+  stayed off at ss and 0 C.
+- The VCMS follower has its input wells on VDD and a W=4 L=1 pair, so it starts without a
+  keeper and without kicking VCM. A transmission gate holds the line at VCM while it is
+  off, and its tail is five unit sources, because with three a saturated row at ff_hot
+  left VCMS 47 mV low. VCMS_EN rises in clock 19 of slot 19 of the line before.
+- The CMFB is refreshed in the column reset, not in the transfer, so a clipped transfer
+  stores no common mode, and it is held in phase b from line clock 8 to 56.
+- FB and AMP_RST are lvt devices, because regular ones reach 100 kOhm in the middle of
+  the output range at ss, 0 C and 1.7 V.
+- SHR_TOP holds the reset top plates on VCMS through the signal window. Left floating,
+  the signal bottom plate dragged them, and they coupled that back into the signal sample
+  through the 16 fF between the two top plates of a drawn column.
+- The sequencer's registers sit in four clock-gated banks, its windows are decoded from
+  one register a bank, and RST_N is released through a two-register synchroniser. It
+  takes 4.333 uW against the 2.8 uW of the plan.
+
+Failures
+--------
+
 .. list-table::
    :header-rows: 1
    :widths: 14 30 30 26
@@ -290,7 +335,7 @@ Drawn array
        SHS switch. It comes back alike at the reset edge, so the outputs do
        not show it.
      - The column level is read 10 ns ahead of the sampling edge
-       (model/nipcast/figures.py, with a test of a kicked line). Sample 4 then
+       (now measure/figures.py, with a test of a kicked line). Sample 4 then
        gives 0.112 %.
    * - readout, every corner (extracted array)
      - 1.101 / 0.907 / 1.363 % at tt / ss_cold / ff_hot (schematic 0.153 /
@@ -318,8 +363,9 @@ Drawn array
        BUSN than to BUSP.
      - VCMS and VSS tracks exchanged (VSS under BUSP, as the tap strip lies
        over BUSN), and XFER on the column's axis with COL beside it. The
-       asymmetry to the buses is then on VSS and on column 0's top plate
-       alone. Readout 0.569 / 0.589 / 0.628 %, row offsets -1.6 to -3.0 mV,
+       buses still differ: BUSP has 35.76 fF and BUSN 27.08 fF to VSS, and
+       XFER couples 0.432 fF into BUSP and 0.585 fF into BUSN, because COL
+       runs between XFER and the BUSP tap. Readout 0.569 / 0.589 / 0.628 %, row offsets -1.6 to -3.0 mV,
        saturation 0.532 % at tt (runs of signoff sim on this layout).
    * - noise at 70 C (extracted array)
      - 403 uV at tt against 456 uV on the schematic, a move of more than a third

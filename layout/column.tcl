@@ -2,8 +2,8 @@
 
 namespace eval column {
     variable flip 0
-    # VSS sits below BUSP, as the tap strip sits above BUSN, so that both buses see
-    # alike neighbours; VCMS moves when its follower is switched and stays far from them
+    # VCMS moves when its follower is switched and stays far from the buses. VSS below
+    # BUSP and the tap strip above BUSN are not alike: 35.8 against 27.1 fF extracted.
     variable tracks {VCMS 1.0 SHS 2.2 SHR 3.4 SHS_TOP 4.6 SHR_TOP 5.8 SHS_BUS 7.0
         SHR_BUS 8.2 VSS 9.4 BUSP 10.6 BUSN 11.8}
 }
