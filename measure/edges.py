@@ -89,13 +89,18 @@ def run_logic(steps, stop, folder):
         log.write(result.stdout + result.stderr)
     if result.returncode != 0 or not re.search(r"^edges: stop$", result.stdout, re.MULTILINE):
         raise EdgeMismatch("the standalone logic run did not reach its stop, see edges.log")
+    return logic_vectors(result.stdout)
+
+
+def logic_vectors(text):
+    """The 'edge PICOSECONDS BITS' lines of the logic's output, as (time, bits)."""
     vectors = []
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = re.fullmatch(r"edge\s+(\d+)\s+([01xz]{%d})" % len(LINES), line.strip())
         if match:
             vectors.append((int(match.group(1)) * 1e-12, match.group(2)))
-        elif line.startswith("edge "):
-            raise EdgeMismatch(f"edges.log: unparsed line '{line}'")
+        elif line.split()[:1] == ["edge"]:
+            raise EdgeMismatch(f"edges.log: unparsed line '{line.strip()}'")
     if not vectors:
         raise EdgeMismatch("the standalone logic run printed no outputs")
     return vectors

@@ -16,18 +16,28 @@ COLUMNS = 16
 COLUMN_LEAD_S = 10e-9
 
 
-def read_table(path):
-    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+def read_table(path, scale="time", short_names=True):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames: a list a vector.
+
+    The first vector must be scale. A transient table (scale time) may give two rows at
+    one time, and the later stands; any other scale must rise from row to row. With
+    short_names, v(xnipcast.col3) is read as col3 and vsupply#branch as i(vsupply);
+    without, each name is kept whole in lower case (onoise.m.xpixel.xm3.msky130...).
+    """
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
     if len(lines) < 3:
         raise ValueError(f"{path}: fewer than two data rows")
-    names = [_vector_name(word) for word in lines[0]]
+    names = [_vector_name(word) if short_names else word.lower() for word in lines[0]]
+    if names[0] != scale:
+        raise ValueError(f"{path}: the first vector is {names[0]}, not {scale}")
+
     # 'wrdata all' lists the scale once more among the vectors
-    kept = [index for index, name in enumerate(names) if index == 0 or name != names[0]]
+    kept = [index for index, name in enumerate(names) if index == 0 or name != scale]
     if len({names[index] for index in kept}) != len(kept):
         raise ValueError(f"{path}: repeated vector names")
     columns = {names[index]: [] for index in kept}
+    steps = columns[scale]
     for number, words in enumerate(lines[1:], start=2):
         if len(words) != len(names):
             raise ValueError(f"{path}:{number}: {len(words)} values for {len(names)} vectors")
@@ -37,18 +47,20 @@ def read_table(path):
             raise ValueError(f"{path}:{number}: not a number") from None
         if not all(math.isfinite(value) for value in values):
             raise ValueError(f"{path}:{number}: value not finite")
-        scale = columns[names[0]]
-        if scale and values[0] < scale[-1]:
-            raise ValueError(f"{path}:{number}: time goes back")
+        if steps and values[0] < steps[-1]:
+            raise ValueError(f"{path}:{number}: {scale} goes back")
+
         # an event at a breakpoint gives two rows at one time; the later one stands
-        repeat = bool(scale) and values[0] == scale[-1]
+        repeat = bool(steps) and values[0] == steps[-1]
+        if repeat and scale != "time":
+            raise ValueError(f"{path}:{number}: {scale} repeated")
         for index, value in zip(kept, values):
             if repeat:
                 columns[names[index]][-1] = value
             else:
                 columns[names[index]].append(value)
-    if len(columns[names[0]]) < 2:
-        raise ValueError(f"{path}: fewer than two time points")
+    if len(steps) < 2:
+        raise ValueError(f"{path}: fewer than two {scale} points")
     return columns
 
 

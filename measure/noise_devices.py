@@ -9,6 +9,10 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import figures  # noqa: E402
+
 SAMPLE_GAP_S = 8e-6
 POINTS_PER_DECADE = 20
 TRANSFER_GAIN = 2.0
@@ -24,33 +28,8 @@ TOTALS = ("onoise_spectrum", "inoise_spectrum")
 
 def read_spectra(path):
     """Frequency and every output noise density (V/sqrt(Hz)) of a wrdata table."""
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise ValueError(f"{path}: fewer than two frequency points")
-    names = [name.lower() for name in lines[0]]
-    if names[0] != "frequency":
-        raise ValueError(f"{path}: the first column is {names[0]}, not frequency")
-    # 'wrdata all' lists the scale once more among the vectors
-    kept = [index for index, name in enumerate(names) if index == 0 or name != "frequency"]
-    if len({names[index] for index in kept}) != len(kept):
-        raise ValueError(f"{path}: repeated vector names")
-    columns = {names[index]: [] for index in kept}
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise ValueError(f"{path}:{number}: {len(words)} values for {len(names)} vectors")
-        try:
-            values = [float(words[index]) for index in kept]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path}:{number}: value not finite")
-        for index, value in zip(kept, values):
-            columns[names[index]].append(value)
-    frequency = columns.pop("frequency")
-    if any(high <= low for low, high in zip(frequency, frequency[1:])):
-        raise ValueError(f"{path}: frequencies do not rise")
-    return frequency, columns
+    columns = figures.read_table(path, scale="frequency", short_names=False)
+    return columns.pop("frequency"), columns
 
 
 def device_spectra(columns):

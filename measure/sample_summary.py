@@ -1,7 +1,8 @@
 """Table of the figures of a mismatch run: python3 measure/sample_summary.py FOLDER BENCH FIGURE...
 
 FOLDER is the --out folder of `signoff sim ... --samples N`. Each sample's figures are read
-from the post.log of its run, or from run.log for figures that the deck prints itself.
+from the post.log of its run, which holds figures and plain text alone, or from the ngspice
+log run.log for figures that the deck prints itself.
 """
 
 import glob
@@ -34,10 +35,10 @@ def main(arguments):
     rows = []
     for number, run in sample_runs(folder, bench):
         printed = {}
-        for log in ("run.log", "post.log"):
+        for log, figures_only in (("run.log", False), ("post.log", True)):
             path = os.path.join(run, log)
             if os.path.exists(path):
-                printed.update(ngspice.read_printed(path))
+                printed.update(ngspice.read_printed(path, figures_only))
         missing = [name for name in names if name not in printed]
         if missing:
             raise SystemExit(f"sample {number}: {', '.join(missing)} not printed in {run}")

@@ -106,6 +106,23 @@ def test_missing_line_fails(logic, tmp_path):
         edges.check_table(table, str(tmp_path), "planted")
 
 
+def test_logic_lines_are_read():
+    bits = "01" * 20
+    vectors = edges.logic_vectors(f"edge 0 {'x' * 40}\nedge 125000 {bits}\nedges: stop\n")
+    assert vectors == [(0.0, "x" * 40), (pytest.approx(125e-9, rel=1e-12), bits)]
+
+
+@pytest.mark.parametrize("time", ["1m", "125.5", "1e5", "-3"])
+def test_logic_line_with_a_text_time_fails(time):
+    with pytest.raises(edges.EdgeMismatch, match="unparsed line"):
+        edges.logic_vectors(f"edge 0 {'0' * 40}\nedge {time} {'01' * 20}\n")
+
+
+def test_logic_line_with_a_short_vector_fails():
+    with pytest.raises(edges.EdgeMismatch, match="unparsed line"):
+        edges.logic_vectors(f"edge 0 {'0' * 39}\n")
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(OSError):
         edges.check(str(tmp_path), "absent.txt")

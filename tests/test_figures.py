@@ -10,6 +10,7 @@ import bench_figures  # noqa: E402
 import figures  # noqa: E402
 import ngspice  # noqa: E402
 import noise_devices  # noqa: E402
+import sample_summary  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 
@@ -66,6 +67,15 @@ def test_worst_column_in_either_order(values, expected):
     assert figures.worst(values) == expected
 
 
+@pytest.mark.parametrize("values, expected", [
+    ([0.3, 0.3], (0, 0.3)),
+    ([-0.3, 0.3], (0, -0.3)),
+    ([0.1, 0.3, 0.2, -0.3], (1, 0.3)),
+])
+def test_worst_takes_the_first_of_equal_magnitudes(values, expected):
+    assert figures.worst(values) == expected
+
+
 def test_worst_of_nothing_fails():
     with pytest.raises(ValueError):
         figures.worst([])
@@ -89,6 +99,19 @@ def test_nonlinearity_of_one_bent_point():
 def test_rms_ignores_the_common_level():
     assert figures.rms_about_mean([1.0, -1.0, 1.0, -1.0]) == pytest.approx(1.0, rel=1e-9)
     assert figures.rms_about_mean([3.0, 1.0, 3.0, 1.0]) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_value_at_interpolates_inside_the_run():
+    time, values = [0.0, 1e-6, 2e-6], [0.1, 0.2, 0.4]
+    assert figures.value_at(time, values, 1.5e-6) == pytest.approx(0.3, rel=1e-9)
+    assert figures.value_at(time, values, 0.0) == pytest.approx(0.1, rel=1e-12)
+    assert figures.value_at(time, values, 2e-6) == pytest.approx(0.4, rel=1e-12)
+
+
+@pytest.mark.parametrize("when", [-1e-9, 2.001e-6, 1.0])
+def test_value_at_refuses_a_time_outside_the_run(when):
+    with pytest.raises(ValueError, match="outside the run"):
+        figures.value_at([0.0, 1e-6, 2e-6], [0.1, 0.2, 0.4], when)
 
 
 def test_power_counts_a_line_over_its_pixel_time():
@@ -146,6 +169,21 @@ def test_line_samples_read_at_the_edges():
     outputs = [2 * drop + 0.001 for drop in drops]
     signal, reset, result = figures.line_samples(synthetic_line(outputs, drops=drops), 0)
     assert figures.column_differences(signal, reset) == pytest.approx(drops, abs=1e-9)
+    assert result == pytest.approx(outputs, abs=1e-9)
+
+
+def test_output_is_read_where_the_transfer_ends():
+    drops = [0.02 * column for column in range(16)]
+    outputs = [2 * drop + 0.001 for drop in drops]
+    table = synthetic_line(outputs, drops=drops)
+
+    # the output still moves while the transfer gate is open and settles at its last step
+    for column in range(16):
+        gate = table[f"xfer{column}"]
+        for index in range(len(gate) - 1):
+            if gate[index] > 0 and gate[index + 1] > 0:
+                table["outp"][index], table["outn"][index] = 0.70, 0.80
+    _, _, result = figures.line_samples(table, 0)
     assert result == pytest.approx(outputs, abs=1e-9)
 
 
@@ -224,6 +262,8 @@ def readout_folder(tmp_path, row1_drop):
     row0[8] = 0.33
     row1 = [row1_drop] * 16
     outputs = [[2 * drop + 0.003 for drop in row0], [2 * drop for drop in row1]]
+    # the over-range column has an error of its own, which no row figure may take in
+    outputs[0][8] = 0.5
     write_table(synthetic_lines(outputs, [row0, row1]), tmp_path / "readout.txt")
     return str(tmp_path)
 
@@ -236,6 +276,9 @@ def test_readout_judges_row_1_and_skips_the_over_range_column(tmp_path, capsys):
     assert float(printed["max_error_pct"]) == pytest.approx(0.5, abs=1e-3)
     assert float(printed["gain"]) == pytest.approx(2.0, abs=1e-4)
     assert float(printed["row1_columns_judged"]) == 16
+    # the offset is the mean of the 15 judged columns of row 0
+    assert float(printed["row0_offset_mv"]) == pytest.approx(3.0, rel=1e-6)
+    assert float(printed["row1_offset_mv"]) == pytest.approx(0.0, abs=1e-6)
     assert float(printed["power_uw"]) == pytest.approx(22.5, rel=1e-3)
 
 
@@ -271,6 +314,7 @@ def test_saturation_judges_the_four_lit_columns(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "columns_judged = 4" in out
     assert "max_error_pct = 0.1000" in out
+    assert "offset_mv = -0.6000" in out
 
 
 def test_saturation_fails_when_a_saturated_column_is_in_scale(tmp_path):
@@ -324,14 +368,82 @@ def test_sample_statistics_needs_two_samples():
 def test_printed_figures_are_read(tmp_path):
     log = tmp_path / "post.log"
     log.write_text("dark: column  signal_v\nfpn_mv = 0.0715\noffset_mv = -0.2076\n")
-    assert ngspice.read_printed(str(log)) == {"fpn_mv": 0.0715, "offset_mv": -0.2076}
+    for figures_only in (False, True):
+        found = ngspice.read_printed(str(log), figures_only)
+        assert found == {"fpn_mv": pytest.approx(0.0715, rel=1e-12),
+                         "offset_mv": pytest.approx(-0.2076, rel=1e-12)}
 
 
-def test_garbled_printed_figure_fails(tmp_path):
+@pytest.mark.parametrize("value", ["1m", "2.2u", "0.07.15", "nan", "inf", "1_000", "x", "",
+                                   "0.5 mV", "1e-3 at= 2e-6"])
+def test_figure_that_is_not_a_number_fails_where_it_is_read(tmp_path, value):
     log = tmp_path / "post.log"
-    log.write_text("fpn_mv = 0.07.15\n")
-    with pytest.raises(ValueError):
-        ngspice.read_printed(str(log))
+    log.write_text(f"dark: column  signal_v\nfpn_mv = {value}\n")
+    with pytest.raises(ValueError, match=r"post\.log:2: fpn_mv"):
+        ngspice.read_printed(str(log), figures_only=True)
+
+
+@pytest.mark.parametrize("value", ["1m", "2.2u", "nan", "", "0.5 mV", "1e-3 at=", "1e-3 by= 2"])
+def test_figure_in_a_log_that_is_not_a_number_fails(value):
+    with pytest.raises(ValueError, match="run.log:1: dc_gain_db"):
+        ngspice.printed(f"dc_gain_db = {value}\n", "run.log")
+
+
+def test_ngspice_lines_beside_the_figures_are_passed_over():
+    text = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+            "v(out) = 1.800000e+00\n"
+            "vmax                =  1.790000e+00 at=  2.500000e-06\n"
+            "vmean               =  9.000000e-01 from=  0.000000e+00 to=  1.000000e-05\n"
+            "Total analysis time (seconds) = 3.4\n"
+            "ota_ugf = 2.7003E+06\n")
+    found = ngspice.printed(text, "run.log")
+    assert found == {"vmax": pytest.approx(1.79, rel=1e-12),
+                     "vmean": pytest.approx(0.9, rel=1e-12),
+                     "ota_ugf": pytest.approx(2.7003e6, rel=1e-12)}
+
+
+@pytest.mark.parametrize("line", ["Total analysis time (seconds) = 3.4", "max error = 1",
+                                  "vmax = 1.79 at= 2.5e-06", "row 1: offset=2"])
+def test_figures_file_refuses_any_other_line_with_an_equals_sign(line):
+    with pytest.raises(ValueError, match="post.log:2"):
+        ngspice.printed(f"fpn_mv = 0.07\n{line}\n", "post.log", figures_only=True)
+
+
+def sample_folder(tmp_path, values):
+    for number, value in enumerate(values, start=1):
+        run = tmp_path / "spec" / "dark" / f"tt_sample_{number}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"dark: column  signal_v\nfpn_mv = {value}\n")
+        (run / "run.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+    return str(tmp_path)
+
+
+def test_sample_summary_reads_each_sample(tmp_path, capsys):
+    sample_summary.main([sample_folder(tmp_path, ["0.07", "0.09"]), "dark", "fpn_mv"])
+    out = capsys.readouterr().out
+    assert "| 2 | 0.09 |" in out
+    assert "| mean | 0.08 |" in out
+
+
+@pytest.mark.parametrize("value", ["1m", "70u", "failed"])
+def test_sample_summary_refuses_a_text_value(tmp_path, value):
+    with pytest.raises(ValueError, match="tt_sample_2/post.log:2"):
+        sample_summary.main([sample_folder(tmp_path, ["0.07", value]), "dark", "fpn_mv"])
+
+
+@pytest.mark.parametrize("word", ["1m", "1.8O00000e+00", "nan", "-inf"])
+def test_table_value_that_is_not_a_number_fails(tmp_path, word):
+    path = tmp_path / "table.txt"
+    path.write_text(f" time v(a)\n 0 1\n 1e-6 {word}\n 2e-6 4\n")
+    with pytest.raises(ValueError, match="table.txt:3"):
+        figures.read_table(str(path))
+
+
+def test_table_must_start_with_its_scale(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" v(a) time\n 1 0\n 2 1e-6\n")
+    with pytest.raises(ValueError, match="not time"):
+        figures.read_table(str(path))
 
 
 def moving_line(columns):
@@ -424,6 +536,18 @@ def test_largest_move_is_found_in_either_order(tmp_path, capsys, late, still):
     assert "column_move_mv = 30.0000" in out
 
 
+def test_first_of_two_equal_moves_is_named(capsys):
+    table = synthetic_lines([[0.0] * 16], [[0.0] * 16])
+    for column in (3, 12):
+        column_line = table[f"col{column}"]
+        for index, t in enumerate(table["time"]):
+            if t < 3.1e-6:
+                column_line[index] += 30e-3
+    with pytest.raises(ValueError, match="row 0 column 3 moves"):
+        bench_figures.check_column_moves(table, {0: range(16)})
+    assert "row 0 column 3\n" in capsys.readouterr().out
+
+
 def test_slow_drift_is_printed_and_passes(capsys):
     table = synthetic_lines([[0.0] * 16], [[0.0] * 16])
     table["col7"] = [value - 2e-3 * 1e6 * t for value, t in zip(table["col7"], table["time"])]
@@ -502,6 +626,8 @@ def test_noise_tables_print_the_largest_devices(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("text", ["frequency onoise.m.x1.m1\n1e3 1e-7\n2e3 x\n",
+                                  "frequency onoise.m.x1.m1\n1e3 1e-7\n2e3 1m\n",
+                                  "frequency onoise.m.x1.m1\n1e3 1e-7\n1e3 1e-7\n",
                                   "frequency onoise.m.x1.m1\n1e3 1e-7\n2e3\n",
                                   "time onoise.m.x1.m1\n1e3 1e-7\n2e3 1e-7\n",
                                   "frequency onoise_spectrum\n1e3 1e-7\n2e3 1e-7\n"])
