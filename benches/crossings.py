@@ -13,6 +13,10 @@ import tomllib
 from dataclasses import dataclass, field
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
+
+import ngspice  # noqa: E402
+
 BLOCKS = os.path.join(ROOT, "benches", "blocks")
 OUT = os.path.join(ROOT, "build", "crossings")
 CONFIG = os.path.join(ROOT, "signoff", "nipcast.toml")
@@ -170,11 +174,16 @@ def header(process, temp, vdd, rescap):
     return "\n".join(lines) + "\n"
 
 
-FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 TEMP_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
-FAILURE_LINE = re.compile(
-    r"^\s*error\b|aborted|interrupted|timestep too small|no such vector|measure.*fail",
-    re.IGNORECASE)
+
+
+def temperature_failure(text, temp):
+    """Why a log that ran at another temperature than temp is void, or ''."""
+    temps = {float(match.group(1)) for match in TEMP_LINE.finditer(text)}
+    if temps != {float(temp)}:
+        return (f"analyses ran at {sorted(temps)} C, not {temp:g} C, "
+                "so the corner include was not used")
+    return ""
 
 
 def run_block(bench, crossing):
@@ -190,27 +199,18 @@ def run_block(bench, crossing):
     deck = os.path.join(BLOCKS, bench + ".sp")
     log = os.path.join(folder, "run.log")
     start = time.monotonic()
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    run.seconds = time.monotonic() - start
-
-    with open(log, errors="replace") as handle:
-        text = handle.read().splitlines()
-    temps = {float(match.group(1)) for line in text for match in [TEMP_LINE.search(line)]
-             if match}
-    failures = [line.strip() for line in text if FAILURE_LINE.search(line)]
-    if status != 0:
-        run.failure = f"ngspice exit status {status}"
-    elif failures:
-        run.failure = "ngspice: " + failures[0][:120]
-    elif temps != {float(crossing.temp)}:
-        run.failure = (f"analyses ran at {sorted(temps)} C, not {crossing.temp:g} C, "
-                       "so the corner include was not used")
-    for line in text:
-        match = FIGURE_LINE.match(line)
-        if match:
-            run.figures[match.group(1)] = match.group(2)
+    try:
+        text = ngspice.run(deck, folder, log)
+    except ngspice.RunError as error:
+        run.failure = f"ngspice: {error.reason}"
+        return run
+    finally:
+        run.seconds = time.monotonic() - start
+    run.failure = temperature_failure(text, crossing.temp)
+    try:
+        run.figures = ngspice.printed(text, log)
+    except ValueError as error:
+        run.failure = run.failure or str(error)
     return run
 
 
@@ -223,19 +223,14 @@ def block_results(runs):
                 continue
             result = Result(figure.bench, crossing.name, figure.block, figure.name,
                             limit=figure.limit_text())
-            text = run.figures.get(figure.name)
+            value = run.figures.get(figure.name)
             if run.failure:
                 result.verdict = f"not run: {run.failure}"
-            elif text is None:
+            elif value is None:
                 result.verdict = "not run: the bench printed no value"
             else:
-                try:
-                    value = float(text)
-                except ValueError:
-                    result.verdict = f"not run: the bench printed '{text[:40]}'"
-                else:
-                    result.value = f"{value:.4g} {figure.unit}"
-                    result.verdict = figure.judge(value)
+                result.value = f"{value:.4g} {figure.unit}"
+                result.verdict = figure.judge(value)
             results.append(result)
     return results
 

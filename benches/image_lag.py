@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Soft-reset image lag of one pixel over two frames, at the three corners of the rows."""
 
+import argparse
 import concurrent.futures
 import os
 import shutil
-import subprocess
 import sys
 
 import crossings
+import ngspice
 
 ROOT = crossings.ROOT
 DECK = os.path.join(crossings.BLOCKS, "image_lag.sp")
@@ -33,31 +34,34 @@ def run(corner):
             handle.write(crossings.header(process, temp, vdd, rescap))
 
     log = os.path.join(folder, "run.log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    figures = {}
-    with open(log, errors="replace") as handle:
-        for line in handle:
-            match = crossings.FIGURE_LINE.match(line)
-            if match:
-                figures[match.group(1)] = match.group(2)
+    try:
+        text = ngspice.run(DECK, folder, log)
+        figures = ngspice.printed(text, log)
+    except (ngspice.RunError, ValueError) as error:
+        raise SystemExit(f"image lag at {name}: {error}")
+    failure = crossings.temperature_failure(text, temp)
     missing = [figure for figure in FIGURES if figure not in figures]
-    if status != 0 or missing:
-        raise SystemExit(f"image lag at {name}: ngspice exit {status}, "
-                         f"missing {', '.join(missing) or 'nothing'} (see {log})")
+    if failure or missing:
+        raise SystemExit(f"image lag at {name}: {failure or 'missing ' + ', '.join(missing)}"
+                         f" (see {log})")
     return name, figures
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", action="append", choices=[name for name, *_ in CORNERS],
+                        help="run only at this corner")
+    args = parser.parse_args()
+    corners = [corner for corner in CORNERS if not args.corner or corner[0] in args.corner]
+
     shutil.rmtree(OUT, ignore_errors=True)
     os.makedirs(OUT)
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        results = dict(pool.map(run, CORNERS))
-    print(f"{'figure':45s}" + "".join(f"{name:>10s}" for name, *_ in CORNERS))
+        results = dict(pool.map(run, corners))
+    print(f"{'figure':45s}" + "".join(f"{name:>10s}" for name, *_ in corners))
     for figure in FIGURES:
-        print(f"{figure:45s}" + "".join(f"{float(results[name][figure]):10.1f}"
-                                          for name, *_ in CORNERS))
+        print(f"{figure:45s}" + "".join(f"{results[name][figure]:10.1f}"
+                                          for name, *_ in corners))
     return 0
 
 

@@ -10,7 +10,6 @@ current.
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,7 +20,8 @@ sys.path.insert(0, os.path.join(ROOT, "flow"))
 import run as sequencer_flow  # noqa: E402
 import edges  # noqa: E402
 import figures  # noqa: E402
-from slice_deck import head  # noqa: E402
+import ngspice  # noqa: E402
+from slice_deck import control, head  # noqa: E402
 
 # a whole line of 100 us over the 80 us of its 16 pixels
 CONTINUOUS_WEIGHT = 1.25
@@ -40,18 +40,7 @@ BODY = f"""
 
 * saves
 .save {" ".join(f"i(v.xnipcast.vprobe_{name})" for name in list(BLOCKS.values()) + [DRIVERS])}
-
-.control
-set num_threads=1
-tran 10n {STOP} uic
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-wrdata power.txt all
-rusage time
-.endc
-.end
-"""
+""" + control(STOP, "power.txt")
 
 
 def probed_slice(text):
@@ -102,12 +91,10 @@ def block_power(table, start, probe):
 
 
 def analog(folder):
-    deck = write_deck(folder)
-    log_path = os.path.join(folder, "power.log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SystemExit(f"ngspice failed on {deck} (exit {result.returncode}), see {log_path}")
+    try:
+        ngspice.run(write_deck(folder), folder)
+    except ngspice.RunError as error:
+        raise SystemExit(str(error))
     edges.check(folder, "power.txt")
     table = figures.read_table(os.path.join(folder, "power.txt"))
     start = figures.line_start(table)

@@ -28,3 +28,10 @@ def head(title):
             circuit_text("circuits/pixel_array.spice"),
             circuit_text("circuits/nipcast.spice"),
             circuit_text("benches/slice_harness.inc")]
+
+
+def control(stop, table):
+    """The control lines of a whole-slice run from the supply ramp, every vector to table."""
+    return "\n".join([".control", "set num_threads=1", f"tran 10n {stop} uic",
+                      "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                      f"wrdata {table} all", "rusage time", ".endc", ".end", ""])

@@ -5,14 +5,14 @@ one ngspice process, so each start is a deck and a process of its own.
 """
 
 import os
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 
 import bench_figures  # noqa: E402
-from slice_deck import head  # noqa: E402
+import ngspice  # noqa: E402
+from slice_deck import control, head  # noqa: E402
 
 STARTS = {"low": "0", "high": "{vdd}"}
 
@@ -28,23 +28,13 @@ xlight3 pd3 xnipcast.col3 light start=16.15u drop={{0.95 * full_scale_drop}}
 
 * stored charge of the common-mode feedback at one rail
 .ic v(xnipcast.cmfb)={level} v(xnipcast.xcmfb.rbp)={level} v(xnipcast.xcmfb.rbn)={level}
-
-.control
-set num_threads=1
-tran 10n 56u uic
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-wrdata startup_{start}.txt all
-rusage time
-.endc
-.end
 """
 
 
 def write_deck(folder, start, level):
     lines = head(f"Nipcast start-up with the CMFB charge at the {start} rail")
-    lines.append(BODY.format(level=level, start=start))
+    lines.append(BODY.format(level=level))
+    lines.append(control("56u", f"startup_{start}.txt"))
     path = os.path.join(folder, f"startup_{start}.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
@@ -54,12 +44,10 @@ def write_deck(folder, start, level):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     for start, level in STARTS.items():
-        deck = write_deck(folder, start, level)
-        with open(os.path.join(folder, f"startup_{start}.log"), "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise SystemExit(f"ngspice failed on {deck} (exit {result.returncode})")
+        try:
+            ngspice.run(write_deck(folder, start, level), folder)
+        except ngspice.RunError as error:
+            raise SystemExit(str(error))
     bench_figures.startup(folder)
 
 
