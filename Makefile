@@ -55,10 +55,10 @@ model-bench: $(SEQUENCER) $(ARRAY)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 
 model-transfer:
-	python3 measure/model_records.py transfer $(MODEL_PARAMETERS)
+	python3 model/model_records.py transfer $(MODEL_PARAMETERS)
 
 model-noise:
-	python3 measure/model_records.py noise $(MODEL_PARAMETERS)
+	python3 model/model_records.py noise $(MODEL_PARAMETERS)
 
 # datasheet plots from the last sign-off run, needs matplotlib
 plots:

@@ -102,13 +102,18 @@ def readout(folder):
     print(f"power_uw = {1e6 * figures.average_power(table, start):.3f}")
 
 
-def dark(folder):
-    edges.check(folder, "dark.txt")
-    table = figures.read_table(os.path.join(folder, "dark.txt"))
+def first_line(folder, name, label):
+    """Table of a one-table bench, once its edges are checked; outputs and column differences of line 0."""
+    edges.check(folder, name)
+    table = figures.read_table(os.path.join(folder, name))
     signal, reset, outputs = figures.line_samples(table, 0)
-    show_line("dark", signal, reset, outputs)
+    show_line(label, signal, reset, outputs)
+    return table, outputs, figures.column_differences(signal, reset)
+
+
+def dark(folder):
+    _, outputs, differences = first_line(folder, "dark.txt", "dark")
     referred = [out / figures.NOMINAL_GAIN for out in outputs]
-    differences = figures.column_differences(signal, reset)
     print(f"fpn_mv = {1e3 * figures.rms_about_mean(referred):.4f}")
     print(f"dark_mean_mv = {1e3 * sum(referred) / len(referred):.4f}")
     print(f"offset_mv = {common_offset_mv(differences, outputs, range(len(outputs))):.4f}")
@@ -117,11 +122,7 @@ def dark(folder):
 
 
 def saturation(folder):
-    edges.check(folder, "saturation.txt")
-    table = figures.read_table(os.path.join(folder, "saturation.txt"))
-    signal, reset, outputs = figures.line_samples(table, 0)
-    show_line("row0", signal, reset, outputs)
-    differences = figures.column_differences(signal, reset)
+    table, outputs, differences = first_line(folder, "saturation.txt", "row0")
     kept = figures.in_scale(differences)
     check_column_moves(table, {0: kept})
     print(f"columns_judged = {len(kept)}")

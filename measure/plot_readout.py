@@ -14,9 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
-DOC = os.path.join(ROOT, "doc")
-sys.path.insert(0, os.path.join(ROOT, "model"))
+DOC = os.path.join(os.path.dirname(HERE), "doc")
+sys.path.insert(0, HERE)
 
 import figures  # noqa: E402
 
