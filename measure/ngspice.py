@@ -5,7 +5,7 @@ import re
 import subprocess
 
 # lines of an ngspice log that mean the run cannot be judged
-FAILURE = re.compile(r"^\s*error\b|\berror:|aborted|interrupted|timestep too small|no such vector"
+FAILURE = re.compile(r"^[ \t]*error\b|\berror:|aborted|interrupted|timestep too small|no such vector"
                      r"|measure.*fail", re.IGNORECASE | re.MULTILINE)
 
 # a number as ngspice and the benches print it, with no scale suffix

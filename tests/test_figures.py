@@ -409,6 +409,42 @@ def test_figures_file_refuses_any_other_line_with_an_equals_sign(line):
         ngspice.printed(f"fpn_mv = 0.07\n{line}\n", "post.log", figures_only=True)
 
 
+FIGURE_DECK = """figure deck
+v1 a 0 pulse(0 1 1u 1n 1n 1u 4u)
+r1 a 0 1k
+.control
+set num_threads=1
+tran 10n 3u
+meas tran rise_time when v(a)={level} rise=1
+echo "rise_us = $&rise_time"
+.endc
+.end
+"""
+
+
+def test_run_gives_the_log_with_its_figures(tmp_path):
+    deck = tmp_path / "figure.sp"
+    deck.write_text(FIGURE_DECK.format(level=0.5))
+    text = ngspice.run(str(deck), str(tmp_path))
+    assert (tmp_path / "figure.log").read_text() == text
+    assert ngspice.printed(text, "figure.log") == {
+        "rise_time": pytest.approx(1.0005e-6, rel=1e-4), "rise_us": pytest.approx(1.0005e-6, rel=1e-4)}
+
+
+def test_run_refuses_a_failed_measure(tmp_path):
+    deck = tmp_path / "figure.sp"
+    deck.write_text(FIGURE_DECK.format(level=2))
+    with pytest.raises(ngspice.RunError) as error:
+        ngspice.run(str(deck), str(tmp_path))
+    assert "rise_time" in error.value.reason
+
+
+def test_run_refuses_a_non_zero_exit(tmp_path):
+    with pytest.raises(ngspice.RunError) as error:
+        ngspice.run(str(tmp_path / "absent.sp"), str(tmp_path))
+    assert error.value.reason == "exit status 1"
+
+
 def sample_folder(tmp_path, values):
     for number, value in enumerate(values, start=1):
         run = tmp_path / "spec" / "dark" / f"tt_sample_{number}"
