@@ -187,6 +187,26 @@ def test_output_is_read_where_the_transfer_ends():
     assert result == pytest.approx(outputs, abs=1e-9)
 
 
+def test_output_is_read_before_the_bus_taps_open():
+    drops = [0.02 * column for column in range(16)]
+    outputs = [2 * drop + 0.001 for drop in drops]
+    table = synthetic_line(outputs, drops=drops)
+
+    # each transfer gate falls in 0.25 us steps from 90 % of the supply; the taps open
+    # below that and move the output by 20 mV
+    ramp = (0.9, 0.7, 0.5, 0.3)
+    for column in range(16):
+        gate = table[f"xfer{column}"]
+        last = max(index for index, value in enumerate(gate) if value > 0)
+        for step, share in enumerate(ramp, start=1):
+            gate[last + step] = share * 1.8
+            if step > 1:
+                table["outp"][last + step] += 0.01
+                table["outn"][last + step] -= 0.01
+    _, _, result = figures.line_samples(table, 0)
+    assert result == pytest.approx(outputs, abs=1e-9)
+
+
 def test_column_kick_at_the_edge_is_not_read():
     drops = [0.01 * column for column in range(16)]
     table = synthetic_line([2 * drop for drop in drops], drops=drops)
