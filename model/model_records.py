@@ -14,15 +14,16 @@ import figures  # noqa: E402
 from nipcast import parameters, readout  # noqa: E402
 
 LEVELS = 64
-NOISE_TEMP_K = 343.15
+ZERO_CELSIUS_K = 273.15
 NOISE_LIMIT_UV = 600
 NOISE_STRETCH_UV = 400
 
 NOISE_TERMS = (("sampling_ktc", "sampling kT/C of Csig and Crst"),
                ("pixel_and_load", "pixel follower and column load"),
+               ("ota_sampling", "OTA thermal frozen on Csig and Crst"),
                ("ota_transfer_thermal", "OTA thermal in the transfer"),
                ("ota_transfer_flicker", "OTA 1/f in the transfer"),
-               ("amplifier_reset", "amplifier reset"),
+               ("amplifier_reset", "amplifier reset, kT/C and OTA thermal times G1"),
                ("cf_ktc", "Cf far plates at CFR"),
                ("total", "total"))
 
@@ -82,16 +83,17 @@ def transfer(paths):
 
 def noise(paths):
     names = "  ".join(f"{name:>20s}" for name, _ in NOISE_TERMS)
-    print(f"uV rms at {NOISE_TEMP_K - 273.15:.0f} C, referred to the column line")
-    print(f"corner    {names}  limit  stretch")
+    print("uV rms at the temperature of the noise block simulations, referred to the column line")
+    print(f"corner    temp_c  {names}  limit  stretch")
     for path in paths:
         values = parameters.read(path)
-        parts = readout.Readout(values).noise(NOISE_TEMP_K)
+        temp_c = values["noise_temp_c"]
+        parts = readout.Readout(values).noise(temp_c + ZERO_CELSIUS_K)
         row = "  ".join(f"{1e6 * parts[name]:20.1f}" for name, _ in NOISE_TERMS)
         total = 1e6 * parts["total"]
         limit = "met" if total <= NOISE_LIMIT_UV else "missed"
         stretch = "met" if total <= NOISE_STRETCH_UV else "missed"
-        print(f"{values['corner']:8s}  {row}  {limit:5s}  {stretch}   ({path})")
+        print(f"{values['corner']:8s}  {temp_c:6.1f}  {row}  {limit:5s}  {stretch}   ({path})")
     for name, about in NOISE_TERMS:
         print(f"  {name}: {about}")
 

@@ -17,11 +17,12 @@ CLOCK = 250e-9
 # the output is read where the falling XFER gate passes 90 % of the supply
 OUTPUT_GATE_SHARE = 0.9
 
-# VCMS_EN rises at the start of column 13's slot, ahead of its column reset
-VCMS_ON_FROM_COLUMN = 13
+# column slot clocks: AMP_RST and CFR close in 1 to 3, the transfer runs in 5 to 18
+RESET_LAST_CLOCK = 3
+TRANSFER_LAST_CLOCK = 18
 
 # from the offset storage (AMP_RST and CFR open) to the output sampling edge
-OBSERVATION_TIME = 15 * CLOCK
+OBSERVATION_TIME = (TRANSFER_LAST_CLOCK - RESET_LAST_CLOCK) * CLOCK
 
 INSTANTS = ("signal", "reset", "column_reset", "output")
 
@@ -48,6 +49,14 @@ def feedback_factor(feedback_cap, sampling_cap, bus_cap):
 def finite_gain(gain, feedback, dc_gain):
     """Closed-loop gain with a DC gain A0: G / (1 + 1 / (A0 beta)) (eq. 4.7 for large A0)."""
     return gain / (1 + 1 / (dc_gain * feedback))
+
+
+def reset_gain(feedback_cap, bus_cap):
+    """G1 = 1 + Cpb/Cf, the gain from a bus level frozen at the amplifier reset to the output.
+
+    This is the noise gain after reset of section 4.4 (footnote).
+    """
+    return 1 + bus_cap / feedback_cap
 
 
 def thermal_noise_power(white, feedback, unity_gain_hz):
@@ -141,10 +150,8 @@ class Readout:
                 level.update(far_p=bus, far_n=bus)
             else:
                 level.update(far_p=busp, far_n=busn)
-        if sampling or column >= VCMS_ON_FROM_COLUMN:
-            level["VCMS"] = vcms_on
-        else:
-            level["VCMS"] = self.values["vcm"]
+        # VCMS_EN is low in every column slot, and the keeper holds VCMS on VCM
+        level["VCMS"] = vcms_on if sampling else self.values["vcm"]
 
         # columns and plates
         for k in range(COLUMNS):
@@ -248,10 +255,11 @@ class Readout:
         plates_zero = coupled(0.0)
         plates_slope = coupled(1.0) - plates_zero
 
-        # finite gain and offset residue, eq. 4.7 and 4.8 with Vos added to Vbus
+        # finite gain and offset residue, eq. 4.7 and 4.8 with Vos added to Vbus; ota_vos is
+        # the input difference in unity gain, A0 / (1 + A0) of the amplifier's own offset
         noise_gain = ((cf_p + csig + self.cpb_p) / cf_p + (cf_n + crst + self.cpb_n) / cf_n) / 2
         dc_gain = values["ota_gain"]
-        residue = -noise_gain * values["ota_vos"] / (1 + dc_gain)
+        residue = -noise_gain * values["ota_vos"] / dc_gain
         loop = 1 + noise_gain / dc_gain - plates_slope
         output = (main + switch + plates_zero + residue) / loop
 
@@ -283,16 +291,22 @@ class Readout:
         unity = values["ota_ugf"]
         white = values["ota_white_noise_temp"]
         flicker = values["ota_flicker_noise_temp"]
-        reset_gain = (cf + cpb) / cf
         far = cf + sum(c for other, c in self.neighbours["far_p"].items() if other != "BUSP")
+
+        # The amplifier in reset holds the buses in unity gain. Its differential white noise
+        # is frozen on both buses when AMP_RST opens, and half of it on each top plate at its
+        # bottom-plate sampling edge. Its 1/f part is common to the three instants, so the
+        # offset storage cancels it and it is counted in the transfer alone.
+        held = thermal_noise_power(white, 1.0, unity)
         parts = {
             "sampling_ktc": math.hypot(kt_over_c(csig, temp_k), kt_over_c(crst, temp_k)),
             "pixel_and_load": values["column_noise_noise_temp"],
+            "ota_sampling": math.sqrt(2 * held / 4),
             "ota_transfer_thermal": math.sqrt(thermal_noise_power(white, feedback, unity)) / gain,
             "ota_transfer_flicker": math.sqrt(flicker_noise_power(
                 flicker, feedback, unity, OBSERVATION_TIME)) / gain,
-            "amplifier_reset": math.sqrt(2 * (reset_gain * kt_over_c(cf + cpb, temp_k)) ** 2
-                                         + thermal_noise_power(white, 1.0, unity)) / gain,
+            "amplifier_reset": reset_gain(cf, cpb) * math.sqrt(
+                2 * kt_over_c(cf + cpb, temp_k) ** 2 + held) / gain,
             "cf_ktc": math.sqrt(2) * kt_over_c(far, temp_k) / gain,
         }
         parts["total"] = math.sqrt(sum(value ** 2 for value in parts.values()))
