@@ -33,7 +33,7 @@ def uniform_row(model, difference, reset=0.7):
 
 
 def test_ktc_of_half_a_picofarad_at_343_k():
-    assert readout.kt_over_c(0.5e-12, 343) == pytest.approx(97.3e-6, rel=1e-3)
+    assert readout.kt_over_c(0.5e-12, 343) == pytest.approx(97.3e-6, rel=1e-3, abs=0)
 
 
 def test_ktc_needs_a_capacitor():
@@ -46,12 +46,12 @@ def test_sampling_ktc_of_two_capacitors():
     values["unit_cap"] = 0.125e-12
     # Csig and Crst of 0.5 pF, two samples at 343 K
     noise = readout.Readout(values).noise(343)
-    assert noise["sampling_ktc"] == pytest.approx(2 ** 0.5 * 97.3e-6, rel=1e-3)
+    assert noise["sampling_ktc"] == pytest.approx(2 ** 0.5 * 97.3e-6, rel=1e-3, abs=0)
 
 
 def test_ideal_gain_is_the_capacitor_ratio():
-    assert readout.ideal_gain(0.5e-12, 0.25e-12) == pytest.approx(2.0, rel=1e-9)
-    assert readout.ideal_gain(0.5e-12, 0.3125e-12) == pytest.approx(1.6, rel=1e-9)
+    assert readout.ideal_gain(0.5e-12, 0.25e-12) == pytest.approx(2.0, rel=1e-9, abs=0)
+    assert readout.ideal_gain(0.5e-12, 0.3125e-12) == pytest.approx(1.6, rel=1e-9, abs=0)
 
 
 def test_four_units_over_two_give_a_gain_of_two():
@@ -74,8 +74,8 @@ def test_finite_gain_of_the_loop():
     values["ota_gain"] = 1000
     # Cf 0.25 pF, Cs 0.5 pF, bus 0.15 pF: 1 / beta = 3.6
     model = readout.Readout(values)
-    assert uniform_row(model, 0.1)[0] == pytest.approx(0.2 / (1 + 3.6 / 1000), rel=1e-9)
-    assert readout.finite_gain(2.0, 0.25, 1000) == pytest.approx(2 / 1.004, rel=1e-9)
+    assert uniform_row(model, 0.1)[0] == pytest.approx(0.2 / (1 + 3.6 / 1000), rel=1e-9, abs=0)
+    assert readout.finite_gain(2.0, 0.25, 1000) == pytest.approx(2 / 1.004, rel=1e-9, abs=0)
 
 
 def test_swapped_samples_flip_the_output():
@@ -126,9 +126,9 @@ def test_worst_column_of_the_transfer(column):
     differences = [0.1, 0.2, 0.3]
     found = model_records.transfer_figures(gain_error_model(column), differences, 0.7)
     assert found["worst_column"] == column
-    assert found["worst_difference_v"] == pytest.approx(0.3, rel=1e-9)
+    assert found["worst_difference_v"] == pytest.approx(0.3, rel=1e-9, abs=0)
     # the crowbar puts the two capacitors in series, so the column's gain is 2 x 2.02 / 2.01
-    assert found["max_error_pct"] == pytest.approx(100 * (2.02 / 2.01 - 1), rel=1e-6)
+    assert found["max_error_pct"] == pytest.approx(100 * (2.02 / 2.01 - 1), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("errors, expected", [
@@ -186,7 +186,7 @@ def test_records_refuse_a_garbled_file():
 
 def test_couplings_of_the_array_are_summed_per_pair():
     found = parameters.netlist_couplings(os.path.join(CASES, "sc_array_couplings.spice"))
-    assert found == [["BUSN", "BUSP", pytest.approx(26.5e-15, rel=1e-9)], ["BUSP", "far_p", pytest.approx(12e-15, rel=1e-9)]]
+    assert found == [["BUSN", "BUSP", pytest.approx(26.5e-15, rel=1e-9, abs=0)], ["BUSP", "far_p", pytest.approx(12e-15, rel=1e-9, abs=0)]]
 
 
 def test_netlist_without_the_array_fails(tmp_path):
@@ -199,7 +199,7 @@ def test_netlist_without_the_array_fails(tmp_path):
 def test_noise_density_splits_into_white_and_flicker():
     white, flicker = 1e-14, 2e-10
     found = {"density_1k": (white + flicker / 1e3) ** 0.5, "density_1meg": (white + flicker / 1e6) ** 0.5}
-    assert model_bench.split_density(found) == pytest.approx((white, flicker), rel=1e-9)
+    assert model_bench.split_density(found) == pytest.approx((white, flicker), rel=1e-9, abs=0)
 
 
 def test_model_bench_reads_only_numbers(tmp_path):
@@ -253,42 +253,42 @@ def tt_noise_model():
 def test_feedback_factor_of_the_tt_capacitors():
     # 259.4 / (259.4 + 518.9 + 148.2), Cs in full: the crowbar joins the bottom plates, so
     # each side's Cs is not in series with the other
-    assert readout.feedback_factor(259.4e-15, 518.9e-15, 148.2e-15) == pytest.approx(0.27998, rel=1e-4)
+    assert readout.feedback_factor(259.4e-15, 518.9e-15, 148.2e-15) == pytest.approx(0.27998, rel=1e-4, abs=0)
 
 
 def test_transfer_thermal_noise_of_the_tt_loop():
     # white / beta^2 x pi/2 x beta f_t = 9.370e-15 / 0.2800^2 x 1.5708 x 0.787e6 = (384.4 uV)^2 at
     # the output, 192.2 uV at the column
     beta = TT_CF / (TT_CF + TT_CS + TT_CPB)
-    assert readout.thermal_noise_power(TT_WHITE, beta, TT_CUTOFF / beta) ** 0.5 == pytest.approx(384.4e-6, rel=1e-3)
-    assert tt_noise_model().noise(NOISE_TEMP_K)["ota_transfer_thermal"] == pytest.approx(192.2e-6, rel=1e-3)
+    assert readout.thermal_noise_power(TT_WHITE, beta, TT_CUTOFF / beta) ** 0.5 == pytest.approx(384.4e-6, rel=1e-3, abs=0)
+    assert tt_noise_model().noise(NOISE_TEMP_K)["ota_transfer_thermal"] == pytest.approx(192.2e-6, rel=1e-3, abs=0)
 
 
 def test_transfer_flicker_noise_of_the_tt_loop():
     # K / beta^2 / 2 x ln(1 + (beta f_t T_obs)^2), T_obs = 15 clocks = 3.75 us:
     # 1.09e-10 / 0.07841 / 2 x ln(1 + 2.951^2) = 1.09e-10 / 0.07841 / 2 x 2.2731 = (39.75 uV)^2
-    assert readout.OBSERVATION_TIME == pytest.approx(3.75e-6, rel=1e-9)
-    assert tt_noise_model().noise(NOISE_TEMP_K)["ota_transfer_flicker"] == pytest.approx(39.75e-6 / 2, rel=1e-3)
+    assert readout.OBSERVATION_TIME == pytest.approx(3.75e-6, rel=1e-9, abs=0)
+    assert tt_noise_model().noise(NOISE_TEMP_K)["ota_transfer_flicker"] == pytest.approx(39.75e-6 / 2, rel=1e-3, abs=0)
 
 
 def test_amplifier_reset_noise_reaches_the_output_with_g1():
     # G1 = 1 + 148.2 / 259.4 = 1.5713. Both buses freeze kT/(Cf + Cpb) = 1.1623e-8 V^2 and the
     # OTA's differential white noise in unity gain, 9.370e-15 x pi/2 x 2.8106 MHz = 4.1369e-8 V^2:
     # 1.5713 x sqrt(2 x 1.1623e-8 + 4.1369e-8) / 2 = 199.7 uV at the column
-    assert readout.reset_gain(TT_CF, TT_CPB) == pytest.approx(1.5713, rel=1e-4)
-    assert KT / (TT_CF + TT_CPB) == pytest.approx(1.1623e-8, rel=1e-3)
-    assert tt_noise_model().noise(NOISE_TEMP_K)["amplifier_reset"] == pytest.approx(199.7e-6, rel=1e-3)
+    assert readout.reset_gain(TT_CF, TT_CPB) == pytest.approx(1.5713, rel=1e-4, abs=0)
+    assert KT / (TT_CF + TT_CPB) == pytest.approx(1.1623e-8, rel=1e-3, abs=0)
+    assert tt_noise_model().noise(NOISE_TEMP_K)["amplifier_reset"] == pytest.approx(199.7e-6, rel=1e-3, abs=0)
 
 
 def test_ota_noise_frozen_on_the_sampling_capacitors():
     # each top plate keeps half of the differential noise, 4.1369e-8 / 4, and the two samples
     # are independent: sqrt(4.1369e-8 / 2) = 143.8 uV at the column
-    assert tt_noise_model().noise(NOISE_TEMP_K)["ota_sampling"] == pytest.approx(143.8e-6, rel=1e-3)
+    assert tt_noise_model().noise(NOISE_TEMP_K)["ota_sampling"] == pytest.approx(143.8e-6, rel=1e-3, abs=0)
 
 
 def test_sampling_ktc_at_the_noise_temperature():
     # kT/C of 518.8 fF twice at 343.15 K: sqrt(2 x 4.7377e-21 / 518.8e-15) = 135.1 uV
-    assert tt_noise_model().noise(NOISE_TEMP_K)["sampling_ktc"] == pytest.approx(135.1e-6, rel=1e-3)
+    assert tt_noise_model().noise(NOISE_TEMP_K)["sampling_ktc"] == pytest.approx(135.1e-6, rel=1e-3, abs=0)
 
 
 def test_noise_records_take_the_temperature_in_kelvin(capsys):
@@ -341,8 +341,8 @@ def test_couplings_onto_a_bus_add_up():
 
 def test_agreement_counts_a_common_offset():
     # a row 1 mV off everywhere is 1 mV rms off, not 0
-    assert model_bench.rms_difference([0.201] * 16, [0.2] * 16) == pytest.approx(1e-3, rel=1e-6)
-    assert model_bench.rms_difference([1e-3, 3e-3], [0.0, 0.0]) == pytest.approx(5 ** 0.5 * 1e-3, rel=1e-9)
+    assert model_bench.rms_difference([0.201] * 16, [0.2] * 16) == pytest.approx(1e-3, rel=1e-6, abs=0)
+    assert model_bench.rms_difference([1e-3, 3e-3], [0.0, 0.0]) == pytest.approx(5 ** 0.5 * 1e-3, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         model_bench.rms_difference([0.2] * 16, [0.2] * 15)
 
@@ -350,7 +350,7 @@ def test_agreement_counts_a_common_offset():
 def test_noise_density_split_with_flicker_above_white_at_one_megahertz():
     white, flicker = 1e-16, 2e-10
     found = {"density_1k": (white + flicker / 1e3) ** 0.5, "density_1meg": (white + flicker / 1e6) ** 0.5}
-    assert model_bench.split_density(found) == pytest.approx((white, flicker), rel=1e-6)
+    assert model_bench.split_density(found) == pytest.approx((white, flicker), rel=1e-6, abs=0)
 
 
 def deck_lines(name):
@@ -366,8 +366,8 @@ def test_amplifier_deck_splits_at_one_kilohertz_and_one_megahertz():
     points, start = int(after[0]), parameters.spice_number(after[1], "amplifier.sp")
     indices = {words[1]: int(words[3].split("[")[1].rstrip("]")) for words in lines
                if len(words) == 4 and words[0] == "let" and words[3].startswith("inoise_spectrum[")}
-    assert start * 10 ** (indices["low"] / points) == pytest.approx(model_bench.SPLIT_HZ[0], rel=1e-9)
-    assert start * 10 ** (indices["high"] / points) == pytest.approx(model_bench.SPLIT_HZ[1], rel=1e-9)
+    assert start * 10 ** (indices["low"] / points) == pytest.approx(model_bench.SPLIT_HZ[0], rel=1e-9, abs=0)
+    assert start * 10 ** (indices["high"] / points) == pytest.approx(model_bench.SPLIT_HZ[1], rel=1e-9, abs=0)
 
 
 def test_deck_with_an_unfilled_field_fails():
@@ -437,7 +437,7 @@ def test_observation_time_from_the_sequencer():
     with open(os.path.join(HERE, "..", "benches", "slice_harness.inc")) as handle:
         frequency = re.search(r"freq_array=\[(\S+) (\S+)\]", handle.read())
     assert frequency.group(1) == frequency.group(2)
-    assert readout.CLOCK == pytest.approx(1 / float(frequency.group(1)), rel=1e-9)
+    assert readout.CLOCK == pytest.approx(1 / float(frequency.group(1)), rel=1e-9, abs=0)
 
 
 def test_vcms_follower_is_off_in_every_column_slot():
@@ -466,3 +466,15 @@ def test_output_is_read_at_the_model_gate_share():
         table[f"xfer{column}"] = [0, 0, 0, 0, 0, 0, 0, 0, 1.8, 0, 0]
     _, _, outputs = figures.line_samples(table, 0)
     assert outputs[0] == pytest.approx(5 - readout.OUTPUT_GATE_SHARE, abs=1e-9)
+
+
+def test_bottom_switch_charge_from_two_column_levels():
+    # 64 fF plates: -10 mV at a 0.8 V column is -0.64 fC, -15 mV at 0.5 V is -0.96 fC, so the
+    # slope is 0.32 fC / 0.3 V and the charge at 0 V is -0.64 - 0.8 x 1.0667 = -1.4933 fC
+    found = {"plate_cap": 64e-15, "level_reset": 0.8, "level_signal": 0.5,
+             "reset_before": 0.8, "reset_after": 0.79, "signal_before": 0.5, "signal_after": 0.485}
+    charge = model_bench.bottom_charge(found)
+    assert charge["charge_bottom_slope"] == pytest.approx(1.0667e-15, rel=1e-4, abs=0)
+    assert charge["charge_bottom_0"] == pytest.approx(-1.4933e-15, rel=1e-4, abs=0)
+    with pytest.raises(SystemExit):
+        model_bench.bottom_charge(dict(found, level_signal=0.78))
