@@ -20,14 +20,15 @@ island, as in equations 4.3 and 4.4 of the thesis, gives
 .. math::
 
    V_{out} = \frac{\dfrac{C_{rst}}{C_{fn}}(V_{rst} - V_x) - \dfrac{C_{sig}}{C_{fp}}(V_{sig} - V_x)
-             + \dfrac{Q_p}{C_{fp}} - \dfrac{Q_n}{C_{fn}} - \dfrac{N\,V_{os}}{1 + A_0}}
+             + \dfrac{Q_p}{C_{fp}} - \dfrac{Q_n}{C_{fn}} - \dfrac{N\,V_{os}}{A_0}}
              {1 + N / A_0 - \partial(Q_p/C_{fp} - Q_n/C_{fn})/\partial V_{out}}
 
 where V_x is the crowbar level, the capacitance-weighted mean of the two samples, and
 N = 1/beta = (Cf + Cs + Cpb)/Cf is the noise gain of equation 4.8, averaged over the two
 sides. The denominator is the finite-gain form of equation 4.7. The offset enters as in
 the thesis (Vbus replaced by Vbus + Vos), and the offset-compensated reset leaves only its
-residue Vos/A0 times the noise gain.
+residue Vos/A0 times the noise gain. V_os is the input difference that the amplifier deck
+reads in unity gain, A0/(1 + A0) of the amplifier's own offset.
 
 Csig and Crst are four units of cap_mim_m3_1 and Cf two, each with the wiring that the
 extraction puts in parallel (about 26 fF beside each sampling capacitor and 13 fF beside
@@ -45,7 +46,8 @@ The model gives every net of the array a level at the four instants of a column'
 (signal edge, reset edge, column reset, output edge). Control lines sit at 0 or the
 supply, the line that makes an instant at half supply, and XFER[k] at 90 % of the supply
 at the output edge, where the benches read the output. VCMS carries the follower's offset
-while it is enabled. A floating pair (top and bottom plate of one capacitor) moves by the
+at the sampling edges. VCMS_EN is low in every column slot, where the keeper holds VCMS on
+VCM. A floating pair (top and bottom plate of one capacitor) moves by the
 charge of its bottom switch and by the moves of every net coupled to it, over the pair's
 capacitance to the other nets. The signal pair is followed from SHS opening to the reset
 edge, the reset pair from SHR opening to its column reset. Couplings that carry the output (a bus to the opposite
@@ -61,19 +63,42 @@ Noise
 -----
 
 The noise is referred to the column line (divided by Cs/Cf) and added as independent
-terms:
+terms. The OTA densities and the column noise come from block simulations at 70 C, the
+temperature of the noise row. In reset the OTA holds both buses in unity gain, so its
+differential white noise on the buses has the power
+
+.. math::
+
+   \overline{v_{d}^2} = S_w \frac{\pi}{2} f_t
+
+where S_w is the input-referred white density and f_t the unity-gain frequency. When
+AMP_RST and CFR open, this noise and the kT/C of the reset switch are frozen on the
+buses. The transfer carries a bus level to the output with the noise gain after reset
+(section 4.4 of the thesis, footnote)
+
+.. math::
+
+   G_1 = 1 + C_{pb}/C_f
+
+and not with 1. The top plates also sample the buses held by the OTA, so each bottom-plate
+sampling edge freezes half of the differential noise on its capacitor. The 1/f part of
+the OTA noise is common to the sampling, reset and transfer instants, which lie within
+one line, so the offset storage removes most of it. It is counted once, in the transfer.
 
 ==================== ==================================================================
 Term                 Model
 ==================== ==================================================================
 sampling kT/C        kT/Csig + kT/Crst (equation 4.13)
-pixel and load       .noise of pixel3t and column_load with one signal capacitor,
-                     weighted by 2 (1 - cos 2 pi f T) for the two samples 8 us apart
-OTA thermal          equation 4.16, noise bandwidth pi/2 beta f_t
-OTA 1/f              equation 4.17, f_min = 1/T_obs with T_obs = 3.75 us from the
-                     offset storage to the output edge
-amplifier reset      2 kT/(Cf + Cpb) frozen on the buses, times ((Cf + Cpb)/Cf)^2, and
-                     the OTA white density over its unity-gain bandwidth
+pixel and load       .noise of pixel3t and column_load with one signal capacitor whose
+                     top plate is held by a source, weighted by 2 (1 - cos 2 pi f T)
+                     for the two samples 8 us apart
+OTA at sampling      v_d^2 / 4 on each of Csig and Crst
+OTA thermal          equation 4.16, noise bandwidth pi/2 beta f_t, beta = Cf/(Cf + Cs
+                     + Cpb)
+OTA 1/f              equation 4.17, f_min = 1/T_obs with T_obs = 15 clocks (3.75 us),
+                     from the offset storage (end of slot clock 3) to the output edge
+                     (end of slot clock 18)
+amplifier reset      G1^2 (2 kT/(Cf + Cpb) + v_d^2)
 Cf far plates        kT/C of the two far plates when CFR opens
 ==================== ==================================================================
 
@@ -85,32 +110,43 @@ Parameters
 ----------
 
 The model bench (benches/model.py, bench model of signoff/nipcast.toml) runs the block
-simulations at its corner and writes $SIGNOFF_DIR/parameters.json. The OTA and column
-noise simulations run at 70 C at every corner. model/nipcast/parameters.py reads the
-file and raises ParameterError, with the file name, on a missing or unreadable file, a
-file that is not JSON or lacks its format line, and a missing or non-numeric parameter.
+decks of benches/model at its corner and writes $SIGNOFF_DIR/parameters.json. The OTA
+and column noise decks run at 70 C at every corner. model/nipcast/parameters.py reads
+the file and raises ParameterError, with the file name, on a missing or unreadable file,
+a file that is not JSON or lacks its format line, and a missing or non-numeric parameter.
 
 ================================ ======= =================================================
-Parameter                        Unit    Block simulation
+Parameter                        Unit    Block deck
 ================================ ======= =================================================
-ota_gain, ota_ugf                V/V, Hz ota with bias, held cmfb, Cf and 0.5 pF loads, AC
+ota_gain, ota_ugf                V/V, Hz amplifier.sp: ota with bias, held cmfb, Cf and
+                                         0.5 pF loads, AC
 ota_vos, cm_error                V       the same, operating point
 vcms_offset, vcm                 V       vcms_buffer and bias, operating point
 ota_white, ota_flicker           V2/Hz,  .noise of the same deck, input-referred, split at
                                  V2      1 kHz and 1 MHz into a + b/f
-column_level                     V       pixel3t and column_load, photodiode at VDD - 0.35
+column_level                     V       column.sp: pixel3t and column_load, photodiode
+                                         at VDD - 0.35
 column_noise_noise_temp          V       the same, .noise at 70 C
-unit_cap                         F       one 7.7 um cap_mim_m3_1, AC
-charge_top, charge_reset,        C       kit devices of sc_array's sizes opened by kit
-charge_cfr, charge_fb,                   buffers, charge left on the plate
-charge_bottom_0, _slope
-bus_cap_p, bus_cap_n             F       extracted sc_array with the ota inputs, taps open
+unit_cap                         F       switches.sp: one 7.7 um cap_mim_m3_1, AC
+charge_top, charge_reset,        C       switches.sp: kit devices of sc_array's sizes
+charge_cfr, charge_fb                    opened by kit buffers, charge left on the plate
+charge_bottom_0, _slope          C, C/V  bottom_switch.sp: two columns, each a pixel3t
+                                         and column_load feeding the bottom switch, at
+                                         the reset level and 0.3 V under it
+bus_cap_p, bus_cap_n             F       bus.sp: extracted sc_array with the ota inputs,
+                                         taps open
 couplings                        F       capacitors of sc_array in $SIGNOFF_NETLIST
 ================================ ======= =================================================
 
-Values of the runs named under Agreement (model bench of this revision, block
-simulations on the schematics, bus capacitance and couplings from the extracted array).
-ota_white is taken at the corner's own temperature:
+The model takes the unit counts (four for Csig and Crst, two for Cf), the observation
+time, the output gate share and the VCMS_EN window as constants of
+model/nipcast/readout.py. tests/test_model.py checks them against circuits/sc_array.spice,
+the decks, rtl/sequencer.sv, the clock of benches/slice_harness.inc and the output reading
+of measure/figures.py.
+
+Values of the runs named under Agreement (model bench of this revision, block decks on
+the schematics, bus capacitance and couplings from the extracted array). ota_white is
+taken at the corner's own temperature:
 
 =========================== ========== ========== ==========
 Parameter                   tt         ss_cold    ff_hot
@@ -118,6 +154,7 @@ Parameter                   tt         ss_cold    ff_hot
 ota_gain (dB)               77.0       77.1       76.9
 ota_ugf (MHz)               2.78       2.70       3.01
 ota_white (nV/rtHz)         71.8       65.8       81.1
+ota_white at 70 C           79.6       78.2       81.1
 ota_flicker (1e-10 V2)      1.09       1.08       1.11
 vcms_offset (mV)            -0.12      1.27       -2.08
 cm_error (mV)               -1.30      1.40       -4.56
@@ -126,8 +163,11 @@ Csig of column 0 (fF)       518.8      588.9      454.0
 Cf, P side (fF)             259.5      294.5      227.1
 Cpb, P and N side (fF)      151.6,     152.4,     151.3,
                             144.8      145.6      144.4
+G1                          1.571      1.506      1.651
 charge_top (fC)             -0.241     -0.200     -0.285
 charge_reset (fC)           -1.34      -1.14      -1.55
+charge_bottom_0 (fC)        -1.022     -0.922     -1.102
+charge_bottom_slope (fC/V)  0.562      0.588      0.512
 column_noise at 70 C (uV)   185        175        197
 =========================== ========== ========== ==========
 
@@ -137,25 +177,96 @@ Agreement
 The bench reads line 0 of the slice on transistors, with the light of each pixel drawn
 from a fixed seed (seed 4, 0 to 0.9 of the full-scale drop), and feeds the column levels
 10 ns ahead of the SHS_BUS and SHR_BUS edges to the model. agreement_mv is the rms over
-the 16 columns of model minus transistors. Figures of the model bench in ``signoff sim``
-runs of this revision (extracted array, every other block from its schematic):
+the 16 columns of model minus transistors, so an offset common to the row counts in full.
+Figures of ``signoff sim signoff/nipcast.toml model --corner C`` runs of this revision
+(extracted array, every other block from its schematic):
 
-=========== ============== ===================================
-Corner      agreement_mv   ngspice analysis time of the row
-=========== ============== ===================================
-tt          1.032          427 s
-ss_cold     1.898          426 s
-ff_hot      0.304          419 s
-=========== ============== ===================================
+=========== ============== ================================ ============================
+Corner      agreement_mv   Model minus transistors (mV)     ngspice analysis of the row
+=========== ============== ================================ ============================
+tt          1.072          -1.55 to -0.70                   149 s
+ss_cold     1.952          -2.42 to -1.58                   155 s
+ff_hot      0.269          -0.63 to +0.04                   132 s
+=========== ============== ================================ ============================
 
-The limit is 3.0 mV. The row takes all but a few seconds of the bench, and the three
-corners ran at once beside other benches. The residue is mostly an offset common to the
-row: the model reads every column 0.69 to 1.46 mV lower than the transistors at tt, 1.54
-to 2.34 mV at ss_cold and 0.05 to 0.62 mV at ff_hot. Its plate and bus term is -2.1 to
--2.4, -1.6 to -1.9 and -2.7 to -3.1 mV at the three corners. In the second cut the model
-read 0.75 to 1.41 mV higher than the transistors. The causes named then, more bottom-switch
-charge in the slice than in its block simulation and the drift of the column lines during
-the transfer, which the model takes as still, were not measured again on this revision.
+The limit is 3.0 mV. The residue is mostly an offset common to the row, with a gain
+error on top of it: the model's gain is 1.9976 to 1.9980 (transfer records below) and
+its error grows by about 0.17 % of the output from the darkest to the brightest column.
+The block simulations of the bottom switch fed by the pixel follower and column load,
+in place of an ideal source, moved the offset by about -0.04 mV at tt (agreement 1.032
+to 1.072 mV on one row table), so the bottom-switch charge is not the cause here.
+
+The row deck saves the plates of columns 4 and 6. At tt they show four ways in which the
+slice departs from the levels that the model assumes:
+
+- VCMS drops by 15.7 mV at the SHS edge and recovers before the reset edge. The sixteen
+  signal pairs fall by about 30 mV as SHS opens, and their couplings to the reset plates,
+  which hang on VCMS, pull it down. The model holds VCMS still.
+- The bus common mode sits 10 mV below VCM + cm_error at the sampling edges and 15 to
+  20 mV below it at the column reset and output edges.
+- At the signal edge of line 0, each reset bottom plate holds the level left by the
+  flush (0.727 and 0.730 V), not the reset level that the model gives it.
+- At the output edge the top plates stand 5.7 to 6.1 mV below their buses, because the
+  falling XFER gate already drives charge through the taps.
+
+Putting the measured plate, bus and output levels in place of the model's levels moves
+the model's plate and bus term by -1.25 and -1.27 mV on the two columns, away from the transistors. The
+cause of the remaining offset and of the gain error was not found on this revision.
+
+Noise against the noise bench
+-----------------------------
+
+The noise bench (benches/noise.sp) holds each phase in .noise and reports the sampling,
+reset and transfer phases. The model's terms fall into the same three groups: sampling
+(kT/C, pixel and load, OTA at sampling), reset (amplifier reset, Cf far plates) and
+transfer (OTA thermal and 1/f). Both are at 70 C and referred to the column line, in uV
+rms. The model figures come from ``make model-noise`` on the parameter files of the runs
+under Agreement, the bench figures from ``signoff sim signoff/nipcast.toml noise --corner
+C`` runs of this revision (transistors, extracted array), split by device with the
+per-device tables of those runs:
+
+=========== ======================= ======================= ======================= ===============
+Corner      Sampling, model/bench   Reset, model/bench      Transfer, model/bench   Total
+=========== ======================= ======================= ======================= ===============
+tt          257.6 / 194.7           199.6 / 165.4           158.5 / 195.0           362.4 / 321.3
+ss_cold     244.0 / 179.2           185.2 / 148.1           152.1 / 180.5           342.1 / 294.3
+ff_hot      273.9 / 208.8           218.8 / 185.0           169.6 / 212.1           389.5 / 350.4
+=========== ======================= ======================= ======================= ===============
+
+Every group differs by more than 10 %. By device at tt:
+
+============================== ======== ======== ==============================================
+Part                           Model    Bench    Reason
+============================== ======== ======== ==============================================
+pixel, load and bias           185.1    176.2    The model's deck holds the top plate on a
+(sampling)                                       source. With the top plate on 0.4 to 0.9 pF
+                                                 instead, the same deck gives 117 to 145 uV.
+sampling switches              135.1    53.5     The model takes kT/Csig with both plates on
+                                                 AC ground. In the bench the column and the
+                                                 bus are held by the follower and the OTA only
+                                                 within their bandwidths, so Csig is in series
+                                                 with the column and bus capacitances and
+                                                 keeps part of the switch noise.
+OTA at sampling                117.7    62.7     The same series division, seen from the bus:
+                                                 above the column's bandwidth the bottom plate
+                                                 follows the top plate.
+OTA at reset                   130.7    136.2    Within 10 %.
+reset switches and far plates  150.9    90.0     The AMP_RST switch also joins the bus to the
+                                                 output and its next-stage load, so its noise
+                                                 divides between the two. The model freezes
+                                                 kT/(Cf + Cpb) on the bus.
+CMFB at sampling and reset     none     7.3,     Left out of the model.
+                                        27.9
+OTA in the transfer            158.5    191.9    The bench integrates 1/f from 1 kHz, with no
+                                                 offset storage (about 45 uV more). The rest
+                                                 is the loop's bandwidth beyond the first-order
+                                                 pi/2 beta f_t and was not split further.
+switches in the transfer       none     35.8     The taps and the crowbar in the loop, left out.
+============================== ======== ======== ==============================================
+
+The model is therefore the higher of the two estimates by 11 to 16 % in total, and the
+bench, which keeps the real impedances of each held phase, is the one that the noise row
+judges.
 
 Records
 -------
@@ -170,9 +281,9 @@ Transfer over 64 uniform rows, column difference 0 to 300 mV (``make model-trans
 =========== ================== ======== =============================== ===============
 Corner      Gain (V/V)         NL (%)   Worst error (% of 600 mV)       Where
 =========== ================== ======== =============================== ===============
-tt          1.99808 to 1.99824  0.0000  0.479                           300 mV, column 0
-ss_cold     1.99802 to 1.99820  0.0000  0.395                           300 mV, column 0
-ff_hot      1.99810 to 1.99825  0.0000  0.592                           300 mV, column 0
+tt          1.99763 to 1.99787  0.0000  0.495                           300 mV, column 0
+ss_cold     1.99779 to 1.99801  0.0000  0.406                           300 mV, column 0
+ff_hot      1.99748 to 1.99774  0.0000  0.604                           300 mV, column 0
 =========== ================== ======== =============================== ===============
 
 The model is linear in the column levels: its capacitors are linear, and the bottom
@@ -180,22 +291,19 @@ switch charge is taken as a straight line of the column level. Its nonlinearity 
 therefore zero and says nothing about the slice, whose readout bench gives 0.037 to
 0.057 % on transistors.
 
-Noise at 70 C, referred to the column line (``make model-noise``), uV rms. The columns
-are kT/C of Csig and Crst, pixel follower and column load, OTA thermal and 1/f in the
-transfer, amplifier reset, Cf far plates, the total, and the noise bench's total in
-``signoff sim`` runs of this revision (transistors, extracted array):
+Noise at 70 C by term (``make model-noise``), uV rms at the column line:
 
-=========== ======== ======== ======== ====== ======= ====== ======= ===========
-Corner      kT/C     Pixel    OTA      OTA    Reset   Cf     Total   Bench
-=========== ======== ======== ======== ====== ======= ====== ======= ===========
-tt          135.1    185.1    157.2    20.1   145.8   91.7   327.6   321
-ss_cold     126.8    174.6    150.9    19.8   136.4   86.5   309.5   294
-ff_hot      144.4    196.5    168.3    20.9   158.1   97.5   350.4   350
-=========== ======== ======== ======== ====== ======= ====== ======= ===========
+=========== ======= ======= ======= ======= ====== ======= ====== =======
+Corner      kT/C    Pixel   OTA at  OTA     OTA    Reset   Cf     Total
+                            sampl.  therm.  1/f
+=========== ======= ======= ======= ======= ====== ======= ====== =======
+tt          135.1   185.1   117.7   157.2   20.1   177.3   91.7   362.4
+ss_cold     126.8   174.6   114.0   150.9   19.8   163.8   86.5   342.1
+ff_hot      144.4   196.5   124.6   168.3   20.9   195.9   97.5   389.5
+=========== ======= ======= ======= ======= ====== ======= ====== =======
 
-Every total meets the 600 uV limit and the 400 uV stretch row. The model leaves out the common-mode noise that the amplifier in reset
-puts on the buses and the bias noise of the OTA's current sources, both of which the
-noise bench holds in its sampling term.
+Every total meets the 600 uV limit and the 400 uV stretch row. With G1 and the OTA
+noise at sampling, the model's total rose from 327.6, 309.5 and 350.4 uV.
 
 Planted fault
 -------------
