@@ -109,7 +109,7 @@ def test_missing_line_fails(logic, tmp_path):
 def test_logic_lines_are_read():
     bits = "01" * 20
     vectors = edges.logic_vectors(f"edge 0 {'x' * 40}\nedge 125000 {bits}\nedges: stop\n")
-    assert vectors == [(0.0, "x" * 40), (pytest.approx(125e-9, rel=1e-12), bits)]
+    assert vectors == [(0.0, "x" * 40), (pytest.approx(125e-9, rel=1e-12, abs=0), bits)]
 
 
 @pytest.mark.parametrize("time", ["1m", "125.5", "1e5", "-3"])

@@ -118,7 +118,7 @@ def test_power_counts_a_line_over_its_pixel_time():
     time = [index * 10e-6 for index in range(21)]
     table = {"time": time, "vdd": [1.8] * 21, "i(vsupply)": [-10e-6] * 21}
     # 18 uW for 100 us, spread over the 80 us of 16 pixels
-    assert figures.average_power(table, 50e-6) == pytest.approx(22.5e-6, rel=1e-9)
+    assert figures.average_power(table, 50e-6) == pytest.approx(22.5e-6, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         figures.average_power(table, 150e-6)
 
@@ -448,7 +448,7 @@ def test_run_gives_the_log_with_its_figures(tmp_path):
     text = ngspice.run(str(deck), str(tmp_path))
     assert (tmp_path / "figure.log").read_text() == text
     assert ngspice.printed(text, "figure.log") == {
-        "rise_time": pytest.approx(1.0005e-6, rel=1e-4), "rise_us": pytest.approx(1.0005e-6, rel=1e-4)}
+        "rise_time": pytest.approx(1.0005e-6, rel=1e-4, abs=0), "rise_us": pytest.approx(1.0005e-6, rel=1e-4, abs=0)}
 
 
 def test_run_refuses_a_failed_measure(tmp_path):
@@ -654,9 +654,9 @@ def test_device_noise_leaves_out_the_listed_parts(tmp_path):
     frequency, columns = noise_devices.read_spectra(path)
     powers = noise_devices.phase_powers(frequency, columns, sampled=False, gain=1.0)
     # flat densities over 2 kHz: (2e-7)^2 x 2000 and 2 x (1e-7)^2 x 2000
-    assert powers == pytest.approx({"xpixel.xm3": 8e-11, "xbias.xr1": 4e-11}, rel=1e-9)
+    assert powers == pytest.approx({"xpixel.xm3": 8e-11, "xbias.xr1": 4e-11}, rel=1e-9, abs=0)
     halved = noise_devices.phase_powers(frequency, columns, sampled=False, gain=2.0)
-    assert halved["xpixel.xm3"] == pytest.approx(2e-11, rel=1e-9)
+    assert halved["xpixel.xm3"] == pytest.approx(2e-11, rel=1e-9, abs=0)
 
 
 def test_two_samples_weigh_low_frequencies_out():
