@@ -186,9 +186,9 @@ Key parameters
      - power, extracted array and routed sequencer
    * - Model against transistors, rms over one row (mV)
      - 3.0 max
-     - 1.032
-     - 1.898
-     - 0.304
+     - 1.072
+     - 1.952
+     - 0.269
      - model bench, extracted
    * - Start-up error, CMFB charge at either rail (%)
      - 1.0 max
@@ -472,6 +472,10 @@ AMP_RST devices and the CFR switch of the extracted array take 7 to 12 % each.
      - 185
      - 175
      - 197
+   * - OTA thermal frozen on Csig and Crst at sampling
+     - 118
+     - 114
+     - 125
    * - OTA thermal in the transfer
      - 157
      - 151
@@ -480,26 +484,28 @@ AMP_RST devices and the CFR switch of the extracted array take 7 to 12 % each.
      - 20
      - 20
      - 21
-   * - amplifier reset
-     - 146
-     - 136
-     - 158
+   * - amplifier reset, kT/C and OTA thermal times G1 = 1 + Cpb/Cf
+     - 177
+     - 164
+     - 196
    * - Cf far plates at CFR
      - 92
      - 87
      - 98
    * - total
-     - 328
-     - 310
-     - 350
+     - 362
+     - 342
+     - 390
 
-The model rows are ``make model-noise`` on the parameter files that this revision's
-model bench runs wrote (model, block simulations on the schematics and capacitances of
-the extracted array). The model and the bench agree within 16 uV, and both meet the
-limit and the stretch row at every corner. The pixel follower and its load remain the
-largest term, now ahead of the OTA in the transfer by about 30 uV. The bench also holds
-the common-mode noise that the amplifier in reset puts on the buses and the bias noise,
-which the model leaves out.
+The model rows are ``make model-noise`` on the parameter files of this revision's model
+bench runs (model, block simulations on the schematics and capacitances of the extracted
+array). The model is the higher estimate, by 11 to 16 %, and every group of its terms
+differs from the bench's phase by more than 10 %: the model takes the column and the
+buses as AC ground while each phase is sampled, where the bench keeps the follower's and
+the OTA's impedances, and it leaves out the CMFB and the switches inside the transfer
+loop. doc/model.rst compares the two term by term. Both meet the limit and the stretch
+row at every corner, and the noise row judges the bench. The pixel follower and its load
+remain the largest term in both.
 
 .. image:: noise_contributions.png
 
@@ -614,9 +620,9 @@ Gain
      - -0.053
      - model, parameter files of this revision
    * - gain of the model, 64 uniform rows, over the 16 columns
-     - 1.9981 to 1.9982
-     - 1.9980 to 1.9982
-     - 1.9981 to 1.9983
+     - 1.9976 to 1.9979
+     - 1.9978 to 1.9980
+     - 1.9975 to 1.9977
      - model (``make model-transfer``), parameter files of this revision
    * - measured gain
      - 2.0013
@@ -627,7 +633,7 @@ Gain
 The drawn ratios lie above 2, Csig/Cf by 0.07 to 0.09 % and Crst/Cf by 0.22 to 0.28 %, and
 the gain on the difference follows about their mean, 0.14 to 0.18 % above 2, less the
 finite gain of about 0.05 %. The measured gain lies 0.01 to 0.07 % above 2. The model's
-gain lies 0.0018 to 0.0033 below the measured one, against a limit of 4 % either side of
+gain lies 0.0024 to 0.0037 below the measured one, against a limit of 4 % either side of
 2.
 
 Power
@@ -791,9 +797,10 @@ Readout model
 The Python model (model/nipcast, doc/model.rst) predicts OUTP - OUTN of every column from
 its two sampled column levels and one parameter file, which the model bench writes from
 block simulations at the same corner and from the capacitances of the extracted array.
-Against one transistor row at seeded levels it agrees within 1.032 / 1.898 / 0.304 mV rms
+Against one transistor row at seeded levels it agrees within 1.072 / 1.952 / 0.269 mV rms
 at tt / ss_cold / ff_hot (limit 3.0 mV, model bench of this revision). It reads every
-column 0.05 to 2.3 mV lower than the transistors. ``make model-transfer`` and ``make
+column up to 2.4 mV lower than the transistors, with a gain 0.12 to 0.18 % below the
+measured one, for a cause not found (doc/model.rst). ``make model-transfer`` and ``make
 model-noise`` print the longer records from its parameter files.
 
 Sequencer

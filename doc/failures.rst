@@ -813,3 +813,43 @@ the extracted array.
        ff_hot, but the saturation bench at ff_hot refused its run (a judged column
        moved 10.03 mV), and it would have saved only 0.7 uW.
      - Not met. The row stands in signoff/pending with its best figure, 21.35 uW.
+
+Readout model and its tests
+---------------------------
+
+Figures come from the model bench runs on the extracted array and from ``make
+model-noise`` on their parameter files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Row or block
+     - Failure
+     - Cause
+     - Fix
+   * - model (noise terms)
+     - The model's noise at 70 C was 327.6, 309.5 and 350.4 uV at tt, ss_cold and
+       ff_hot, and it was not compared with the noise bench by phase.
+     - The OTA noise frozen at the amplifier reset reached the output with a gain
+       of 1, not G1 = 1 + Cpb/Cf, and the OTA noise that the top plates sample
+       from the buses was left out.
+     - Both terms added. 362.4, 342.1 and 389.5 uV (model, parameter files of
+       the model bench runs of this revision), 11 to 16 % above the noise bench,
+       with the reasons by device in doc/model.rst.
+   * - model (agreement)
+     - The model reads 0.70 to 1.55 mV below the transistors at tt (model bench,
+       extracted array), with a gain 0.17 % low. The row is met (1.072 mV).
+     - Not found. The bottom-switch charge fed by the pixel follower and column
+       load, in place of an ideal source, moved the offset by -0.04 mV. The
+       measured plate levels of two columns move the model a further 1.3 mV
+       away.
+     - None on this revision. The levels that depart from the model (VCMS at
+       the SHS edge, the bus common mode, the flush level of the reset plates)
+       are listed in doc/model.rst.
+   * - model tests
+     - Mutations of the coupling sums, the white-noise split and the bottom-switch
+       charge of the bench passed every test.
+     - pytest.approx with rel alone keeps its 1e-12 absolute tolerance, so a
+       femtofarad or a V^2/Hz density compares equal to a wrong value.
+     - abs=0 beside every rel in tests/test_model.py.

@@ -53,7 +53,7 @@ low); the noise row runs at 70 C at each of them.
 | Settling at the sampling edge (mV) | 1.0 max | | 0.0075 | |
 | Phase margin, differential / CMFB loop (deg) | 55 min | 89.1 / 86.1 | 90.0 / 86.3 | 88.7 / 85.9 |
 | Average power with the sequencer logic (uW) | 35 max, 20 stretch | 21.35 | | |
-| Model against transistors, rms over one row (mV) | 3.0 max | 1.032 | 1.898 | 0.304 |
+| Model against transistors, rms over one row (mV) | 3.0 max | 1.072 | 1.952 | 0.269 |
 
 Every row of the specification is met except the power stretch row. The power stretch
 row and four targets of the third cut stand in `signoff/pending`, which CI prints. The
