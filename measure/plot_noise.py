@@ -24,6 +24,7 @@ from nipcast import parameters, readout  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LABELS = {"sampling_ktc": "kT/C Csig, Crst", "pixel_and_load": "pixel and load",
+          "ota_sampling": "OTA at sampling",
           "ota_transfer_thermal": "OTA thermal", "ota_transfer_flicker": "OTA 1/f",
           "amplifier_reset": "amplifier reset", "cf_ktc": "Cf far plates",
           "total": "model total"}
@@ -47,7 +48,7 @@ def main(arguments):
     parts = {}
     for corner in CORNERS:
         values = parameters.read(os.path.join(folder, "model", corner, "parameters.json"))
-        parts[corner] = readout.Readout(values).noise(model_records.NOISE_TEMP_K)
+        parts[corner] = readout.Readout(values).noise(values["noise_temp_c"] + model_records.ZERO_CELSIUS_K)
     totals = bench_totals(folder)
 
     names = [name for name, _ in model_records.NOISE_TERMS]
