@@ -968,7 +968,7 @@ number from the RTL, so an edge moved in either the RTL or a table is a failure.
 non-overlap, plate-order and HOLD rules are checked on their own. The reset test asserts
 RST_N with the clock stopped and toggles HOLD under reset. It then releases RST_N at
 thirteen offsets from a rising CLK edge (0.1, 1, 4.9 and 6 ns before and after it, and
-four across the clock), each with four patterns of HOLD in the synchroniser's clocks, and
+five across the clock), each with four patterns of HOLD in the synchroniser's clocks, and
 compares every output with the tables from the release through column 0's sampling edge.
 Inside the 5 ns window it accepts a frame counted from either edge. Both testbenches run
 again in the flow bench on the routed netlist over the kit's functional cell models, one

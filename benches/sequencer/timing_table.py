@@ -104,9 +104,11 @@ class Timing:
         try:
             self.wake_start, self.wake_clocks = (int(value) for value in frame["wake"])
             self.flush_start, self.flush_clocks = (int(value) for value in frame["flush"])
-            line_first, self.line_clocks = frame["line l, row l mod 4"]
+            line_phase = next(name for name in frame if re.fullmatch(r"line l, row l mod \d+", name))
+            self.rows = int(line_phase.rsplit(" ", 1)[1])
+            line_first, self.line_clocks = frame[line_phase]
             slot_first, self.slot_clocks = frame["slot s of a line"]
-        except (KeyError, ValueError):
+        except (KeyError, ValueError, StopIteration):
             raise TableError("the Frame table lacks a phase or a count") from None
         line = re.fullmatch(r"(\d+) \+ (\d+) l", line_first)
         slot = re.fullmatch(r"(\d+) s", slot_first)
@@ -116,7 +118,6 @@ class Timing:
             raise TableError("the Frame table's line or slot start does not parse")
         self.line_start = int(line.group(1))
         self.slots = self.line_clocks // self.slot_clocks
-        self.rows = 4
 
         # (output, phase, first, last) with phase wake, flush, line or slot
         self.windows = []
@@ -147,7 +148,7 @@ class Timing:
             return list(range(int(span.group(1)), int(span.group(2)) + 1))
         offset = re.fullmatch(r"(\d+) \+ k", cell)
         if offset and name.startswith("XFER[k]"):
-            return [int(offset.group(1)) + column for column in range(16)]
+            return list(range(int(offset.group(1)), self.slots))
         raise TableError(f"Slot table, {name}: slots '{cell}' do not parse")
 
     def add(self, output, phase, found, slots=None):
