@@ -268,7 +268,8 @@ Interface
      - output
      - analog
      - differential output, 2 (Vrst - Vsig), common mode at VCM (7/16 of the supply);
-       valid at the falling edge of XFER[k], the end of clock 18 of slot 4 + k
+       sampled for column k of line l at rising CLK edge 151 + 400 l + 20 k from the
+       release of RST_N (Timing)
    * - SMP
      - output
      - digital

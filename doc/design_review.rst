@@ -167,8 +167,9 @@ found in the review of the first cut's runs follow them.
      - Breaks readout and start-up at ss_cold
      - The flush closes SHS_TOP, SHR_TOP, SHS and SHR with ROW_SEL[0] and
        LOAD_EN, after the reset of every row.
-     - startup and readout benches at ss_cold; the flush levels are printed by
-       benches/blocks/sequencer_cosim.sp (flush_shs_top and its kin)
+     - startup and readout benches at ss_cold; the flush edges of the buffered
+       outputs are judged against the datasheet's Wake and flush table by the
+       sequencer bench's co-simulation (row sequencer_cosim_edges)
    * - 16
      - A single nfet as FB is in weak inversion at the top of the output range
        at ss and 0 C, and its resistance with Cf puts a pole near the loop
@@ -188,9 +189,9 @@ found in the review of the first cut's runs follow them.
      - FB opens at the start of each column slot, and AMP_RST and CFR close
        one clock later (clocks 1 to 3). Clock 4 separates CFR from FB again.
        FB stays closed through clock 19, one clock past the sampling edge.
-     - benches/blocks/sequencer_cosim.sp at tt: 250 ns between FB and CFR each
-       way and between FB and AMP_RST, FB held 250 ns past the sampling edge;
-       the sequencer's own testbench (row sequencer_bench), which checks one
+     - the sequencer bench's co-simulation of the buffered outputs at tt, whose
+       every edge lies within 5 ns of its clock in the datasheet's tables (row
+       sequencer_cosim_edges); the sequencer's own testbench (row sequencer_bench), which checks one
        clock between CFR and FB and between AMP_RST and FB in every column
        slot of a frame (0 failures in the sequencer bench of this revision)
    * - R1

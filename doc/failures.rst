@@ -853,3 +853,29 @@ model-noise`` on their parameter files.
      - pytest.approx with rel alone keeps its 1e-12 absolute tolerance, so a
        femtofarad or a V^2/Hz density compares equal to a wrong value.
      - abs=0 beside every rel in tests/test_model.py.
+
+Sequencer verification
+~~~~~~~~~~~~~~~~~~~~~~
+
+Failures met while the sequencer's testbenches were moved onto the datasheet's timing
+tables and run on the routed netlist. Figures come from ``signoff sim`` of the sequencer
+and flow benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Row or block
+     - Failure
+     - Cause
+     - Fix
+   * - flow_gate_failures
+     - The first run of both testbenches on the routed netlist gave gate_failures = 149
+       (3 testbench failures, 106 reset-test failures and 40 unknown output bits), all at the moments just after RST_N fell and in the
+       second half of a clock in the reset test, while the RTL passed.
+     - The testbenches read the outputs 1 ns after an asynchronous reset and 1 ns after
+       the falling CLK edge. Over the kit's functional models each cell takes one time
+       unit, so the reset, the falling-edge register of SMP_RST and the decodes behind
+       them had not settled. The netlist was right.
+     - Outputs read 20 ns after a reset in the testbench and 60 ns after an edge or a
+       reset in the reset test: 0 failures and 0 unknown bits on the routed netlist.
