@@ -2,7 +2,6 @@ import os
 import re
 import subprocess
 import sys
-from fractions import Fraction
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches", "sequencer")
@@ -11,6 +10,7 @@ COSIM_DECK = os.path.join(ROOT, "benches", "blocks", "sequencer_cosim.sp")
 
 sys.path[:0] = [BENCHES, os.path.join(ROOT, "measure")]
 import figures  # noqa: E402
+import ngspice  # noqa: E402
 import timing_table  # noqa: E402
 
 # clocks in the table that the testbenches read, past the two frames of the longest run
@@ -104,9 +104,10 @@ def cosim_run(folder):
     path = os.path.join(folder, "sequencer_cosim.sp")
     with open(path, "w") as handle:
         handle.write(deck)
-    text = run(["ngspice", "-b", path], folder, "sequencer_cosim.log")
-    if re.search(r"^\s*error|timestep too small|aborted", text, re.IGNORECASE | re.MULTILINE):
-        raise BenchError("ngspice reported an error, see sequencer_cosim.log")
+    try:
+        ngspice.run(path, folder, os.path.join(folder, "sequencer_cosim.log"))
+    except ngspice.RunError as error:
+        raise BenchError(str(error)) from None
     try:
         return figures.read_table(os.path.join(folder, "sequencer_cosim.txt"))
     except (OSError, ValueError) as error:
