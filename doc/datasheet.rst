@@ -667,7 +667,7 @@ Vos/A0. What the stored offset depends on is the bus settling in the 3 us bus wi
 VCMS-to-bus step differs between BUSP and BUSN by the offset, and a residue of that step
 reaches every column of the row. The reset_loop block bench (schematic, run with a
 3-sigma offset of 9 mV, ``ngspice -D amp_offset=0.009 -b benches/blocks/reset_loop.sp``
-with each corner's models) gives:
+with each corner's models, run on this revision) gives:
 
 .. list-table::
    :header-rows: 1
