@@ -15,10 +15,12 @@ XM1 sig_top SHS_TOP VCMS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 XM2 rst_top SHR_TOP VCMS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * top plates to the buses, sampling edge
-* Minimum size: their channel charge is common to Csig and Crst and cancels in the
-* difference, so only its mismatch is left as column offset.
-XM8 sig_top SHS_BUS BUSP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM9 rst_top SHR_BUS BUSN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1 um wide: at ss, 0 C and 1.7 V the gate is little above threshold at the bus level, and
+* a minimum-width device ranged from 15 kOhm to 4 MOhm over mismatch, which left its plate
+* millivolts off its bus at the sampling edge. At 1 um the spread is 5 to 28 kOhm. The
+* channel charge is common to Csig and Crst and cancels in the difference.
+XM8 sig_top SHS_BUS BUSP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9 rst_top SHR_BUS BUSN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bottom-plate input switches
 XM3 sig_bot SHS COL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

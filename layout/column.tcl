@@ -122,10 +122,10 @@ proc column::half {side} {
     gate 2.6 21.0 1 22.3
 
     # bus tap on the sampling edge
-    nfet $tap 0.42 2.6 24.0
+    nfet $tap 1 2.6 24.0
     terminal 2.6 24.0 0.85
     terminal 2.6 24.0 3.35
-    gate 2.6 24.0 0.42 24.95 1.55
+    gate 2.6 24.0 1 24.95 1.55
 
     # top plate to vcms
     nfet $top 0.42 2.3 26.6
