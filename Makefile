@@ -1,6 +1,6 @@
 CONFIG := signoff/nipcast.toml
 CORNER ?= tt
-BENCHES := readout startup dark saturation noise settling stability power
+BENCHES := readout startup dark saturation noise settling stability power plate_settling
 SEQUENCER := build/sequencer.vvp
 ARRAY := build/layout/sc_array.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -26,22 +26,27 @@ xlight14 pd14 xnipcast.col14 light start=16.15u drop={0.95 * full_scale_drop}
 xlight15 pd15 xnipcast.col15 light start=16.15u drop={0.98 * full_scale_drop}
 
 * light on row 1, uniform full scale
-xlight16 pd16 xnipcast.col0 light start=116.15u drop={full_scale_drop}
-xlight17 pd17 xnipcast.col1 light start=116.15u drop={full_scale_drop}
-xlight18 pd18 xnipcast.col2 light start=116.15u drop={full_scale_drop}
-xlight19 pd19 xnipcast.col3 light start=116.15u drop={full_scale_drop}
-xlight20 pd20 xnipcast.col4 light start=116.15u drop={full_scale_drop}
-xlight21 pd21 xnipcast.col5 light start=116.15u drop={full_scale_drop}
-xlight22 pd22 xnipcast.col6 light start=116.15u drop={full_scale_drop}
-xlight23 pd23 xnipcast.col7 light start=116.15u drop={full_scale_drop}
-xlight24 pd24 xnipcast.col8 light start=116.15u drop={full_scale_drop}
-xlight25 pd25 xnipcast.col9 light start=116.15u drop={full_scale_drop}
-xlight26 pd26 xnipcast.col10 light start=116.15u drop={full_scale_drop}
-xlight27 pd27 xnipcast.col11 light start=116.15u drop={full_scale_drop}
-xlight28 pd28 xnipcast.col12 light start=116.15u drop={full_scale_drop}
-xlight29 pd29 xnipcast.col13 light start=116.15u drop={full_scale_drop}
-xlight30 pd30 xnipcast.col14 light start=116.15u drop={full_scale_drop}
-xlight31 pd31 xnipcast.col15 light start=116.15u drop={full_scale_drop}
+* The follower gain and the photodiode's leakage since the flush rise from ss_cold to
+* ff_hot, and one light put row 1 at 280.6 mV at ss_cold and 300.0 mV at ff_hot, the two
+* ends of the window in which the row is judged. Scaling the drop with the supply sets the
+* row near 290 mV at each corner.
+.param row1_drop={full_scale_drop * (1 - 0.33 * (vdd - 1.8))}
+xlight16 pd16 xnipcast.col0 light start=116.15u drop={row1_drop}
+xlight17 pd17 xnipcast.col1 light start=116.15u drop={row1_drop}
+xlight18 pd18 xnipcast.col2 light start=116.15u drop={row1_drop}
+xlight19 pd19 xnipcast.col3 light start=116.15u drop={row1_drop}
+xlight20 pd20 xnipcast.col4 light start=116.15u drop={row1_drop}
+xlight21 pd21 xnipcast.col5 light start=116.15u drop={row1_drop}
+xlight22 pd22 xnipcast.col6 light start=116.15u drop={row1_drop}
+xlight23 pd23 xnipcast.col7 light start=116.15u drop={row1_drop}
+xlight24 pd24 xnipcast.col8 light start=116.15u drop={row1_drop}
+xlight25 pd25 xnipcast.col9 light start=116.15u drop={row1_drop}
+xlight26 pd26 xnipcast.col10 light start=116.15u drop={row1_drop}
+xlight27 pd27 xnipcast.col11 light start=116.15u drop={row1_drop}
+xlight28 pd28 xnipcast.col12 light start=116.15u drop={row1_drop}
+xlight29 pd29 xnipcast.col13 light start=116.15u drop={row1_drop}
+xlight30 pd30 xnipcast.col14 light start=116.15u drop={row1_drop}
+xlight31 pd31 xnipcast.col15 light start=116.15u drop={row1_drop}
 
 .control
 set num_threads=1

@@ -150,33 +150,40 @@ Key parameters
      - Source
    * - Readout error, worst in-scale column (% of 600 mV)
      - 1.0 max
-     - 0.285
-     - 0.254
-     - 0.471
+     - 0.274
+     - 0.226
+     - 0.488
      - readout, extracted
    * - Gain (V/V)
      - 1.92 to 2.08
-     - 2.0013
-     - 2.0013
-     - 2.0001
+     - 2.0009
+     - 2.0012
+     - 2.0002
      - readout, extracted
    * - Nonlinearity, 0 to 300 mV (% of 600 mV)
      - 0.5 max
-     - 0.037
-     - 0.053
-     - 0.057
+     - 0.023
+     - 0.059
+     - 0.060
      - readout, extracted
-   * - Dark column FPN, worst of 5 mismatch samples (mV rms at the column)
+   * - Dark column FPN of line 0, worst of 5 mismatch samples (mV rms at the column)
      - 1.5 max
-     - 0.098
-     -
-     -
+     - 0.091
+     - 0.082
+     - 0.118
      - dark, extracted
+   * - Top plate off its bus at the sampling edge, worst of 32 plates and 30 mismatch
+       samples (mV)
+     - 0.1 max
+     -
+     - 0.0062
+     -
+     - plate_settling, extracted
    * - Readout noise at 70 C (uV rms at the column)
      - 600 max, 400 stretch
-     - 321
-     - 294
-     - 350
+     - 324
+     - 299
+     - 353
      - noise, extracted (estimate)
    * - Average power at 200 kpixel/s, slice with its logic (uW)
      - 35 max, 20 stretch
@@ -186,21 +193,21 @@ Key parameters
      - power, extracted array and routed sequencer
    * - Model against transistors, rms over one row (mV)
      - 3.0 max
-     - 1.072
+     - 1.042
      - 1.952
-     - 0.269
+     - 0.229
      - model bench, extracted
    * - Start-up error, CMFB charge at either rail (%)
      - 1.0 max
-     - 0.255
-     - 0.055
-     - 0.485
+     - 0.269
+     - 0.058
+     - 0.493
      - startup, extracted
    * - Four full-scale columns among 12 saturated ones (%)
      - 1.0 max
-     - 0.544
-     - 0.264
-     - 0.803
+     - 0.532
+     - 0.259
+     - 0.800
      - saturation, extracted
    * - Settling, distance from final value at the sampling edge (mV)
      - 1.0 max
@@ -210,9 +217,9 @@ Key parameters
      - settling, extracted
    * - Phase margin, differential / CMFB (deg)
      - 55 min
-     - 89.1 / 86.1
-     - 90.0 / 86.3
-     - 88.7 / 85.9
+     - 89.1 / 86.2
+     - 90.0 / 86.4
+     - 88.7 / 86.0
      - stability, extracted
    * - Image lag, dark frame after a full-scale one (% of 600 mV)
      - none
@@ -223,7 +230,7 @@ Key parameters
 
 The power stretch row is missed. So are these targets of the third cut: 17.8 uW for
 the slice, 2.8 uW for the sequencer (4.333 uW), 0.7 % for the saturation error at ff_hot,
-0.58 us for the reset loop's time constant at ss_cold (0.70 us), and 0.1 mV for VCM and VCMS at the SHS_TOP
+0.58 us for the reset loop's time constant at ss_cold (0.67 us), and 0.1 mV for VCM and VCMS at the SHS_TOP
 edge after the follower's start at one corner crossing (see Power, FPN and offset, and
 Sequencer below). They stand in signoff/pending.
 
@@ -459,7 +466,8 @@ Transfer and error
 ------------------
 
 The readout bench reads row 0 at sixteen levels from dark to just above 300 mV (column 8
-is driven over range and is not judged) and then row 1 at uniform full scale. Gain and
+is driven over range and is not judged) and then row 1 at uniform full scale, about
+290 mV at every corner because its light is scaled with the supply. Gain and
 nonlinearity are a straight-line fit of the output against 2 (Vrst - Vsig) over the
 in-scale columns. The bench light runs from 0.25 to 1.7 us into each line and stops on the
 photodiode. The plots come from the readout tables of this revision's runs
@@ -469,11 +477,11 @@ photodiode. The plots come from the readout tables of this revision's runs
 
 .. image:: readout_error.png
 
-The row offsets of the readout bench lie between -2.5 and +0.2 mV at the output, largest
-in row 0 at ff_hot, which reads 0.39 to 0.47 % low on every column. The worst column is
-column 8 of row 1 at tt and ss_cold (0.285 and 0.254 %) and column 15 of row 0 at
-ff_hot (-0.471 %). Column 15 of row 1, read at full scale while the VCMS follower turns on
-for the next line, reads 0.156 / 0.129 / 0.085 %.
+The row offsets of the readout bench lie between -2.6 and +0.1 mV at the output, largest
+in row 0 at ff_hot, which reads 0.39 to 0.49 % low on every judged column. The worst
+column is column 8 of row 1 at tt and ss_cold (0.274 and 0.226 %) and column 15 of row 0
+at ff_hot (-0.488 %). Column 15 of row 1, read at full scale while the VCMS follower turns
+on for the next line, reads 0.117 / 0.111 / 0.076 %.
 
 .. image:: readout_waveform.png
 
@@ -498,32 +506,32 @@ columns.
      - Row 1 offset (mV)
      - Row 1 columns judged
    * - 1
-     - 0.608
-     - 0.25
-     - 1.80
+     - 0.583
+     - 0.24
+     - 1.77
      - 16
    * - 2
-     - 0.574
-     - -0.07
+     - 0.524
+     - -0.12
      - 1.54
      - 16
    * - 3
-     - 0.504
-     - -2.02
-     - -1.00
+     - 0.550
+     - -2.35
+     - -1.33
      - 16
    * - 4
-     - 0.346
-     - -0.75
-     - 0.52
+     - 0.283
+     - -0.84
+     - 0.47
      - 16
    * - 5
-     - 0.413
+     - 0.386
      - -1.65
-     - -0.17
+     - -0.30
      - 16
 
-Every sample meets the 1 % limit, with 0.39 % of full scale left on the worst.
+Every sample meets the 1 % limit, with 0.41 % of full scale left on the worst.
 
 Noise
 -----
@@ -543,28 +551,28 @@ model adds its terms as independent ones (doc/model.rst).
      - ss_cold
      - ff_hot
    * - sampling (both samples, pixel, load, bias, kT/C)
-     - 195
-     - 179
+     - 196
+     - 184
      - 209
    * - transfer
-     - 195
-     - 180
-     - 212
+     - 196
+     - 181
+     - 213
    * - column reset
-     - 165
-     - 148
-     - 185
+     - 168
+     - 150
+     - 188
    * - total (limit 600, stretch 400)
-     - 321
-     - 294
-     - 350
+     - 324
+     - 299
+     - 353
 
-The reset gain (Cf + Cp)/Cf of the bench is 1.78 / 1.69 / 1.89. The bench lists the three
-largest devices of each phase. The pixel follower leads the sampling phase with 44 to
-47 %, followed by units of the column load's stack at about 5 % each (at ss_cold the
-SHS_BUS switch of column 0 comes second with 9 %). In the transfer the two input devices
-and one folding sink unit take about 9 to 10 % each, and in the column reset the two
-AMP_RST devices and the CFR switch of the extracted array take 7 to 12 % each.
+The reset gain (Cf + Cp)/Cf of the bench is 1.82 / 1.73 / 1.93. The bench lists the three
+largest devices of each phase. The pixel follower leads the sampling phase with 47 to
+48 %, followed by units of the column load's stack at about 5 % each. In the transfer the
+two input devices and one folding sink unit take about 9 to 10 % each. In the column reset
+the two AMP_RST devices of the extracted array take 10 to 12 % each, followed by the CFR
+switch (9 to 12 %), whose place an OTA input device takes at ff_hot (7 %).
 
 .. list-table:: Readout model, per contribution (uV rms at the column)
    :header-rows: 1
@@ -587,29 +595,29 @@ AMP_RST devices and the CFR switch of the extracted array take 7 to 12 % each.
      - 114
      - 125
    * - OTA thermal in the transfer
-     - 157
-     - 151
-     - 168
+     - 158
+     - 152
+     - 169
    * - OTA 1/f in the transfer
      - 20
      - 20
      - 21
    * - amplifier reset, kT/C and OTA thermal times G1 = 1 + Cpb/Cf
-     - 177
-     - 164
-     - 196
+     - 180
+     - 167
+     - 199
    * - Cf far plates at CFR
      - 92
      - 87
      - 98
    * - total
-     - 362
-     - 342
-     - 390
+     - 364
+     - 344
+     - 392
 
 The model rows are ``make model-noise`` on the parameter files of this revision's model
 bench runs (model, block simulations on the schematics and capacitances of the extracted
-array). The model is the higher estimate, by 11 to 16 %, and every group of its terms
+array). The model is the higher estimate, by 11 to 15 %, and every group of its terms
 differs from the bench's phase by more than 10 %: the model takes the column and the
 buses as AC ground while each phase is sampled, where the bench keeps the follower's and
 the OTA's impedances, and it leaves out the CMFB and the switches inside the transfer
@@ -622,45 +630,66 @@ remain the largest term in both.
 FPN and offset
 --------------
 
-Column FPN rests on capacitor ratios and switch charge. The rows fpn and dark_error judge
-one dark line on five mismatch samples at tt (dark bench, extracted array), and ``make
-fpn-samples`` runs the same line on 30 samples with fixed seeds. FPN is the rms over the
-16 columns at the column line. The row offset is the mean output error of the line, and
-the worst error is in % of full scale.
+Column FPN rests on capacitor ratios and switch charge. The dark bench reads line 0, the
+first line after the flush, on five mismatch samples at each corner (extracted array).
+The row fpn judges it at tt, ss_cold and ff_hot and the row dark_error at tt, and ``make
+fpn-samples`` runs the same line on 30 samples at tt with fixed seeds. FPN is the rms over
+the 16 columns of the line's outputs, referred to the column line. The specification's row
+takes each column's mean over the rows of every frame, which the bench does not read yet,
+so the figures below hold for line 0 alone and the frame reading stands in
+signoff/pending. The row offset is the mean output error of the line, and the worst error
+is in % of full scale.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
-     - 5 samples, worst
-     - 30 samples, mean
-     - 30 samples, sigma
-     - 30 samples, worst
+     - tt, 5 samples, worst
+     - ss_cold, 5 samples, worst
+     - ff_hot, 5 samples, worst
+     - tt, 30 samples, mean
+     - tt, 30 samples, sigma
+     - tt, 30 samples, worst
    * - dark FPN (mV rms)
      - 1.5
-     - 0.098
+     - 0.091
      - 0.082
-     - 0.013
-     - 0.108
+     - 0.118
+     - 0.087
+     - 0.014
+     - 0.123
    * - row offset at the output (mV)
      -
-     - -1.96
-     - -1.00
-     - 0.81
-     - -2.21
+     - -2.23
+     - 1.48
+     - -3.65
+     - -1.03
+     - 0.83
+     - -2.23
    * - worst column error of the dark line (%)
-     - 1.0
-     - 0.361
-     - 0.227
-     - 0.113
-     - 0.401
+     - 1.0 at tt
+     - 0.421
+     - 0.277
+     - 0.668
+     - 0.236
+     - 0.122
+     - 0.432
 
-The 5 samples are the dark bench's own (rows fpn and dark_error), and the 30 come from
-``make fpn-samples`` on this revision. The FPN stays below a thirteenth of its limit on
-every sample. The row offset is common to the 16 columns, so it is no column FPN, and it
-stays within the 1 % readout limit (6 mV at the output) on every sample. The worst
-column of the worst sample reads 0.40 % of full scale.
+The 5 samples are the dark bench's own, and the 30 come from ``make fpn-samples`` on this
+revision. The FPN of line 0 stays under 0.13 mV on every sample. The row offset is common
+to the 16 columns, so it is no column FPN, and it stays within the 1 % readout limit
+(6 mV at the output) on every sample. The worst column of the worst sample reads 0.67 %
+of full scale (ff_hot, sample 3).
+
+Each top plate leaves VCMS up to 20 mV from its bus, by the offsets of the amplifier and
+the VCMS follower, and settles onto the bus through its bus switch (nfet W=1 L=0.15) in
+the 3 us bus window. A plate still off its bus when the switch opens puts twice its
+distance on its column's output. The plate_settling bench reads the distance of every
+plate where its switch starts to open, over one dark line of sc_array (extracted) with the
+OTA, CMFB, VCMS follower and bias generator, on 30 mismatch samples at ss_cold, where the
+switches have the least overdrive. The worst of the 32 plates lies 0.0062 mV from its bus
+on the worst sample (limit 0.1 mV, row plate_settling).
 
 The amplifier offset itself is stored by the offset-compensated reset and leaves only
 Vos/A0. What the stored offset depends on is the bus settling in the 3 us bus window: the
@@ -680,17 +709,18 @@ with each corner's models, run on this revision) gives:
      - ff_hot
    * - BUSP - BUSN residue at the SHS_BUS edge (mV)
      - 0.05 max
-     - 0.021
-     - 0.026
+     - 0.017
+     - 0.008
      - 0.011
    * - time constant of BUSP - BUSN (us)
      - 0.58 max at ss_cold
-     - 0.61
-     - 0.70
-     - 0.59
+     - 0.62
+     - 0.67
+     - 0.38
 
 The residue is met at every corner. The time constant misses its target, which is set at
-ss_cold, and lies above 0.58 us at tt and ff_hot as well. The step lands on BUSP alone, so the difference settles partly through the common-mode
+ss_cold, and lies above 0.58 us at tt as well. The step lands on BUSP alone, so the
+difference settles partly through the common-mode
 loop, which is slower with folding sinks no stronger than the input pair. The tail
 therefore keeps its 2.19 uA. VCM and VCMS at the SHS_TOP edge, after the follower starts
 one clock ahead of the line, lie within 0.1 mV of a follower started 15 us ahead at
@@ -726,7 +756,7 @@ Gain
      - model bench, OTA block simulation (schematic)
    * - finite gain, 1/(1 + N/A0) with N = (Cf + Cs + Cpb)/Cf (%)
      - -0.051
-     - -0.049
+     - -0.050
      - -0.053
      - model, parameter files of this revision
    * - gain of the model, 64 uniform rows, over the 16 columns
@@ -735,15 +765,15 @@ Gain
      - 1.9975 to 1.9977
      - model (``make model-transfer``), parameter files of this revision
    * - measured gain
-     - 2.0013
-     - 2.0013
-     - 2.0001
+     - 2.0009
+     - 2.0012
+     - 2.0002
      - readout, extracted
 
 The drawn ratios lie above 2, Csig/Cf by 0.07 to 0.09 % and Crst/Cf by 0.22 to 0.28 %, and
 the gain on the difference follows about their mean, 0.14 to 0.18 % above 2, less the
-finite gain of about 0.05 %. The measured gain lies 0.01 to 0.07 % above 2. The model's
-gain lies 0.0024 to 0.0037 below the measured one, against a limit of 4 % either side of
+finite gain of about 0.05 %. The measured gain lies 0.01 to 0.06 % above 2. The model's
+gain lies 0.0024 to 0.0034 below the measured one, against a limit of 4 % either side of
 2.
 
 Power
@@ -797,7 +827,7 @@ the activity of one gate-level frame) and counts it 1.25 times as well.
      - 0.0
      -
    * - analog slice
-     - 15.937
+     - 15.938
      - 100
      -
    * - sequencer logic, 4.333 uW at 4 MHz times 1.25
@@ -907,9 +937,9 @@ Readout model
 The Python model (model/nipcast, doc/model.rst) predicts OUTP - OUTN of every column from
 its two sampled column levels and one parameter file, which the model bench writes from
 block simulations at the same corner and from the capacitances of the extracted array.
-Against one transistor row at seeded levels it agrees within 1.072 / 1.952 / 0.269 mV rms
+Against one transistor row at seeded levels it agrees within 1.042 / 1.952 / 0.229 mV rms
 at tt / ss_cold / ff_hot (limit 3.0 mV, model bench of this revision). It reads every
-column up to 2.4 mV lower than the transistors, with a gain 0.12 to 0.18 % below the
+column up to 2.4 mV lower than the transistors, with a gain 0.12 to 0.17 % below the
 measured one, for a cause not found (doc/model.rst). ``make model-transfer`` and ``make
 model-noise`` print the longer records from its parameter files.
 
@@ -1060,10 +1090,10 @@ remain:
      - fF
      - Note
    * - BUSP to VSS, BUSN to VSS
-     - 35.76, 27.08
+     - 36.27, 27.60
      - the VSS track under BUSP and the tap strip over BUSN are not alike neighbours
    * - XFERk to BUSP, XFERk to BUSN, every column
-     - 0.432, 0.585
+     - 0.434, 0.588
      - COLk runs between XFERk and the BUSP tap, so XFERk on the column's axis does
        not couple alike into both taps
    * - column 0, bottom plates to BUSN, more than an inner column
@@ -1071,9 +1101,9 @@ remain:
      - the cause of column 0's Crst/Cf outlier
    * - column 0, sig_top to BUSN (next to the Cf column)
      - 3.35
-     - sig_top sits on BUSP in the transfer, so removing this capacitor moves column
+     - sig_top sits on BUSP in the transfer, so removing this capacitor moved column
        0's Crst/Cf from 2.00573 to 2.00574 only (array_ratio at tt, extracted netlist
-       edited, run outside CI)
+       edited, run outside CI on the array before its bus switches were widened)
    * - sig_top to rst_top in a column, and to rst_top of the next column
      - 15.81, 4.71
      - metal5 straps over the other capacitor's plates and side by side

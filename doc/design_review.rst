@@ -265,10 +265,10 @@ benches on the schematic.
        a side, with a gm of 17.2 uS against 18.1 uS for the pair at tt, and
        about the second cut's gate area on the CMFB node.
      - reset_loop block bench with amp_offset=0.009 at tt / ss_cold / ff_hot:
-       BUSP - BUSN residue 0.021 / 0.026 / 0.011 mV (0.05 mV target, met),
-       time constant 0.61 / 0.70 / 0.59 us (0.58 us target at ss_cold,
-       missed, in signoff/pending); row dark_error, 0.361 % worst of 5
-       samples, 0.401 % worst of 30 (``make fpn-samples``)
+       BUSP - BUSN residue 0.017 / 0.008 / 0.011 mV (0.05 mV target, met),
+       time constant 0.62 / 0.67 / 0.38 us (0.58 us target at ss_cold,
+       missed, in signoff/pending); row dark_error, 0.421 % worst of 5
+       samples, 0.432 % worst of 30 (``make fpn-samples``)
    * - 19
      - A next-stage load connected only from clock 5 is off when AMP_RST
        opens, so the outputs hold less capacitance in the column reset and its
@@ -277,8 +277,8 @@ benches on the schematic.
      - SMP connects each output's 0.5 pF from the middle of clock 0 to the
        sampling edge, and SMP_RST joins the two capacitors in the second half
        of clock 19. The column-reset .noise runs with the load connected.
-     - switched load in every slice bench; noise bench column reset 165 / 148
-       / 185 uV, total 321 / 294 / 350 uV (rows noise and noise_stretch); the
+     - switched load in every slice bench; noise bench column reset 168 / 150
+       / 188 uV, total 324 / 299 / 353 uV (rows noise and noise_stretch); the
        sequencer's own testbench checks SMP and SMP_RST in both halves of
        every clock (0 failures over 4093 clocks)
    * - 20
@@ -305,7 +305,7 @@ benches on the schematic.
        the line at VCM while it is off.
      - sequencer testbench, every output at every clock (0 failures); edge
        comparison in every slice bench; readout bench, column 15 of row 1 at
-       full scale 0.156 / 0.129 / 0.085 %; vcms_step at the corner crossings
+       full scale 0.117 / 0.111 / 0.076 %; vcms_step at the corner crossings
        (``make crossings``): VCM and VCMS within 0.1 mV of a follower started
        15 us ahead but at ff, 70 C, 1.9 V with rc high, 0.10 and 0.22 mV
        (target missed, in signoff/pending)
@@ -318,7 +318,7 @@ benches on the schematic.
        reset, which moved the output common mode between the two sampling
        edges. VBN has no filter. At a quarter of the column current its noise
        no longer counts in the sampled noise.
-     - saturation 0.544 / 0.264 / 0.803 %, readout 0.285 / 0.254 / 0.471 %
+     - saturation 0.532 / 0.259 / 0.800 %, readout 0.274 / 0.226 / 0.488 %
    * - R6
      - After a start with the CMFB charge at the high rail, the start-up row
        read 3.17 % at ss_cold with the VBN filter and 4.54 % without it (runs
@@ -327,7 +327,7 @@ benches on the schematic.
      - The refresh plates sat above 1.5 V, where the nfet bottom-plate
        switches stay off at ss and 0 C. The four switches are transmission
        gates with local phase inverters.
-     - startup bench from either rail, 0.255 / 0.055 / 0.485 %
+     - startup bench from either rail, 0.269 / 0.058 / 0.493 %
    * - R7
      - With a VCMS follower tail of three units, a saturated row at ff_hot left
        VCMS 47 mV low when the signal plates left it, and the recovery moved a
@@ -336,5 +336,11 @@ benches on the schematic.
      - No saturation figure at ff_hot
      - The tail is five unit sources. The follower then takes 1.82 uW
        against its 1.1 uW target.
-     - saturation bench at ff_hot, 0.803 % (1 % limit met, 0.7 % target of
+     - saturation bench at ff_hot, 0.800 % (1 % limit met, 0.7 % target of
        the cut missed, in signoff/pending); power bench
+   * - R8
+     - At ss_cold a minimum-width bus switch reached 4 MOhm and left its top
+       plate 1.7 mV off its bus (30 mismatch samples).
+     - FPN at ss_cold
+     - Bus switches W=1 L=0.15.
+     - plate_settling, 0.0062 mV worst of 30; fpn at every corner

@@ -835,7 +835,7 @@ model-noise`` on their parameter files.
        of 1, not G1 = 1 + Cpb/Cf, and the OTA noise that the top plates sample
        from the buses was left out.
      - Both terms added. 362.4, 342.1 and 389.5 uV (model, parameter files of
-       the model bench runs of this revision), 11 to 16 % above the noise bench,
+       the model bench runs of that revision), 11 to 16 % above the noise bench,
        with the reasons by device in doc/model.rst.
    * - model (agreement)
      - The model reads 0.70 to 1.55 mV below the transistors at tt (model bench,
@@ -879,3 +879,51 @@ and flow benches.
        them had not settled. The netlist was right.
      - Outputs read 20 ns after a reset in the testbench and 60 ns after an edge or a
        reset in the reset test: 0 failures and 0 unknown bits on the routed netlist.
+
+Top-plate bus switches
+~~~~~~~~~~~~~~~~~~~~~~
+
+Slice figures come from ``signoff sim`` on the extracted array, the plate figures from
+the plate_settling bench (benches/plate_settling.sp: sc_array extracted, with the OTA,
+CMFB, VCMS follower and bias generator from their schematics, one dark line driven as the
+sequencer drives it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Row or block
+     - Failure
+     - Cause
+     - Fix
+   * - fpn at ss_cold, plate_settling
+     - With mismatch at ss_cold, a top plate could stand millivolts from its
+       bus where its bus switch opened, and its column reads twice that at the
+       output. plate_settling gave 1.694 mV on the worst of 30 samples, with 13
+       samples over 0.1 mV. The dark bench's own five samples at ss_cold read
+       0.092 to 0.315 mV of FPN, so none of them holds such a switch.
+     - The plates leave VCMS up to 20 mV from their buses, by the offsets of
+       the amplifier and the VCMS follower, and settle through the nfet on
+       SHS_BUS or SHR_BUS. At W=0.42 L=0.15 its gate is little above
+       threshold at the bus level at ss, 0 C and 1.7 V, and its on-resistance
+       ranged from 15 kOhm to 4.0 MOhm over 300 mismatch draws (median 68 kOhm,
+       operating-point deck of 300 devices at the bus level, outside the
+       project). With 0.55 pF of plate, the worst switches do not settle in the
+       3 us bus window.
+     - Both bus switches W=1 L=0.15, the size of the XFER taps, which removes
+       the narrow-width rise of the threshold and most of its spread: 5.3 to
+       27.8 kOhm over 300 draws (median 11 kOhm). plate_settling gives
+       0.0062 mV on the worst of its 30 samples, and the fpn row 0.091 /
+       0.082 / 0.118 mV on the worst of five samples at tt / ss_cold / ff_hot.
+   * - readout at ff_hot (CI run)
+     - With the wider bus switches the readout bench gave no figure at ff_hot:
+       column 0 of the uniform full-scale row 1 read 300.01 mV, outside the
+       280 to 300 mV window in which the row is judged (299.97 mV before).
+     - One photodiode light put row 1 at 280.5 to 280.7 mV at ss_cold and at
+       299.6 to 300.0 mV at ff_hot, because the follower gain and the
+       photodiode's leakage since the flush rise from the slow corner to the
+       fast one. The row sat at both ends of the window, and the 0.04 mV that
+       the bus switches moved it was enough to leave it.
+     - Row 1's light drop is scaled with the supply, by 1 - 0.33 (VDD - 1.8 V),
+       so row 1 reads 289.6 to 290.9 mV at every corner, unchanged at tt.
+       Readout 0.274 / 0.226 / 0.488 %.

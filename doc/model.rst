@@ -56,8 +56,8 @@ output or far plate) are solved with it.
 The charge of a top-plate bus switch, of AMP_RST, of CFR and of the FB gate is the same on
 both sides, so it cancels in OUTP - OUTN up to the Cf mismatch. The couplings do not
 cancel. The largest term is XFER[k], which couples 0.43 fF into BUSP and 0.59 fF into
-BUSN in the drawn array (-0.8 to -1.2 mV at the output with the parameter files of the
-second cut, whose array is the same).
+BUSN in the drawn array (-0.8 to -1.2 mV at the output with the parameter files of
+this revision).
 
 Noise
 -----
@@ -161,10 +161,10 @@ cm_error (mV)               -1.30      1.40       -4.56
 unit_cap (fF)               123.2      140.8      107.0
 Csig of column 0 (fF)       518.8      588.9      454.0
 Cf, P side (fF)             259.5      294.5      227.1
-Cpb, P and N side (fF)      151.6,     152.4,     151.3,
-                            144.8      145.6      144.4
-G1                          1.571      1.506      1.651
-charge_top (fC)             -0.241     -0.200     -0.285
+Cpb, P and N side (fF)      160.8,     162.1,     159.7,
+                            153.9      155.3      152.9
+G1                          1.607      1.539      1.689
+charge_top (fC)             -0.582     -0.496     -0.678
 charge_reset (fC)           -1.34      -1.14      -1.55
 charge_bottom_0 (fC)        -1.022     -0.922     -1.102
 charge_bottom_slope (fC/V)  0.562      0.588      0.512
@@ -184,34 +184,44 @@ Figures of ``signoff sim signoff/nipcast.toml model --corner C`` runs of this re
 =========== ============== ================================ ============================
 Corner      agreement_mv   Model minus transistors (mV)     ngspice analysis of the row
 =========== ============== ================================ ============================
-tt          1.072          -1.55 to -0.70                   149 s
-ss_cold     1.952          -2.42 to -1.58                   155 s
-ff_hot      0.269          -0.63 to +0.04                   132 s
+tt          1.042          -1.44 to -0.71                   187 s
+ss_cold     1.952          -2.43 to -1.57                   199 s
+ff_hot      0.229          -0.57 to +0.02                   173 s
 =========== ============== ================================ ============================
 
 The limit is 3.0 mV. The residue is mostly an offset common to the row, with a gain
-error on top of it: the model's gain is 1.9976 to 1.9980 (transfer records below) and
-its error grows by about 0.17 % of the output from the darkest to the brightest column.
-The block simulations of the bottom switch fed by the pixel follower and column load,
-in place of an ideal source, moved the offset by about -0.04 mV at tt (agreement 1.032
-to 1.072 mV on one row table), so the bottom-switch charge is not the cause here.
+error on top of it: the model's gain is 1.9975 to 1.9980 (transfer records below) and
+at tt its error grows by about 0.14 % of the output from the darkest to the brightest
+column (a straight line fitted to the 16 differences). On the revision before this one
+(the array with minimum-width bus switches), the block simulations of the bottom switch
+fed by the pixel follower and column load, in place of an ideal source, moved the offset
+by about -0.04 mV at tt (agreement 1.032 to 1.072 mV on one row table). That comparison
+was not run again, and the bottom switch is unchanged, so its charge is not taken as the
+cause here.
 
 The row deck saves the plates of columns 4 and 6. At tt they show four ways in which the
-slice departs from the levels that the model assumes:
+slice departs from the levels that the model assumes. Levels at the sampling edges are
+read 10 ns ahead of the edge, as the bench reads the columns, and levels at the column
+reset and output edges are read at the edge:
 
-- VCMS drops by 15.7 mV at the SHS edge and recovers before the reset edge. The sixteen
-  signal pairs fall by about 30 mV as SHS opens, and their couplings to the reset plates,
-  which hang on VCMS, pull it down. The model holds VCMS still.
-- The bus common mode sits 10 mV below VCM + cm_error at the sampling edges and 15 to
-  20 mV below it at the column reset and output edges.
+- VCMS dips by 60 mV within 1 ns of the SHS edge and is back within 1 mV of its level
+  105 ns later, before the reset edge. The signal pairs fall by about 21 mV as SHS opens
+  (columns 4 and 6), and their couplings to the reset plates, which hang on VCMS, pull it
+  down. The model holds VCMS still.
+- The bus common mode sits 10 to 11 mV below VCM + cm_error at the sampling edges, 14 to
+  15 mV below it at the column resets and 4 to 20 mV below it at the output edges (4 mV
+  at column 0, 19 to 20 mV from column 7 on).
 - At the signal edge of line 0, each reset bottom plate holds the level left by the
-  flush (0.727 and 0.730 V), not the reset level that the model gives it.
-- At the output edge the top plates stand 5.7 to 6.1 mV below their buses, because the
+  flush (0.7461 and 0.7427 V), not the reset level that the model gives it (0.7545 and
+  0.7433 V).
+- At the output edge the top plates stand 5.7 to 5.9 mV below their buses, because the
   falling XFER gate already drives charge through the taps.
 
-Putting the measured plate, bus and output levels in place of the model's levels moves
-the model's plate and bus term by -1.25 and -1.27 mV on the two columns, away from the transistors. The
-cause of the remaining offset and of the gain error was not found on this revision.
+On the revision before this one (the array with minimum-width bus switches), putting the
+measured plate, bus and output levels in place of the model's levels moved the model's
+plate and bus term by -1.25 and -1.27 mV on the two columns, away from the transistors.
+That substitution was not run again on this revision. The cause of the remaining offset
+and of the gain error was not found on this revision.
 
 Noise against the noise bench
 -----------------------------
@@ -228,9 +238,9 @@ per-device tables of those runs:
 =========== ======================= ======================= ======================= ===============
 Corner      Sampling, model/bench   Reset, model/bench      Transfer, model/bench   Total
 =========== ======================= ======================= ======================= ===============
-tt          257.6 / 194.7           199.6 / 165.4           158.5 / 195.0           362.4 / 321.3
-ss_cold     244.0 / 179.2           185.2 / 148.1           152.1 / 180.5           342.1 / 294.3
-ff_hot      273.9 / 208.8           218.8 / 185.0           169.6 / 212.1           389.5 / 350.4
+tt          257.6 / 196.1           202.4 / 167.6           159.3 / 195.9           364.3 / 323.9
+ss_cold     244.0 / 183.8           187.7 / 150.2           152.9 / 181.3           343.7 / 298.7
+ff_hot      273.9 / 209.5           221.9 / 187.5           170.5 / 213.1           391.6 / 352.8
 =========== ======================= ======================= ======================= ===============
 
 Every group differs by more than 10 %. By device at tt:
@@ -238,33 +248,40 @@ Every group differs by more than 10 %. By device at tt:
 ============================== ======== ======== ==============================================
 Part                           Model    Bench    Reason
 ============================== ======== ======== ==============================================
-pixel, load and bias           185.1    176.2    The model's deck holds the top plate on a
+pixel, load and bias           185.1    179.0    The model's deck holds the top plate on a
 (sampling)                                       source. With the top plate on 0.4 to 0.9 pF
-                                                 instead, the same deck gives 117 to 145 uV.
-sampling switches              135.1    53.5     The model takes kT/Csig with both plates on
+                                                 instead, the same deck gave 117 to 145 uV
+                                                 on the revision before this one (not run
+                                                 again).
+sampling switches              135.1    49.1     The model takes kT/Csig with both plates on
                                                  AC ground. In the bench the column and the
                                                  bus are held by the follower and the OTA only
                                                  within their bandwidths, so Csig is in series
                                                  with the column and bus capacitances and
                                                  keeps part of the switch noise.
-OTA at sampling                117.7    62.7     The same series division, seen from the bus:
+OTA at sampling                117.7    62.8     The same series division, seen from the bus:
                                                  above the column's bandwidth the bottom plate
                                                  follows the top plate.
-OTA at reset                   130.7    136.2    Within 10 %.
-reset switches and far plates  150.9    90.0     The AMP_RST switch also joins the bus to the
+OTA at reset                   133.7    138.5    Within 10 %.
+reset switches and far plates  151.9    90.5     The AMP_RST switch also joins the bus to the
                                                  output and its next-stage load, so its noise
                                                  divides between the two. The model freezes
                                                  kT/(Cf + Cpb) on the bus.
 CMFB at sampling and reset     none     7.3,     Left out of the model.
-                                        27.9
-OTA in the transfer            158.5    191.9    The bench integrates 1/f from 1 kHz, with no
+                                        28.3
+OTA in the transfer            159.3    192.9    The bench integrates 1/f from 1 kHz, with no
                                                  offset storage (about 45 uV more). The rest
                                                  is the loop's bandwidth beyond the first-order
                                                  pi/2 beta f_t and was not split further.
 switches in the transfer       none     35.8     The taps and the crowbar in the loop, left out.
 ============================== ======== ======== ==============================================
 
-The model is therefore the higher of the two estimates by 11 to 16 % in total, and the
+Devices outside these groups (the dark columns' source resistor, the reference resistor
+and the VCMS buffer) give 6.3 uV at tt in the sampling phase, which is counted with
+pixel, load and bias, and under 1.2 uV in the reset and transfer phases, which is left
+out.
+
+The model is therefore the higher of the two estimates by 11 to 15 % in total, and the
 bench, which keeps the real impedances of each held phase, is the one that the noise row
 judges.
 
@@ -281,15 +298,15 @@ Transfer over 64 uniform rows, column difference 0 to 300 mV (``make model-trans
 =========== ================== ======== =============================== ===============
 Corner      Gain (V/V)         NL (%)   Worst error (% of 600 mV)       Where
 =========== ================== ======== =============================== ===============
-tt          1.99763 to 1.99787  0.0000  0.495                           300 mV, column 0
-ss_cold     1.99779 to 1.99801  0.0000  0.406                           300 mV, column 0
-ff_hot      1.99748 to 1.99774  0.0000  0.604                           300 mV, column 0
+tt          1.99762 to 1.99787  0.0000  0.501                           300 mV, column 0
+ss_cold     1.99778 to 1.99800  0.0000  0.411                           300 mV, column 0
+ff_hot      1.99747 to 1.99774  0.0000  0.611                           300 mV, column 0
 =========== ================== ======== =============================== ===============
 
 The model is linear in the column levels: its capacitors are linear, and the bottom
 switch charge is taken as a straight line of the column level. Its nonlinearity is
-therefore zero and says nothing about the slice, whose readout bench gives 0.037 to
-0.057 % on transistors.
+therefore zero and says nothing about the slice, whose readout bench gives 0.023 to
+0.060 % on transistors.
 
 Noise at 70 C by term (``make model-noise``), uV rms at the column line:
 
@@ -297,13 +314,14 @@ Noise at 70 C by term (``make model-noise``), uV rms at the column line:
 Corner      kT/C    Pixel   OTA at  OTA     OTA    Reset   Cf     Total
                             sampl.  therm.  1/f
 =========== ======= ======= ======= ======= ====== ======= ====== =======
-tt          135.1   185.1   117.7   157.2   20.1   177.3   91.7   362.4
-ss_cold     126.8   174.6   114.0   150.9   19.8   163.8   86.5   342.1
-ff_hot      144.4   196.5   124.6   168.3   20.9   195.9   97.5   389.5
+tt          135.1   185.1   117.7   158.0   20.2   180.4   91.7   364.3
+ss_cold     126.8   174.6   114.0   151.6   19.9   166.6   86.5   343.7
+ff_hot      144.4   196.5   124.6   169.2   21.0   199.3   97.5   391.6
 =========== ======= ======= ======= ======= ====== ======= ====== =======
 
 Every total meets the 600 uV limit and the 400 uV stretch row. With G1 and the OTA
-noise at sampling, the model's total rose from 327.6, 309.5 and 350.4 uV.
+noise at sampling, the model's total on the parameter files of the revision before this
+one rose from 327.6, 309.5 and 350.4 uV to 362.4, 342.1 and 389.5 uV.
 
 Planted fault
 -------------

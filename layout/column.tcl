@@ -3,7 +3,7 @@
 namespace eval column {
     variable flip 0
     # VCMS moves when its follower is switched and stays far from the buses. VSS below
-    # BUSP and the tap strip above BUSN are not alike: 35.8 against 27.1 fF extracted.
+    # BUSP and the tap strip above BUSN are not alike: 36.3 against 27.6 fF extracted.
     variable tracks {VCMS 1.0 SHS 2.2 SHR 3.4 SHS_TOP 4.6 SHR_TOP 5.8 SHS_BUS 7.0
         SHR_BUS 8.2 VSS 9.4 BUSP 10.6 BUSN 11.8}
 }

@@ -45,18 +45,20 @@ low); the noise row runs at 70 C at each of them.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Readout error, worst column (% of 600 mV) | 1.0 max | 0.285 | 0.254 | 0.471 |
-| Gain (V/V) | 1.92 to 2.08 | 2.0013 | 2.0013 | 2.0001 |
-| Nonlinearity, 0 to 300 mV (% of 600 mV) | 0.5 max | 0.037 | 0.053 | 0.057 |
-| Dark FPN at the column, worst of 5 mismatch samples (mV rms) | 1.5 max | 0.098 | | |
-| Readout noise at 70 C, at the column (uV rms) | 600 max, 400 stretch | 321 | 294 | 350 |
+| Readout error, worst column (% of 600 mV) | 1.0 max | 0.274 | 0.226 | 0.488 |
+| Gain (V/V) | 1.92 to 2.08 | 2.0009 | 2.0012 | 2.0002 |
+| Nonlinearity, 0 to 300 mV (% of 600 mV) | 0.5 max | 0.023 | 0.059 | 0.060 |
+| Dark FPN of line 0 at the column, worst of 5 mismatch samples (mV rms) | 1.5 max | 0.091 | 0.082 | 0.118 |
+| Readout noise at 70 C, at the column (uV rms) | 600 max, 400 stretch | 324 | 299 | 353 |
 | Settling at the sampling edge (mV) | 1.0 max | | 0.0075 | |
-| Phase margin, differential / CMFB loop (deg) | 55 min | 89.1 / 86.1 | 90.0 / 86.3 | 88.7 / 85.9 |
+| Phase margin, differential / CMFB loop (deg) | 55 min | 89.1 / 86.2 | 90.0 / 86.4 | 88.7 / 86.0 |
 | Average power with the sequencer logic (uW) | 35 max, 20 stretch | 21.35 | | |
-| Model against transistors, rms over one row (mV) | 3.0 max | 1.072 | 1.952 | 0.269 |
+| Model against transistors, rms over one row (mV) | 3.0 max | 1.042 | 1.952 | 0.229 |
 
-Every row of the specification is met except the power stretch row. The power stretch
-row and four targets of the third cut stand in `signoff/pending`, which CI prints. The
+Every row of the specification is met except the power stretch row, and the FPN row is
+judged on line 0 alone, not yet over the rows of every frame. The power stretch row, the
+FPN row's frame reading and four targets of the third cut stand in `signoff/pending`,
+which CI prints. The
 datasheet holds every other figure of the run: start-up, saturation, the sequencer's
 testbench, reset test, gate-level run and slack, and the budgets of noise, FPN, gain and
 power.
@@ -90,7 +92,7 @@ From the project root, on a machine with the tools below:
 
 | Target | What it runs |
 |---|---|
-| `make BENCH CORNER=tt` | one bench of signoff/nipcast.toml (readout, startup, dark, saturation, noise, settling, stability, power) at one corner, on the extracted array |
+| `make BENCH CORNER=tt` | one bench of signoff/nipcast.toml (readout, startup, dark, saturation, noise, settling, stability, power, plate_settling) at one corner, on the extracted array |
 | `make block-NAME` | a block bench of benches/blocks at typical, on the schematics (for example `make block-ota_ac`) |
 | `make sequencer-bench`, `make flow` | the sequencer's testbench and reset test in Icarus, and its OpenROAD flow into build/flow |
 | `make model-bench CORNER=...`, `make model-transfer`, `make model-noise` | the model bench, and the model's longer records from its parameter files |
