@@ -27,9 +27,8 @@ xlight15 pd15 xnipcast.col15 light start=16.15u drop={0.98 * full_scale_drop}
 
 * light on row 1, uniform full scale
 * The follower gain and the photodiode's leakage since the flush rise from ss_cold to
-* ff_hot, and one light put row 1 at 280.6 mV at ss_cold and 300.0 mV at ff_hot, the two
-* ends of the window in which the row is judged. Scaling the drop with the supply sets the
-* row near 290 mV at each corner.
+* ff_hot, enough to move an unscaled row across the whole 280 to 300 mV window in which it
+* is judged. The drop is scaled with the supply to set the row near 290 mV at every corner.
 .param row1_drop={full_scale_drop * (1 - 0.33 * (vdd - 1.8))}
 xlight16 pd16 xnipcast.col0 light start=116.15u drop={row1_drop}
 xlight17 pd17 xnipcast.col1 light start=116.15u drop={row1_drop}
