@@ -45,7 +45,7 @@ readout-samples: $(SEQUENCER) $(ARRAY)
 
 fpn-samples: $(SEQUENCER) $(ARRAY)
 	signoff sim $(CONFIG) dark --corner tt --samples 30 --out build/fpn-samples
-	python3 measure/sample_summary.py build/fpn-samples dark fpn_mv offset_mv max_error_pct
+	python3 measure/sample_summary.py build/fpn-samples dark fpn_mv fpn_first_frame_mv fpn_second_frame_mv offset_mv max_error_pct
 
 # model records outside CI, from the parameter files of the model bench (the last sign-off
 # run, or make model-bench CORNER=... for one corner)

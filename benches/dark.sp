@@ -1,4 +1,4 @@
-Nipcast dark line of row 0
+Nipcast dark frames, the first two after the flush
 
 * include
 .include "$ROOT/circuits/pixel_array.spice"
@@ -8,9 +8,10 @@ Nipcast dark line of row 0
 * parameters
 .param t_hold=1
 
+* eight lines, rows 0 to 3 twice
 .control
 set num_threads=1
-tran 10n 116u uic
+tran 10n 831u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

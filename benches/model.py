@@ -28,8 +28,8 @@ PARAMETER_FILE = "parameters.json"
 LEVEL_SEED = 4
 LEVEL_RANGE = (0.0, 0.9)
 
-# line 0 ends with the transfer of column 15 at about 115.7 us
-ROW_STOP = "116.5u"
+# line 0 ends with the transfer of column 15 at about 130.7 us
+ROW_STOP = "131.5u"
 
 DECKS = os.path.join(ROOT, "benches", "model")
 
@@ -208,7 +208,7 @@ def header_temperature(header):
 
 def write_row_deck(folder):
     lights = "\n".join(
-        f"xlight{column} pd{column} xnipcast.col{column} light start=16.15u"
+        f"xlight{column} pd{column} xnipcast.col{column} light start=31.15u"
         f" drop={{{level:.4f} * full_scale_drop}}"
         for column, level in enumerate(row_levels()))
     slice_lines = head("")[1:]

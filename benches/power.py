@@ -26,8 +26,8 @@ from slice_deck import control, head  # noqa: E402
 # a whole line of 100 us over the 80 us of its 16 pixels
 CONTINUOUS_WEIGHT = 1.25
 
-# line 0 starts near 15.9 us
-STOP = "117u"
+# line 0 starts near 30.9 us
+STOP = "132u"
 
 # instance of the slice, and its own name for the block's supply probe
 BLOCKS = {"xpixels": "pixels", "xarray": "array", "xota": "ota", "xcmfb": "cmfb",

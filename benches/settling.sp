@@ -6,14 +6,14 @@ Nipcast settling of a full-scale column at the far bus tap, HOLD asserted in clo
 .include "$ROOT/benches/slice_harness.inc"
 
 * hold in the middle of clock 18 of column 15, line clock 398 of row 0
-.param t_hold=115.5u
+.param t_hold=130.5u
 
 * light on column 15 of row 0
-xlight15 pd15 xnipcast.col15 light start=16.15u drop={full_scale_drop}
+xlight15 pd15 xnipcast.col15 light start=31.15u drop={full_scale_drop}
 
 .control
 set num_threads=1
-tran 10n 126u uic
+tran 10n 141u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

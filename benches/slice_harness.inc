@@ -1,18 +1,20 @@
 * full-scale column drop of the bench light
 .param full_scale_drop=0.275
 
-* bench light of one pixel, line 0 starting near 15.9 us and line 1 near 115.9 us
-* The photocurrent stops once the photodiode has fallen from its level at the end of the
-* flush reset (near 11.9 us) by the drop seen through a follower gain of 0.85, so leakage
-* since the flush counts toward the drop. It fades out as the photodiode nears 0 V, as a
-* saturated photodiode does, so a drop out of reach saturates the pixel.
+* bench light of one pixel, line 0 starting near 30.9 us and line 1 near 130.9 us
+* The photocurrent stops once the photodiode has fallen from its level at the end of its
+* row's flush reset by the drop seen through a follower gain of 0.85, so leakage since the
+* flush counts toward the drop. The flush resets rows 0 to 3 in turn, row 0 until near
+* 11.9 us and each row after it 5 us later, so a light on row 1 takes flush=17.2u. The
+* light fades out as the photodiode nears 0 V, as a saturated photodiode does, so a drop
+* out of reach saturates the pixel.
 * The stop is judged on the photodiode and not on the column. At 0.25 uA of column load the
 * column lags its photodiode by tens of millivolts while it falls, and a uniform row drags
 * VCMS down and every column with it, by an amount that depends on the column's place in
 * the array.
 * The light ends 1.7 us into the line, so that a saturated column, falling at 0.45 V/us, has
 * come down before the top plates leave VCMS at line + 2.75 us.
-.subckt light PD COL params: start=16.15u drop=0 current=5n flush=12.2u width=1.45u
+.subckt light PD COL params: start=31.15u drop=0 current=5n flush=12.2u width=1.45u
 bflush flushed 0 i=1m * (v(flushed) - v(PD)) * 0.5 * (1 - tanh((time - {flush}) / 2n))
 cflush flushed 0 1p
 bphoto PD 0 i={current} * 0.25 * (1 + tanh((time - {start}) / 5n)) * (1 - tanh((time - {start} - {width}) / 5n))

@@ -21,10 +21,10 @@ BODY = """
 .param t_hold=1
 
 * light on the first four columns of row 0
-xlight0 pd0 xnipcast.col0 light start=16.15u drop={{0.05 * full_scale_drop}}
-xlight1 pd1 xnipcast.col1 light start=16.15u drop={{0.35 * full_scale_drop}}
-xlight2 pd2 xnipcast.col2 light start=16.15u drop={{0.65 * full_scale_drop}}
-xlight3 pd3 xnipcast.col3 light start=16.15u drop={{0.95 * full_scale_drop}}
+xlight0 pd0 xnipcast.col0 light start=31.15u drop={{0.05 * full_scale_drop}}
+xlight1 pd1 xnipcast.col1 light start=31.15u drop={{0.35 * full_scale_drop}}
+xlight2 pd2 xnipcast.col2 light start=31.15u drop={{0.65 * full_scale_drop}}
+xlight3 pd3 xnipcast.col3 light start=31.15u drop={{0.95 * full_scale_drop}}
 
 * stored charge of the common-mode feedback at one rail
 .ic v(xnipcast.cmfb)={level} v(xnipcast.xcmfb.rbp)={level} v(xnipcast.xcmfb.rbn)={level}
@@ -34,7 +34,7 @@ xlight3 pd3 xnipcast.col3 light start=16.15u drop={{0.95 * full_scale_drop}}
 def write_deck(folder, start, level):
     lines = head(f"Nipcast start-up with the CMFB charge at the {start} rail")
     lines.append(BODY.format(level=level))
-    lines.append(control("56u", f"startup_{start}.txt"))
+    lines.append(control("71u", f"startup_{start}.txt"))
     path = os.path.join(folder, f"startup_{start}.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(lines))

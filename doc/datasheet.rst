@@ -275,7 +275,7 @@ Interface
      - output
      - analog
      - differential output, 2 (Vrst - Vsig), common mode at VCM (7/16 of the supply);
-       sampled for column k of line l at rising CLK edge 151 + 400 l + 20 k from the
+       sampled for column k of line l at rising CLK edge 211 + 400 l + 20 k from the
        release of RST_N (Timing)
    * - SMP
      - output
@@ -296,8 +296,10 @@ Timing
 The sequencer runs from CLK at 4 MHz, so a clock is 0.25 us. A line is 20 slots of 20
 clocks (100 us). Slots 0 to 3 sample the row and slot 4 + k transfers column k, so a
 pixel is read every 5 us. After the release of RST_N the sequencer waits 32 clocks with
-the amplifier in reset, flushes the array once (all four rows reset, then the plates
-charged with row 0 selected) and then reads line after line, line l reading row l mod 4.
+the amplifier in reset, flushes the array row by row and then reads line after line, line
+l reading row l mod 4. The four slots of the flush select rows 0 to 3 in turn. Each slot
+resets its row while it alone is selected and then charges the plates from its column, so
+every row is reset with its follower on, as in a line.
 
 Every time below is counted in clocks from the release of RST_N, from the CLK pin alone.
 Clock 0 is the part of a clock in which RST_N rises. Clock n (n of 1 or more) starts at
@@ -318,9 +320,9 @@ exact.
      - 32
    * - flush
      - 32
-     - 20
+     - 80
    * - line l, row l mod 4
-     - 52 + 400 l
+     - 112 + 400 l
      - 400
    * - slot s of a line
      - 20 s
@@ -341,24 +343,39 @@ lies in the phase that follows. Outside these windows every output is low. Under
    * - ROW_SEL[0]
      -
      - 0 to 19
-   * - ROW_SEL[3:1]
+   * - ROW_SEL[1]
      -
+     - 20 to 39
+   * - ROW_SEL[2]
      -
-   * - ROW_RST[3:0]
+     - 40 to 59
+   * - ROW_SEL[3]
+     -
+     - 60 to 79
+   * - ROW_RST[0]
      -
      - 0 to 4
+   * - ROW_RST[1]
+     -
+     - 20 to 24
+   * - ROW_RST[2]
+     -
+     - 40 to 44
+   * - ROW_RST[3]
+     -
+     - 60 to 64
    * - LOAD_EN
      -
-     - 0 to 19
+     - 0 to 19, 20 to 39, 40 to 59, 60 to 79
    * - VCMS_EN
      - 0 to 32
-     - 0 to 20
+     - 0 to 80
    * - SHS_TOP, SHR_TOP
      -
-     - 5 to 16
+     - 5 to 16, 25 to 36, 45 to 56, 65 to 76
    * - SHS, SHR
      -
-     - 5 to 17
+     - 5 to 17, 25 to 37, 45 to 57, 65 to 77
    * - SHS_BUS, SHR_BUS
      -
      -
@@ -367,19 +384,19 @@ lies in the phase that follows. Outside these windows every output is low. Under
      -
    * - AMP_RST, FB
      - 0 to 32
-     - 0 to 20
+     - 0 to 80
    * - FB_N, CFR
      -
      -
    * - PHA
      - 0 to 3, 8 to 11, 16 to 19, 24 to 27
-     - 0 to 3, 8 to 11, 16 to 19
+     - 0 to 3, 8 to 11, 16 to 19, 20 to 23, 28 to 31, 36 to 39, 40 to 43, 48 to 51, 56 to 59, 60 to 63, 68 to 71, 76 to 79
    * - PHB
      - 4 to 7, 12 to 15, 20 to 23, 28 to 31
-     - 4 to 7, 12 to 15
+     - 4 to 7, 12 to 15, 24 to 27, 32 to 35, 44 to 47, 52 to 55, 64 to 67, 72 to 75
    * - SMP
      - 0 to 32
-     - 0 to 20.5
+     - 0 to 80.5
    * - SMP_RST
      -
      -
@@ -456,7 +473,7 @@ both sampling edges see one stored common mode, and VCMS_EN rises after column 1
 sampling edge in the line before.
 
 OUTP and OUTN of column k in line l are sampled at the rising CLK edge that ends slot clock
-18 of slot 4 + k, which is edge 151 + 400 l + 20 k counted from the release of RST_N. XFER[k]
+18 of slot 4 + k, which is edge 211 + 400 l + 20 k counted from the release of RST_N. XFER[k]
 and SMP open at that edge. FB stays closed for one more clock, so the output is held
 through it, and SMP_RST joins the two load capacitors in the second half of slot clock 19.
 SMP and SMP_RST are each a gate of one rising-edge and one falling-edge register, so half

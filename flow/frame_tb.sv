@@ -3,7 +3,7 @@
 module frame_tb;
 
     localparam real PERIOD = 250.0;
-    localparam int FRAME_CLOCKS = 32 + 20 + 4 * 400;
+    localparam int FRAME_CLOCKS = 32 + 80 + 4 * 400;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;

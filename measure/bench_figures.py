@@ -18,6 +18,7 @@ STARTUP_COLUMNS = 4
 SETTLING_COLUMN = 15
 TRANSFER_TIME = 14 * 250e-9
 SETTLING_WAIT = 10e-6
+DARK_LINES = 8
 
 # A column still falling when the top plates leave VCMS hands its charge to the amplifier's
 # output branches instead of the VCMS follower. A still column drifts too: photodiode leakage
@@ -112,12 +113,25 @@ def first_line(folder, name, label):
 
 
 def dark(folder):
-    _, outputs, differences = first_line(folder, "dark.txt", "dark")
-    referred = [out / figures.NOMINAL_GAIN for out in outputs]
-    print(f"fpn_mv = {1e3 * figures.rms_about_mean(referred):.4f}")
-    print(f"dark_mean_mv = {1e3 * sum(referred) / len(referred):.4f}")
-    print(f"offset_mv = {common_offset_mv(differences, outputs, range(len(outputs))):.4f}")
-    errors = figures.errors_pct(differences, outputs)
+    edges.check(folder, "dark.txt")
+    table = figures.read_table(os.path.join(folder, "dark.txt"))
+    referred, errors, offsets = [], [], []
+    for line in range(DARK_LINES):
+        signal, reset, outputs = figures.line_samples(table, line)
+        show_line(f"line{line}", signal, reset, outputs)
+        differences = figures.column_differences(signal, reset)
+        referred.append([out / figures.NOMINAL_GAIN for out in outputs])
+        errors += figures.errors_pct(differences, outputs)
+        offsets.append(common_offset_mv(differences, outputs, range(len(outputs))))
+        print(f"line{line}_fpn_mv = {1e3 * figures.rms_about_mean(referred[-1]):.4f}")
+    frames = [figures.frame_fpn(referred[first:first + figures.ROWS])
+              for first in range(0, DARK_LINES, figures.ROWS)]
+    for name, fpn in zip(("first", "second"), frames):
+        print(f"fpn_{name}_frame_mv = {1e3 * fpn:.4f}")
+    print(f"fpn_mv = {1e3 * max(frames):.4f}")
+    means = [sum(line) / len(line) for line in referred]
+    print(f"dark_mean_mv = {1e3 * sum(means) / len(means):.4f}")
+    print(f"offset_mv = {sum(offsets) / len(offsets):.4f}")
     print(f"max_error_pct = {abs(figures.worst(errors)[1]):.4f}")
 
 

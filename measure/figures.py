@@ -10,6 +10,7 @@ FULL_SCALE_V = 0.6
 COLUMN_SWING_V = 0.3
 NOMINAL_GAIN = 2.0
 COLUMNS = 16
+ROWS = 4
 
 # The falling sampling gate kicks every column line for about 50 ns (10 mV in the drawn
 # array), so the column level is read just ahead of the edge.
@@ -231,6 +232,17 @@ def rms_about_mean(values):
         raise ValueError("an rms over columns needs two or more columns")
     mean = sum(values) / len(values)
     return math.sqrt(sum((value - mean) ** 2 for value in values) / len(values))
+
+
+def frame_fpn(lines):
+    """Column FPN of a frame: rms over the columns of each column's mean over the lines given.
+
+    lines holds one list of column levels per row of the frame, all of one length.
+    """
+    if not lines or len({len(line) for line in lines}) != 1:
+        raise ValueError("a frame needs one or more lines of equal length")
+    means = [sum(column) / len(column) for column in zip(*lines)]
+    return rms_about_mean(means)
 
 
 def average_power(table, start, line_time=100e-6, pixel_time=80e-6):

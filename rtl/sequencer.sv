@@ -30,7 +30,6 @@ module sequencer (
     localparam logic [1:0] RUN   = 2'd2;
 
     localparam int WAKE_CLOCKS  = 32;
-    localparam int FLUSH_CLOCKS = 20;
     localparam int SLOT_CLOCKS  = 20;
     localparam int LINE_SLOTS   = 20;
     localparam int SAMPLE_SLOTS = 4;
@@ -120,8 +119,10 @@ module sequencer (
     assign quarter_next = {quarter[0], !quarter[1]};
 
     // next state
-    // The row advances on the edge into column 0, while the row windows are closed, so
-    // the row decodes below change only under a closed window.
+    // The row advances on the edge into column 0 and at the end of every flush slot,
+    // while the row windows are closed, so the row decodes below change only under a
+    // closed window. The slot stays 0 through the flush, which repeats that slot once a
+    // row, and the row counts the repeats.
     always_comb begin
         mode_next = mode;
         row_next  = row;
@@ -141,10 +142,11 @@ module sequencer (
                     tick_high_next = '0;
                 end
             FLUSH:
-                if (clock_is(upper, quarter, FLUSH_CLOCKS - 1)) begin
-                    mode_next      = RUN;
-                    slot_next      = '0;
-                    tick_high_next = '0;
+                if (slot_end) begin
+                    row_next  = row + 2'd1;
+                    slot_next = '0;
+                    if (row == 2'd3)
+                        mode_next = RUN;
                 end
             default:
                 if (slot == 5'(SAMPLE_SLOTS - 1) && slot_end)
@@ -187,9 +189,12 @@ module sequencer (
         pha_next     = !phase_high_next && !phase_gap_next;
         phb_next     = phase_high_next && !phase_gap_next;
 
-        // flush: every row reset, then the plates of row 0 charged as in a line
-        // The plate switches close only after the reset, with the column at its reset
-        // level, so both plates rise together and VCMS supplies just their difference.
+        // flush: each row in turn reset while it alone is selected, then the plates charged
+        // A row is reset with its follower on, as in a line, because a follower that
+        // first turns on after the reset moves its photodiode by up to 27 mV, differently
+        // in every pixel. The plate switches close only after the reset, with the column
+        // at its reset level, so both plates rise together and VCMS supplies just their
+        // difference.
         if (mode_next == FLUSH) begin
             reset_window_next = clock_to(upper_next, quarter_next, 3);
             row_window_next   = clock_to(upper_next, quarter_next, 18);
@@ -403,8 +408,7 @@ module sequencer (
 
     // decoded outputs
     // Each decode changes only while its window is closed: the row advances after the
-    // row windows, the slot between transfers, and the mode leaves the flush after
-    // its reset window.
+    // row windows and the slot between transfers.
     assign load_en = row_window;
     assign fb_n    = !fb;
     assign smp     = !(load_reset || load_reset_late);
@@ -413,7 +417,7 @@ module sequencer (
     always_comb
         for (int k = 0; k < 4; k++) begin
             row_sel[k] = row_window && row == 2'(k);
-            row_rst[k] = reset_window && (mode == FLUSH || row == 2'(k));
+            row_rst[k] = reset_window && row == 2'(k);
         end
 
     always_comb

@@ -9,7 +9,7 @@ import edges  # noqa: E402
 
 VDD = 1.8
 RELEASE = 3.0e-6
-STOP = 42e-6
+STOP = 57e-6
 # what the bridge and a kit buffer add to the cosimulation's delay in a slice run
 ARRIVAL = 0.5e-9
 RAMP = 1e-9

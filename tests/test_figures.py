@@ -311,13 +311,52 @@ def test_readout_fails_when_row_1_leaves_its_light(tmp_path, drop):
 def test_dark_prints_the_row_offset_and_worst_error(tmp_path, capsys):
     outputs = [0.0012] * 16
     outputs[5] = -0.0024
-    write_table(synthetic_line(outputs), tmp_path / "dark.txt")
+    write_table(synthetic_lines([outputs] * 8, [[0.0] * 16] * 8), tmp_path / "dark.txt")
     bench_figures.main(["dark", str(tmp_path)])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
                    if " = " in line)
     assert float(printed["offset_mv"]) == pytest.approx(0.975, abs=1e-3)
     # column 5, -2.4 mV of 600 mV
     assert float(printed["max_error_pct"]) == pytest.approx(0.4, abs=1e-3)
+
+
+def test_frame_fpn_takes_column_means_over_the_rows():
+    # rows that cancel column by column leave no column pattern
+    assert figures.frame_fpn([[1.0, 3.0], [3.0, 1.0]]) == pytest.approx(0.0, abs=1e-12)
+    assert figures.frame_fpn([[0.0, 2.0], [0.0, 2.0], [0.0, 2.0]]) == pytest.approx(1.0, rel=1e-9)
+    with pytest.raises(ValueError):
+        figures.frame_fpn([[0.0, 2.0], [0.0]])
+    with pytest.raises(ValueError):
+        figures.frame_fpn([])
+
+
+def pattern(amplitude, sign=1):
+    return [sign * amplitude * (-1) ** column for column in range(16)]
+
+
+@pytest.mark.parametrize("worse", ["first", "second"])
+def test_dark_takes_the_worse_frame(tmp_path, capsys, worse):
+    # at the output: 2 mV alternating on every row of one frame (1 mV at the column line),
+    # and in the other 4 mV lines whose pattern flips between rows 1 and 2
+    steady = [pattern(0.002)] * 4
+    cancelling = [pattern(0.004), pattern(0.004), pattern(0.004, -1), pattern(0.004, -1)]
+    lines = steady + cancelling if worse == "first" else cancelling + steady
+    write_table(synthetic_lines(lines, [[0.0] * 16] * 8), tmp_path / "dark.txt")
+    bench_figures.main(["dark", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
+    other = "second" if worse == "first" else "first"
+    assert float(printed[f"fpn_{worse}_frame_mv"]) == pytest.approx(1.0, rel=1e-6)
+    assert float(printed[f"fpn_{other}_frame_mv"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(printed["fpn_mv"]) == pytest.approx(1.0, rel=1e-6)
+    assert float(printed["line4_fpn_mv"]) == pytest.approx(2.0 if worse == "first" else 1.0,
+                                                           rel=1e-6)
+
+
+def test_dark_needs_eight_lines(tmp_path):
+    write_table(synthetic_lines([[0.0] * 16] * 7, [[0.0] * 16] * 7), tmp_path / "dark.txt")
+    with pytest.raises(ValueError):
+        bench_figures.main(["dark", str(tmp_path)])
 
 
 def saturation_folder(tmp_path, lit):

@@ -26,16 +26,24 @@ def test_line_edges_from_the_frame_and_line_tables():
     timing = timing_table.Timing()
     edges = timing.edges(600)
 
-    # SHS_TOP closes in the flush (32 + 5) and at line 0 (52), and opens at line clock 11
-    assert edges["SHS_TOP"][:6] == [(37, True), (48, False), (52, True), (63, False), (452, True), (463, False)]
+    # SHS_TOP closes in each of the four flush slots (32 + 20 k + 5) and at line 0 (112),
+    # and opens at line clock 11
+    assert edges["SHS_TOP"][:12] == [(37, True), (48, False), (57, True), (68, False),
+                                     (77, True), (88, False), (97, True), (108, False),
+                                     (112, True), (123, False), (512, True), (523, False)]
 
-    # XFER[0] in slot 4, clocks 5 to 18 of line 0; ROW_SEL[1] only in line 1
-    assert edges["XFER[0]"][:2] == [(52 + 80 + 5, True), (52 + 80 + 19, False)]
-    assert edges["ROW_SEL[1]"] == [(452, True), (510, False)]
+    # the flush resets rows 0 to 3 in turn, each while it alone is selected
+    assert edges["ROW_RST[2]"][:2] == [(72, True), (76, False)]
+    assert edges["ROW_SEL[2]"][:2] == [(72, True), (91, False)]
+    assert edges["ROW_SEL[0]"][:4] == [(32, True), (51, False), (112, True), (170, False)]
+
+    # XFER[0] in slot 4, clocks 5 to 18 of line 0; ROW_SEL[1] in flush slot 1 and line 1
+    assert edges["XFER[0]"][:2] == [(112 + 80 + 5, True), (112 + 80 + 19, False)]
+    assert edges["ROW_SEL[1]"] == [(52, True), (71, False), (512, True), (570, False)]
 
     # SMP_RST in the second half of the last clock of slot 3, half a clock off SMP
-    assert edges["SMP_RST"][:2] == [(131 + timing_table.Fraction(1, 2), True), (132, False)]
-    assert edges["SMP"][:2] == [(131, False), (132 + timing_table.Fraction(1, 2), True)]
+    assert edges["SMP_RST"][:2] == [(191 + timing_table.Fraction(1, 2), True), (192, False)]
+    assert edges["SMP"][:2] == [(191, False), (192 + timing_table.Fraction(1, 2), True)]
 
 
 def test_reset_levels_are_clock_zero_of_the_wake():
@@ -47,14 +55,14 @@ def test_reset_levels_are_clock_zero_of_the_wake():
 
 def test_a_moved_table_edge_moves_the_model(tmp_path):
     timing = timing_of(tmp_path, edited("   * - SHS_BUS\n     - 12 to 24", "   * - SHS_BUS\n     - 12 to 25"))
-    assert (52 + 25, False) in timing.edges(100)["SHS_BUS"]
+    assert (112 + 25, False) in timing.edges(200)["SHS_BUS"]
 
 
 @pytest.mark.parametrize("old, new", [
     ("   * - SHS_BUS\n     - 12 to 24", "   * - SHS_BUS\n     - 12 until 24"),
     ("   * - SHS_BUS\n     - 12 to 24", "   * - SHS_BUS\n     - 24 to 12"),
     ("   * - SHS_BUS\n     - 12 to 24", "   * - SHS_BOS\n     - 12 to 24"),
-    ("     - 52 + 400 l", "     - 52 + 401 l"),
+    ("     - 112 + 400 l", "     - 112 + 401 l"),
     (".. list-table:: Slot s of a line", ".. list-table:: Slots"),
     ("so a clock is 0.25 us", "so a clock is 0.3 us"),
 ])

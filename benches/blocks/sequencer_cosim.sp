@@ -11,7 +11,7 @@ Nipcast sequencer through d_cosim driving the kit buffers
 * hold in the middle of clock 18 of column 1
 * ivlng cannot be restarted by a second tran in the same process, so the hold
 * check follows the column 0 checks in one run
-.param t_hold=45.5u
+.param t_hold=60.5u
 .csparam vdd={vdd}
 
 * supply
@@ -193,7 +193,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 10n 56u
+tran 10n 71u
 wrdata sequencer_cosim.txt v(vdd) v(clk) v(rst_n_a) v(hold_a)
 + v(row_sel0) v(row_sel1) v(row_sel2) v(row_sel3) v(row_rst0) v(row_rst1) v(row_rst2) v(row_rst3)
 + v(load_en) v(vcms_en) v(shs_top) v(shs_bus) v(shs) v(shr_top) v(shr_bus) v(shr)
