@@ -647,57 +647,56 @@ remain the largest term in both.
 FPN and offset
 --------------
 
-Column FPN rests on capacitor ratios and switch charge. The dark bench reads line 0, the
-first line after the flush, on five mismatch samples at each corner (extracted array).
-The row fpn judges it at tt, ss_cold and ff_hot and the row dark_error at tt, and ``make
-fpn-samples`` runs the same line on 30 samples at tt with fixed seeds. FPN is the rms over
-the 16 columns of the line's outputs, referred to the column line. The specification's row
-takes each column's mean over the rows of every frame, which the bench does not read yet,
-so the figures below hold for line 0 alone and the frame reading stands in
-signoff/pending. The row offset is the mean output error of the line, and the worst error
-is in % of full scale.
+Column FPN rests on capacitor ratios and switch charge. The dark bench reads eight lines
+after the release of RST_N, the first frame after the flush (lines 0 to 3) and the second
+(lines 4 to 7), on five mismatch samples at each corner (extracted array). The FPN of a
+frame is the rms over the 16 columns of each column's mean output over the frame's four
+rows, referred to the column line. The row fpn takes the worse of the two frames, and the
+rows fpn_first_frame and fpn_second_frame each frame alone. The row dark_error takes the
+worst column of the eight lines, in % of full scale. The row offset is the mean output
+error of a line, averaged over the eight lines.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure, worst of 5 samples
      - Limit
-     - tt, 5 samples, worst
-     - ss_cold, 5 samples, worst
-     - ff_hot, 5 samples, worst
-     - tt, 30 samples, mean
-     - tt, 30 samples, sigma
-     - tt, 30 samples, worst
-   * - dark FPN (mV rms)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - dark FPN, first frame (mV rms)
      - 1.5
-     - 0.091
-     - 0.082
-     - 0.118
-     - 0.087
-     - 0.014
-     - 0.123
+     - FPN1_TT
+     - FPN1_SS
+     - FPN1_FF
+   * - dark FPN, second frame (mV rms)
+     - 1.5
+     - FPN2_TT
+     - FPN2_SS
+     - FPN2_FF
+   * - dark FPN of a single line, worst line (mV rms)
+     -
+     - LINE_TT
+     - LINE_SS
+     - LINE_FF
    * - row offset at the output (mV)
      -
-     - -2.23
-     - 1.48
-     - -3.65
-     - -1.03
-     - 0.83
-     - -2.23
-   * - worst column error of the dark line (%)
-     - 1.0 at tt
-     - 0.421
-     - 0.277
-     - 0.668
-     - 0.236
-     - 0.122
-     - 0.432
+     - OFF_TT
+     - OFF_SS
+     - OFF_FF
+   * - worst column error of the eight lines (%)
+     - 1.0
+     - ERR_TT
+     - ERR_SS
+     - ERR_FF
 
-The 5 samples are the dark bench's own, and the 30 come from ``make fpn-samples`` on this
-revision. The FPN of line 0 stays under 0.13 mV on every sample. The row offset is common
-to the 16 columns, so it is no column FPN, and it stays within the 1 % readout limit
-(6 mV at the output) on every sample. The worst column of the worst sample reads 0.67 %
-of full scale (ff_hot, sample 3).
+A single line's FPN grows with the time that its pixels have integrated since their last
+reset, LINE_GROWTH. The column means over a frame's four rows take out part of that
+pattern, so a frame reads less than its worst line. The row offset is common to the 16
+columns, so it is no column FPN, and it stays within the 1 % readout limit (6 mV at the
+output) on every sample. ``make fpn-samples`` runs the same eight lines on 30 samples at
+tt with fixed seeds. It has not been run on this revision, whose dark bench takes about
+DARK_MINUTES CPU minutes a sample.
 
 Each top plate leaves VCMS up to 20 mV from its bus, by the offsets of the amplifier and
 the VCMS follower, and settles onto the bus through its bus switch (nfet W=1 L=0.15) in

@@ -165,8 +165,8 @@ found in the review of the first cut's runs follow them.
      - No phase charges the top plates before line 0, so they start at 0 V
        and the first row drags VCM by about 45 mV at ss_cold.
      - Breaks readout and start-up at ss_cold
-     - The flush closes SHS_TOP, SHR_TOP, SHS and SHR with ROW_SEL[0] and
-       LOAD_EN, after the reset of every row.
+     - Each of the four flush slots resets one row with its ROW_SEL and
+       LOAD_EN, then closes SHS_TOP, SHR_TOP, SHS and SHR.
      - startup and readout benches at ss_cold; the flush edges of the buffered
        outputs are judged against the datasheet's Wake and flush table by the
        sequencer bench's co-simulation (row sequencer_cosim_edges)
@@ -344,3 +344,9 @@ benches on the schematic.
      - FPN at ss_cold
      - Bus switches W=1 L=0.15.
      - plate_settling, 0.0062 mV worst of 30; fpn at every corner
+   * - R9
+     - The flush reset rows 1 to 3 unselected, and each photodiode moved by
+       its own step when its follower first turned on.
+     - First-frame FPN
+     - Four flush slots, each resetting one selected row.
+     - dark bench, fpn rows

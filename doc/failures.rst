@@ -927,3 +927,66 @@ sequencer drives it).
      - Row 1's light drop is scaled with the supply, by 1 - 0.33 (VDD - 1.8 V),
        so row 1 reads 289.6 to 290.9 mV at every corner, unchanged at tt.
        Readout 0.274 / 0.226 / 0.488 %.
+
+Flush
+~~~~~
+
+Slice figures come from ``signoff sim`` on the extracted array. The dark bench reads
+eight lines after the release of RST_N, and the column FPN of a frame is the rms over the
+16 columns of each column's mean output over the frame's four rows, halved to the column
+line. Sequencer power is the power_uw of one flow run, as in the sections above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Row or block
+     - Failure
+     - Cause
+     - Fix
+   * - fpn, first frame
+     - The dark bench read line 0 alone. Read over eight lines at tt, the
+       first frame after the flush gave 1.589 and 1.614 mV on samples 1 and
+       2, above the 1.5 mV limit, with rows 1 to 3 of it at 1.95 to 2.58 mV
+       each and line 0 at 0.087 mV. The second frame read 0.764 and
+       1.013 mV.
+     - The flush raised ROW_RST on all four rows while ROW_SEL was high on
+       row 0 alone. The select transistor sits on the follower's drain, so
+       rows 1 to 3 were reset with their followers off, and each of their
+       photodiodes moved by a different step when its follower first turned
+       on. Their first signal samples held that step and their reset
+       samples did not.
+     - The flush takes four slots, and slot k selects row k alone, resets it
+       and charges the plates, so every row is reset with its follower on.
+       First frame FIRST_FRAME mV and second frame SECOND_FRAME mV, worst
+       of five samples at tt / ss_cold / ff_hot (CI run).
+   * - sequencer_power
+     - The first cut of the four-slot flush took the routed sequencer from
+       4.333 to 4.867 uW, and from 300 to 329 cells.
+     - It counted the flush slots in the slot register and decoded the
+       flush windows from the tick alone, in decodes of their own beside
+       those of the line.
+     - The slot register stays 0 through the flush and the row register
+       counts its slots, so the decodes of the one-slot flush serve every
+       slot: 4.614 uW and 320 cells. The frame whose activity the figure
+       takes now holds 80 clocks of flush against 20.
+   * - readout bench
+     - The first run after the change judged no column of row 1, which read
+       616 mV, saturated.
+     - Row 1's light stops on the photodiode's fall from its flush level. Its
+       flush time, written as an expression of a row parameter inside the
+       light's behavioural source, held the level of the start of the run for
+       row 1 (ngspice 45, seen again in a deck of three lights), so the light
+       never stopped.
+     - Row 1's lights take flush=17.2u, a plain parameter, after the reset of
+       row 1 in the second flush slot. Row 1 reads ROW1_RANGE mV (CI run).
+   * - readout at tt
+     - Row 0's offset moved from -1.18 to -2.50 mV at the output, and the
+       worst column from 0.274 to 0.455 %.
+     - Line 0 now starts 15 us later. At its sampling edges the bus common
+       mode stands at 785.9 mV against 775.9 mV before, and 785.5 mV in
+       line 1, so line 0 is now read in the settled state of every later
+       line. A run with the flush order 1, 2, 3, 0, which leaves line 0 to
+       follow the flush of its own row as before, read -2.50 mV too.
+     - None needed, the readout row holds with READOUT_FIGURES % at tt /
+       ss_cold / ff_hot (CI run). The rows keep their natural order.

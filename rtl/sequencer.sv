@@ -191,10 +191,9 @@ module sequencer (
 
         // flush: each row in turn reset while it alone is selected, then the plates charged
         // A row is reset with its follower on, as in a line, because a follower that
-        // first turns on after the reset moves its photodiode by up to 27 mV, differently
-        // in every pixel. The plate switches close only after the reset, with the column
-        // at its reset level, so both plates rise together and VCMS supplies just their
-        // difference.
+        // first turns on after the reset moves its photodiode by a step of its own. The
+        // plate switches close only after the reset, with the column at its reset level,
+        // so both plates rise together and VCMS supplies just their difference.
         if (mode_next == FLUSH) begin
             reset_window_next = clock_to(upper_next, quarter_next, 3);
             row_window_next   = clock_to(upper_next, quarter_next, 18);
