@@ -150,27 +150,28 @@ Key parameters
      - Source
    * - Readout error, worst in-scale column (% of 600 mV)
      - 1.0 max
-     - 0.274
-     - 0.226
-     - 0.488
+     - 0.450
+     - 0.356
+     - 0.605
      - readout, extracted
    * - Gain (V/V)
      - 1.92 to 2.08
-     - 2.0009
+     - 2.0011
      - 2.0012
-     - 2.0002
+     - 2.0000
      - readout, extracted
    * - Nonlinearity, 0 to 300 mV (% of 600 mV)
      - 0.5 max
-     - 0.023
-     - 0.059
      - 0.060
+     - 0.062
+     - 0.057
      - readout, extracted
-   * - Dark column FPN of line 0, worst of 5 mismatch samples (mV rms at the column)
+   * - Dark column FPN, worse of the first two frames, worst of 5 mismatch samples (mV
+       rms at the column)
      - 1.5 max
-     - 0.091
-     - 0.082
-     - 0.118
+     - 1.107
+     - 1.006
+     - 1.542, missed
      - dark, extracted
    * - Top plate off its bus at the sampling edge, worst of 32 plates and 30 mismatch
        samples (mV)
@@ -187,32 +188,32 @@ Key parameters
      - noise, extracted (estimate)
    * - Average power at 200 kpixel/s, slice with its logic (uW)
      - 35 max, 20 stretch
-     - 21.35
+     - 21.67
      -
      -
      - power, extracted array and routed sequencer
    * - Model against transistors, rms over one row (mV)
      - 3.0 max
-     - 1.042
-     - 1.952
-     - 0.229
+     - 0.359
+     - 0.257
+     - 0.555
      - model bench, extracted
    * - Start-up error, CMFB charge at either rail (%)
      - 1.0 max
-     - 0.269
-     - 0.058
-     - 0.493
+     - 0.448
+     - 0.350
+     - 0.583
      - startup, extracted
    * - Four full-scale columns among 12 saturated ones (%)
      - 1.0 max
-     - 0.532
-     - 0.259
-     - 0.800
+     - 0.778
+     - 0.625
+     - 0.952
      - saturation, extracted
    * - Settling, distance from final value at the sampling edge (mV)
      - 1.0 max
      -
-     - 0.0075
+     - 0.0074
      -
      - settling, extracted
    * - Phase margin, differential / CMFB (deg)
@@ -228,8 +229,10 @@ Key parameters
      - 53.2
      - image-lag, schematic
 
-The power stretch row is missed. So are these targets of the third cut: 17.8 uW for
-the slice, 2.8 uW for the sequencer (4.333 uW), 0.7 % for the saturation error at ff_hot,
+The dark FPN row is missed at ff_hot, where the second frame after the flush reads
+1.542 mV on one of the five samples (see FPN and offset), and the power stretch row is
+missed. So are these targets of the third cut: 17.8 uW for the slice, 2.8 uW for the
+sequencer (4.614 uW), 0.7 % for the saturation error at ff_hot (0.952 %),
 0.58 us for the reset loop's time constant at ss_cold (0.67 us), and 0.1 mV for VCM and VCMS at the SHS_TOP
 edge after the follower's start at one corner crossing (see Power, FPN and offset, and
 Sequencer below). They stand in signoff/pending.
@@ -483,8 +486,8 @@ Transfer and error
 ------------------
 
 The readout bench reads row 0 at sixteen levels from dark to just above 300 mV (column 8
-is driven over range and is not judged) and then row 1 at uniform full scale, about
-290 mV at every corner because its light is scaled with the supply. Gain and
+is driven over range and is not judged) and then row 1 at uniform full scale, 291.5 /
+295.5 / 285.3 mV at tt / ss_cold / ff_hot because its light is scaled with the supply. Gain and
 nonlinearity are a straight-line fit of the output against 2 (Vrst - Vsig) over the
 in-scale columns. The bench light runs from 0.25 to 1.7 us into each line and stops on the
 photodiode. The plots come from the readout tables of this revision's runs
@@ -494,11 +497,11 @@ photodiode. The plots come from the readout tables of this revision's runs
 
 .. image:: readout_error.png
 
-The row offsets of the readout bench lie between -2.6 and +0.1 mV at the output, largest
-in row 0 at ff_hot, which reads 0.39 to 0.49 % low on every judged column. The worst
-column is column 8 of row 1 at tt and ss_cold (0.274 and 0.226 %) and column 15 of row 0
-at ff_hot (-0.488 %). Column 15 of row 1, read at full scale while the VCMS follower turns
-on for the next line, reads 0.117 / 0.111 / 0.076 %.
+The row offsets of the readout bench lie between -3.3 and +0.3 mV at the output, largest
+in row 0, which reads 0.36 to 0.45 / 0.28 to 0.36 / 0.52 to 0.61 % low on its judged
+columns at tt / ss_cold / ff_hot. The worst column is column 15 of row 0 at every corner
+(-0.450 / -0.356 / -0.605 %). Column 15 of row 1, read at full scale while the VCMS
+follower turns on for the next line, reads 0.142 / 0.141 / 0.130 %.
 
 .. image:: readout_waveform.png
 
@@ -506,9 +509,9 @@ Every slice bench refuses a run whose sequencer edges differ from a standalone I
 of the RTL. The readout and saturation benches also refuse a run in which a judged column
 moves more than 10 mV between the SHS_TOP and SHS_BUS edges. Dark columns move 1 to
 2.3 mV there from photodiode leakage and the bus kick, and saturated columns creep after
-their light has faded. The largest judged move is 1.1 / 1.2 / 2.1 mV in the readout bench
-and 4.6 / 2.6 / 9.9 mV in the saturation bench, so the saturation run at ff_hot lies
-0.1 mV from refusal.
+their light has faded. The largest judged move is 1.0 / 1.2 / 2.0 mV in the readout bench
+and 4.5 / 2.4 / 9.8 mV in the saturation bench, so the saturation run at ff_hot lies
+0.2 mV from refusal.
 
 ``make readout-samples`` reads rows 0 and 1 on five mismatch samples at tt (extracted
 array, run of this revision). A row offset is the mean output error of the row's judged
@@ -523,32 +526,32 @@ columns.
      - Row 1 offset (mV)
      - Row 1 columns judged
    * - 1
-     - 0.583
-     - 0.24
-     - 1.77
+     - 0.668
+     - -1.05
+     - 1.97
      - 16
    * - 2
-     - 0.524
-     - -0.12
-     - 1.54
+     - 0.616
+     - -1.66
+     - 1.71
      - 16
    * - 3
-     - 0.550
-     - -2.35
-     - -1.33
+     - 0.709
+     - -3.48
+     - -1.10
      - 16
    * - 4
-     - 0.283
-     - -0.84
-     - 0.47
+     - 0.442
+     - -2.17
+     - 0.64
      - 16
    * - 5
-     - 0.386
-     - -1.65
-     - -0.30
+     - 0.592
+     - -3.04
+     - -0.16
      - 16
 
-Every sample meets the 1 % limit, with 0.41 % of full scale left on the worst.
+Every sample meets the 1 % limit, with 0.29 % of full scale left on the worst.
 
 Noise
 -----
@@ -666,37 +669,44 @@ error of a line, averaged over the eight lines.
      - ff_hot
    * - dark FPN, first frame (mV rms)
      - 1.5
-     - FPN1_TT
-     - FPN1_SS
-     - FPN1_FF
+     - 0.446
+     - 0.393
+     - 0.645
    * - dark FPN, second frame (mV rms)
      - 1.5
-     - FPN2_TT
-     - FPN2_SS
-     - FPN2_FF
+     - 1.107
+     - 1.006
+     - 1.542
    * - dark FPN of a single line, worst line (mV rms)
      -
-     - LINE_TT
-     - LINE_SS
-     - LINE_FF
+     - 2.152
+     - 1.905
+     - 3.201
    * - row offset at the output (mV)
      -
-     - OFF_TT
-     - OFF_SS
-     - OFF_FF
+     - -2.52
+     - -2.05
+     - -2.64
    * - worst column error of the eight lines (%)
-     - 1.0
-     - ERR_TT
-     - ERR_SS
-     - ERR_FF
+     - 1.0 at tt
+     - 0.682
+     - 0.569
+     - 0.835
 
-A single line's FPN grows with the time that its pixels have integrated since their last
-reset, LINE_GROWTH. The column means over a frame's four rows take out part of that
-pattern, so a frame reads less than its worst line. The row offset is common to the 16
+Every first frame meets the row. The second frame meets it on 14 of the 15 runs and
+reads 1.542 mV on sample 5 at ff_hot, so the fpn row is missed there and stands in
+signoff/pending. A single line's FPN grows with the time since its pixels' last reset,
+alike at the three corners: 0.17 to 0.32 mV for line 0, read 25 us after its flush, and
+0.74 to 3.20 mV for the lines of the second frame, read 400 us after their rows' reset in
+the first frame. The pattern lies in the column levels. The spread over the columns of
+each output against 2 (Vrst - Vsig), taken at the column lines, stays under 0.37 mV rms
+at the column on every line, so the pattern builds up in the pixels between reset and
+read and not in the readout chain. The column means over a frame's four rows take out
+part of it, so a frame reads less than its worst line. The row offset is common to the 16
 columns, so it is no column FPN, and it stays within the 1 % readout limit (6 mV at the
 output) on every sample. ``make fpn-samples`` runs the same eight lines on 30 samples at
 tt with fixed seeds. It has not been run on this revision, whose dark bench takes about
-DARK_MINUTES CPU minutes a sample.
+25 to 33 CPU minutes a sample.
 
 Each top plate leaves VCMS up to 20 mV from its bus, by the offsets of the amplifier and
 the VCMS follower, and settles onto the bus through its bus switch (nfet W=1 L=0.15) in
@@ -811,11 +821,11 @@ the activity of one gate-level frame) and counts it 1.25 times as well.
      - Share of the analog part (%)
      - Third cut target (uW)
    * - OTA
-     - 7.251
+     - 7.240
      - 45.5
      - 7.0
    * - bias
-     - 3.094
+     - 3.092
      - 19.4
      - 4.5 with IREF
    * - reference current and rest
@@ -823,11 +833,11 @@ the activity of one gate-level frame) and counts it 1.25 times as well.
      - 14.3
      -
    * - VCMS follower
-     - 1.815
-     - 11.4
+     - 1.797
+     - 11.3
      - 1.1
    * - pixels and column loads
-     - 1.335
+     - 1.331
      - 8.4
      - 1.6
    * - switch drivers
@@ -843,25 +853,26 @@ the activity of one gate-level frame) and counts it 1.25 times as well.
      - 0.0
      -
    * - analog slice
-     - 15.938
+     - 15.902
      - 100
      -
-   * - sequencer logic, 4.333 uW at 4 MHz times 1.25
-     - 5.416
+   * - sequencer logic, 4.614 uW at 4 MHz times 1.25
+     - 5.767
      -
      - 3.5
    * - total (limit 35, stretch 20)
-     - 21.354
+     - 21.669
      -
      - 17.8
 
 The total meets the 35 uW limit and misses both the 20 uW stretch row and the third
 cut's 17.8 uW. The bias with IREF takes 5.37 uW against 4.5 uW, because the VCM divider
 stays at twice the second cut's resistance for the start-up from the high rail. The VCMS
-follower takes 1.82 uW against 1.1 uW with its tail of five units. The sequencer takes
-4.333 uW against 2.8 uW, because its free-running low tick, the four clock gates and the
-clock port net take power at every clock (doc/failures.rst). The readout bench's own
-figure for the analog slice, over its line 0, is 15.90 / 14.57 / 17.19 uW at
+follower takes 1.80 uW against 1.1 uW with its tail of five units. The sequencer takes
+4.614 uW against 2.8 uW, because its free-running low tick, the four clock gates and the
+clock port net take power at every clock (doc/failures.rst). Its figure averages one
+frame from the release of RST_N, wake and four-slot flush included. The readout bench's
+own figure for the analog slice, over its line 0, is 15.87 / 14.54 / 17.16 uW at
 tt / ss_cold / ff_hot.
 
 .. list-table:: Average supply current over a line (uA)
@@ -873,15 +884,15 @@ tt / ss_cold / ff_hot.
      - ff_hot
      - Source
    * - analog slice, IREF included
-     - 7.07
-     - 6.86
-     - 7.24
+     - 7.05
+     - 6.84
+     - 7.23
      - readout bench, line energy over 100 us and VDD
    * - sequencer logic
-     - 2.41
+     - 2.56
      -
      -
-     - flow bench, 4.333 uW at tt_025C_1v80
+     - flow bench, 4.614 uW at tt_025C_1v80
 
 The current is the line's energy over its 100 us and the supply, so it carries no 1.25
 weight. IREF is drawn from VDD in every bench and counts in the analog current.
@@ -953,10 +964,9 @@ Readout model
 The Python model (model/nipcast, doc/model.rst) predicts OUTP - OUTN of every column from
 its two sampled column levels and one parameter file, which the model bench writes from
 block simulations at the same corner and from the capacitances of the extracted array.
-Against one transistor row at seeded levels it agrees within 1.042 / 1.952 / 0.229 mV rms
-at tt / ss_cold / ff_hot (limit 3.0 mV, model bench of this revision). It reads every
-column up to 2.4 mV lower than the transistors, with a gain 0.12 to 0.17 % below the
-measured one, for a cause not found (doc/model.rst). ``make model-transfer`` and ``make
+Against one transistor row at seeded levels it agrees within 0.359 / 0.257 / 0.555 mV rms
+at tt / ss_cold / ff_hot (limit 3.0 mV, model bench of this revision). It reads the
+columns 0.36 mV below to 0.72 mV above the transistors (doc/model.rst). ``make model-transfer`` and ``make
 model-noise`` print the longer records from its parameter files.
 
 Sequencer
@@ -976,35 +986,35 @@ RTL of this revision.
      - Value
      - Limit
    * - setup slack, slow corner (ns)
-     - 73.424
+     - 73.480
      - 0 min
    * - hold slack, slow corner (ns)
-     - 0.472
+     - 0.520
      - 0 min
    * - setup slack, fast corner (ns)
-     - 74.340
+     - 74.358
      - 0 min
    * - hold slack, fast corner (ns)
-     - 0.113
+     - 0.115
      - 0 min
    * - routing violations
      - 0
      - 0 max
    * - power at 4 MHz, tt_025C_1v80 (uW)
-     - 4.333
+     - 4.614
      - 2.8 target, missed
    * - standard cells without fill and tap cells
-     - 300, of which 34 registers and 4 clock gates
+     - 320, of which 34 registers and 4 clock gates
      -
    * - die
-     - 85.2 by 85.2 um
+     - 88.6 by 88.6 um
      -
 
 The windows are decoded from one register a bank, each bank is clocked through the kit's
 integrated clock gate only after the events that can change it, the two low tick bits
 count in a Johnson code, and the clock port drives the four gates without a tree. Of the
-4.06 uW in the power report, registers take 1.60 uW, combinational cells 1.61 uW and the
-clock gates 0.85 uW, and the clock port net adds about 0.28 uW that the report gives to no
+4.37 uW in the power report, registers take 1.67 uW, combinational cells 1.82 uW and the
+clock gates 0.88 uW, and the clock port net adds about 0.24 uW that the report gives to no
 cell.
 
 The self-checking testbench runs the RTL in Icarus through a whole frame (wake, flush,
@@ -1034,7 +1044,7 @@ Icarus run of the RTL and refuses the run on a difference.
    * - testbench failures, RTL, 4469 clocks
      - 0
      - 0 max
-   * - reset test, unknown output bits in 12028 samples over 53 releases, RTL
+   * - reset test, unknown output bits in 15148 samples over 53 releases, RTL
      - 0
      - 0 max
    * - reset test failures, RTL

@@ -118,7 +118,7 @@ so and stands in signoff/pending.
      - settling bench at ss_cold, project row hold_keeps_transfer; the
        sequencer's own testbench (row sequencer_bench), which raises HOLD in
        clock 18 of every column of a line and checks that no output moves
-       (0 failures over 4093 clocks in the sequencer bench of this revision)
+       (0 failures over 4598 clocks in the sequencer bench of this revision)
 
 Second cut: offset-compensated reset
 ------------------------------------
@@ -267,8 +267,8 @@ benches on the schematic.
      - reset_loop block bench with amp_offset=0.009 at tt / ss_cold / ff_hot:
        BUSP - BUSN residue 0.017 / 0.008 / 0.011 mV (0.05 mV target, met),
        time constant 0.62 / 0.67 / 0.38 us (0.58 us target at ss_cold,
-       missed, in signoff/pending); row dark_error, 0.421 % worst of 5
-       samples, 0.432 % worst of 30 (``make fpn-samples``)
+       missed, in signoff/pending); row dark_error, 0.682 % worst of 5
+       samples at tt over eight dark lines
    * - 19
      - A next-stage load connected only from clock 5 is off when AMP_RST
        opens, so the outputs hold less capacitance in the column reset and its
@@ -280,7 +280,7 @@ benches on the schematic.
      - switched load in every slice bench; noise bench column reset 168 / 150
        / 188 uV, total 324 / 299 / 353 uV (rows noise and noise_stretch); the
        sequencer's own testbench checks SMP and SMP_RST in both halves of
-       every clock (0 failures over 4093 clocks)
+       every clock (0 failures over 4598 clocks)
    * - 20
      - At a quarter of the current the column falls at about 0.5 V/us, so a
        light pulse that ends just before SHS_TOP leaves charge for the top
@@ -292,8 +292,8 @@ benches on the schematic.
        judged column moves more than 10 mV between SHS_TOP and SHS_BUS. The
        0.1 mV of the plan refused every run, because dark columns move 1 to
        2.3 mV from photodiode leakage and the bus kick.
-     - readout bench, largest judged move 1.1 / 1.2 / 2.1 mV; saturation
-       bench 4.6 / 2.6 / 9.9 mV, so the ff_hot run lies 0.1 mV from refusal
+     - readout bench, largest judged move 1.0 / 1.2 / 2.0 mV; saturation
+       bench 4.5 / 2.4 / 9.8 mV, so the ff_hot run lies 0.2 mV from refusal
    * - 21
      - VCMS_EN rising three clocks before the line falls inside column 15's
        transfer, two clocks before its sampling edge, and the sequencer's
@@ -305,7 +305,7 @@ benches on the schematic.
        the line at VCM while it is off.
      - sequencer testbench, every output at every clock (0 failures); edge
        comparison in every slice bench; readout bench, column 15 of row 1 at
-       full scale 0.117 / 0.111 / 0.076 %; vcms_step at the corner crossings
+       full scale 0.142 / 0.141 / 0.130 %; vcms_step at the corner crossings
        (``make crossings``): VCM and VCMS within 0.1 mV of a follower started
        15 us ahead but at ff, 70 C, 1.9 V with rc high, 0.10 and 0.22 mV
        (target missed, in signoff/pending)
@@ -318,7 +318,7 @@ benches on the schematic.
        reset, which moved the output common mode between the two sampling
        edges. VBN has no filter. At a quarter of the column current its noise
        no longer counts in the sampled noise.
-     - saturation 0.532 / 0.259 / 0.800 %, readout 0.274 / 0.226 / 0.488 %
+     - saturation 0.778 / 0.625 / 0.952 %, readout 0.450 / 0.356 / 0.605 %
    * - R6
      - After a start with the CMFB charge at the high rail, the start-up row
        read 3.17 % at ss_cold with the VBN filter and 4.54 % without it (runs
@@ -327,7 +327,7 @@ benches on the schematic.
      - The refresh plates sat above 1.5 V, where the nfet bottom-plate
        switches stay off at ss and 0 C. The four switches are transmission
        gates with local phase inverters.
-     - startup bench from either rail, 0.269 / 0.058 / 0.493 %
+     - startup bench from either rail, 0.448 / 0.350 / 0.583 %
    * - R7
      - With a VCMS follower tail of three units, a saturated row at ff_hot left
        VCMS 47 mV low when the signal plates left it, and the recovery moved a
@@ -336,7 +336,7 @@ benches on the schematic.
      - No saturation figure at ff_hot
      - The tail is five unit sources. The follower then takes 1.82 uW
        against its 1.1 uW target.
-     - saturation bench at ff_hot, 0.800 % (1 % limit met, 0.7 % target of
+     - saturation bench at ff_hot, 0.952 % (1 % limit met, 0.7 % target of
        the cut missed, in signoff/pending); power bench
    * - R8
      - At ss_cold a minimum-width bus switch reached 4 MOhm and left its top

@@ -958,8 +958,8 @@ line. Sequencer power is the power_uw of one flow run, as in the sections above.
        samples did not.
      - The flush takes four slots, and slot k selects row k alone, resets it
        and charges the plates, so every row is reset with its follower on.
-       First frame FIRST_FRAME mV and second frame SECOND_FRAME mV, worst
-       of five samples at tt / ss_cold / ff_hot (CI run).
+       First frame 0.446 / 0.393 / 0.645 mV, worst of five samples at tt /
+       ss_cold / ff_hot (CI run).
    * - sequencer_power
      - The first cut of the four-slot flush took the routed sequencer from
        4.333 to 4.867 uW, and from 300 to 329 cells.
@@ -979,7 +979,8 @@ line. Sequencer power is the power_uw of one flow run, as in the sections above.
        row 1 (ngspice 45, seen again in a deck of three lights), so the light
        never stopped.
      - Row 1's lights take flush=17.2u, a plain parameter, after the reset of
-       row 1 in the second flush slot. Row 1 reads ROW1_RANGE mV (CI run).
+       row 1 in the second flush slot. Row 1 reads 291.5 / 295.5 / 285.3 mV
+       at tt / ss_cold / ff_hot (CI run).
    * - readout at tt
      - Row 0's offset moved from -1.18 to -2.50 mV at the output, and the
        worst column from 0.274 to 0.455 %.
@@ -988,5 +989,20 @@ line. Sequencer power is the power_uw of one flow run, as in the sections above.
        line 1, so line 0 is now read in the settled state of every later
        line. A run with the flush order 1, 2, 3, 0, which leaves line 0 to
        follow the flush of its own row as before, read -2.50 mV too.
-     - None needed, the readout row holds with READOUT_FIGURES % at tt /
-       ss_cold / ff_hot (CI run). The rows keep their natural order.
+     - None, the readout row holds with 0.450 / 0.356 / 0.605 % at tt /
+       ss_cold / ff_hot (CI run). The rows keep their natural order. The
+       saturation bench, also read on line 0, moved from 0.532 / 0.259 /
+       0.800 % to 0.778 / 0.625 / 0.952 %, and the start-up bench from
+       0.269 / 0.058 / 0.493 % to 0.448 / 0.350 / 0.583 %.
+   * - fpn, second frame at ff_hot
+     - With the first frame mended, the second frame after the flush read
+       1.542 mV on sample 5 at ff_hot, above the 1.5 mV limit (0.59 to
+       1.24 mV on the other 14 runs, CI run).
+     - A single line's FPN grows with the time since its pixels' last reset,
+       alike at the three corners: 0.17 to 0.32 mV on line 0, 25 us after
+       its flush, and 0.74 to 3.20 mV on the lines of the second frame, 400 us
+       after their reset. The spread of each output against 2 (Vrst - Vsig)
+       at the column lines stays under 0.37 mV rms, so the pattern builds up
+       in the pixels between reset and read.
+     - Not mended. The fpn and fpn_second_frame rows stand in
+       signoff/pending with this figure.

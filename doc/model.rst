@@ -184,25 +184,26 @@ Figures of ``signoff sim signoff/nipcast.toml model --corner C`` runs of this re
 =========== ============== ================================ ============================
 Corner      agreement_mv   Model minus transistors (mV)     ngspice analysis of the row
 =========== ============== ================================ ============================
-tt          1.042          -1.44 to -0.71                   187 s
-ss_cold     1.952          -2.43 to -1.57                   199 s
-ff_hot      0.229          -0.57 to +0.02                   173 s
+tt          0.359          -0.19 to +0.59                   259 s
+ss_cold     0.257          -0.36 to +0.41                   248 s
+ff_hot      0.555          +0.22 to +0.72                   238 s
 =========== ============== ================================ ============================
 
-The limit is 3.0 mV. The residue is mostly an offset common to the row, with a gain
-error on top of it: the model's gain is 1.9975 to 1.9980 (transfer records below) and
-at tt its error grows by about 0.14 % of the output from the darkest to the brightest
-column (a straight line fitted to the 16 differences). On the revision before this one
-(the array with minimum-width bus switches), the block simulations of the bottom switch
-fed by the pixel follower and column load, in place of an ideal source, moved the offset
-by about -0.04 mV at tt (agreement 1.032 to 1.072 mV on one row table). That comparison
-was not run again, and the bottom switch is unchanged, so its charge is not taken as the
-cause here.
+The limit is 3.0 mV. On the revision before this one, whose one-slot flush started line 0
+15 us earlier, the model read 0.7 to 2.4 mV below the transistors at tt and ss_cold, an
+offset common to the row. Line 0 now starts in the settled state of the later lines
+(doc/failures.rst, Flush), and the residue is a few tenths of a millivolt, lowest on the
+brightest columns, where the model's gain of 1.9975 to 1.9980 (transfer records below)
+counts most. On an earlier revision (the array with minimum-width bus switches), the
+block simulations of the bottom switch fed by the pixel follower and column load, in
+place of an ideal source, moved the offset by about -0.04 mV at tt. That comparison was
+not run again.
 
 The row deck saves the plates of columns 4 and 6. At tt they show four ways in which the
 slice departs from the levels that the model assumes. Levels at the sampling edges are
 read 10 ns ahead of the edge, as the bench reads the columns, and levels at the column
-reset and output edges are read at the edge:
+reset and output edges are read at the edge. The third item was read on the CI run of
+this revision, the other three on the revision before it and not read again:
 
 - VCMS dips by 60 mV within 1 ns of the SHS edge and is back within 1 mV of its level
   105 ns later, before the reset edge. The signal pairs fall by about 21 mV as SHS opens
@@ -212,16 +213,15 @@ reset and output edges are read at the edge:
   15 mV below it at the column resets and 4 to 20 mV below it at the output edges (4 mV
   at column 0, 19 to 20 mV from column 7 on).
 - At the signal edge of line 0, each reset bottom plate holds the level left by the
-  flush (0.7461 and 0.7427 V), not the reset level that the model gives it (0.7545 and
-  0.7433 V).
+  last slot of the flush (0.7436 and 0.7401 V), not the reset level that the model gives
+  it (0.7545 and 0.7433 V).
 - At the output edge the top plates stand 5.7 to 5.9 mV below their buses, because the
   falling XFER gate already drives charge through the taps.
 
-On the revision before this one (the array with minimum-width bus switches), putting the
-measured plate, bus and output levels in place of the model's levels moved the model's
-plate and bus term by -1.25 and -1.27 mV on the two columns, away from the transistors.
-That substitution was not run again on this revision. The cause of the remaining offset
-and of the gain error was not found on this revision.
+On the array with minimum-width bus switches, putting the measured plate, bus and output
+levels in place of the model's levels moved the model's plate and bus term by -1.25 and
+-1.27 mV on the two columns, away from the transistors. That substitution was not run
+again.
 
 Noise against the noise bench
 -----------------------------

@@ -7,8 +7,9 @@ level onto Csig and, after the pixel reset, the reset level onto Crst. One fully
 differential folded-cascode charge amplifier, shared by all columns, then turns each
 column's charge into OUTP - OUTN = (Cs/Cf)(Vrst - Vsig) with Cs/Cf = 2, at 200 kpixel/s.
 Column gain and offset rest on capacitor ratios and switch charge, not on matched column
-amplifiers, so the dark column FPN stays far below 1.5 mV rms at about 21 uW with the
-sequencer logic.
+amplifiers, and the slice takes about 22 uW with the sequencer logic. The dark column FPN
+over a frame meets 1.5 mV rms in the first frame after the flush at every corner and in
+the second at tt and ss_cold, and reaches 1.54 mV at ff_hot on one mismatch sample.
 
 The transfer is the differential global charge amplifier of Y. Degerli, "Study and
 modelling of noise and design of readout circuits in CMOS active pixel image sensors"
@@ -45,21 +46,23 @@ low); the noise row runs at 70 C at each of them.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Readout error, worst column (% of 600 mV) | 1.0 max | 0.274 | 0.226 | 0.488 |
-| Gain (V/V) | 1.92 to 2.08 | 2.0009 | 2.0012 | 2.0002 |
-| Nonlinearity, 0 to 300 mV (% of 600 mV) | 0.5 max | 0.023 | 0.059 | 0.060 |
-| Dark FPN of line 0 at the column, worst of 5 mismatch samples (mV rms) | 1.5 max | 0.091 | 0.082 | 0.118 |
+| Readout error, worst column (% of 600 mV) | 1.0 max | 0.450 | 0.356 | 0.605 |
+| Gain (V/V) | 1.92 to 2.08 | 2.0011 | 2.0012 | 2.0000 |
+| Nonlinearity, 0 to 300 mV (% of 600 mV) | 0.5 max | 0.060 | 0.062 | 0.057 |
+| Dark column FPN over a frame at the column, first frame after the flush, worst of 5 mismatch samples (mV rms) | 1.5 max | 0.446 | 0.393 | 0.645 |
+| Dark column FPN over a frame, second frame, worst of 5 mismatch samples (mV rms) | 1.5 max | 1.107 | 1.006 | 1.542, missed |
 | Readout noise at 70 C, at the column (uV rms) | 600 max, 400 stretch | 324 | 299 | 353 |
-| Settling at the sampling edge (mV) | 1.0 max | | 0.0075 | |
+| Settling at the sampling edge (mV) | 1.0 max | | 0.0074 | |
 | Phase margin, differential / CMFB loop (deg) | 55 min | 89.1 / 86.2 | 90.0 / 86.4 | 88.7 / 86.0 |
-| Average power with the sequencer logic (uW) | 35 max, 20 stretch | 21.35 | | |
-| Model against transistors, rms over one row (mV) | 3.0 max | 1.042 | 1.952 | 0.229 |
+| Average power with the sequencer logic (uW) | 35 max, 20 stretch | 21.67 | | |
+| Model against transistors, rms over one row (mV) | 3.0 max | 0.359 | 0.257 | 0.555 |
 
-Every row of the specification is met except the power stretch row, and the FPN row is
-judged on line 0 alone, not yet over the rows of every frame. The power stretch row, the
-FPN row's frame reading and four targets of the third cut stand in `signoff/pending`,
-which CI prints. The
-datasheet holds every other figure of the run: start-up, saturation, the sequencer's
+Every row of the specification is met except the dark FPN row and the power stretch
+row. The second frame after the flush reads 1.542 mV on one of five samples at ff_hot,
+where a single line's FPN, which builds up in the pixels between reset and read, reaches
+3.2 mV. The FPN row and its second-frame row, the power stretch row and four targets of the
+third cut stand in `signoff/pending`, which CI prints, so `signoff run` ends in SIGNOFF
+OPEN. The datasheet holds every other figure of the run: start-up, saturation, the sequencer's
 testbench, reset test, gate-level run and slack, and the budgets of noise, FPN, gain and
 power.
 
