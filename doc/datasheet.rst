@@ -656,7 +656,7 @@ after the release of RST_N, the first frame after the flush (lines 0 to 3) and t
 frame is the rms over the 16 columns of each column's mean output over the frame's four
 rows, referred to the column line. The row fpn takes the worse of the two frames, and the
 rows fpn_first_frame and fpn_second_frame each frame alone. The row dark_error takes the
-worst column of the eight lines, in % of full scale. The row offset is the mean output
+worst column of the eight lines at tt, in % of full scale. The row offset is the mean output
 error of a line, averaged over the eight lines.
 
 .. list-table::

@@ -345,8 +345,8 @@ benches on the schematic.
      - Bus switches W=1 L=0.15.
      - plate_settling, 0.0062 mV worst of 30; fpn at every corner
    * - R9
-     - The flush reset rows 1 to 3 unselected, and each photodiode moved by
-       its own step when its follower first turned on.
+     - Rows 1 to 3 were flushed unselected, and each photodiode stepped when
+       its follower first turned on.
      - First-frame FPN
      - Four flush slots, each resetting one selected row.
-     - dark bench, fpn rows
+     - dark bench, CI run: first frame 0.446 / 0.393 / 0.645 mV
