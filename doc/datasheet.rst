@@ -913,7 +913,7 @@ levels are read 10 ns ahead of the sampling edges.
    :header-rows: 1
    :widths: 52 16 16 16
 
-   * - Figure (mV at the column unless marked)
+   * - Figure, one-pixel bench (mV at the column unless marked)
      - tt
      - ss_cold
      - ff_hot
@@ -951,12 +951,20 @@ pixel, about 127 mV at tt. Because the signal is sampled before the reset, delta
 sampling takes the difference to the new, lower reset level, so a full-scale pixel reads
 its drop less this lag. In the next frame the pixel integrates from the low level and the
 following soft reset lifts it back, so a dark frame after a full-scale one reads a ghost
-of 18 to 53 % of full scale, and decays over the frames after it. A pixel that stays dark
-also reads a difference of its own in the next frame (11 mV at tt, 53 mV at ff_hot), from
-its reset level creeping up at each soft reset and from the photodiode's leakage at 70 C.
-The slice does not correct either. A hard reset (the reset gate driven above the
-supply) or a flushed reset (the reset drain taken low before the soft reset) removes most
-of it and needs a pixel supply line of its own.
+of 18 to 53 % of full scale, and decays over the frames after it.
+
+A pixel that stays dark reads 10.7 / 13.8 / 53.2 mV in the next frame of the one-pixel
+bench, and several times more in the slice. In the slice's dark bench (extracted array,
+five mismatch samples a corner, run of this revision), the columns of the second frame
+after the flush, sampled one frame after their rows' reset, read 73 to 94 / 51 to 69 /
+189 to 218 mV at the column at tt / ss_cold / ff_hot, 24 to 31 / 17 to 23 / 63 to 73 % of
+full scale at the output. The level grows with the time since the pixel's reset, at every
+corner and not at 70 C alone: in the first frame, read 25 to 310 us after each row's flush
+slot, lines 0 to 3 read 23, 38, 55 and 74 mV at tt (means over the columns and samples).
+A next stage takes this dark level into its input range. The slice corrects neither it
+nor the lag. A hard reset (the reset gate driven above the supply) or a flushed reset (the
+reset drain taken low before the soft reset) removes most of the lag and needs a pixel
+supply line of its own.
 
 Readout model
 -------------

@@ -350,3 +350,9 @@ benches on the schematic.
      - First-frame FPN
      - Four flush slots, each resetting one selected row.
      - dark bench, CI run: first frame 0.446 / 0.393 / 0.645 mV
+   * - R10
+     - The datasheet gave the one-pixel bench's next-frame dark level (10.7 to
+       53.2 mV) for a pixel that stays dark.
+     - Next stage's input range
+     - The slice's dark bench figure stands beside it.
+     - dark bench, second frame: 51 to 218 mV
