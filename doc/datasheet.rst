@@ -953,8 +953,8 @@ its drop less this lag. In the next frame the pixel integrates from the low leve
 following soft reset lifts it back, so a dark frame after a full-scale one reads a ghost
 of 18 to 53 % of full scale, and decays over the frames after it.
 
-A pixel that stays dark reads 10.7 / 13.8 / 53.2 mV in the next frame of the one-pixel
-bench, and several times more in the slice. In the slice's dark bench (extracted array,
+A pixel that stays dark reads the table's difference after a dark frame in the next frame
+of the one-pixel bench, and several times more in the slice. In the slice's dark bench (extracted array,
 five mismatch samples a corner, run of this revision), the columns of the second frame
 after the flush, sampled one frame after their rows' reset, read 73 to 94 / 51 to 69 /
 189 to 218 mV at the column at tt / ss_cold / ff_hot, 24 to 31 / 17 to 23 / 63 to 73 % of
